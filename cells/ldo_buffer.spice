@@ -1,0 +1,38 @@
+* ldo_buffer
+.subckt ldo_buffer vin vss vea vgate vwell ib
+
+* replica of MP, 1:300
+XM11 nrep vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
+* 1/300 of MP, gated by vea
+
+* replica sink mirror
+XM12 nrep nrep vss vss sg13_lv_nmos w=3u l=1u ng=3
+* diode, 17 uA at 5 mA
+XM13 na nrep vss vss sg13_lv_nmos w=1u l=1u ng=1
+* input branch, I_load/900
+XM14 vgate nrep vss vss sg13_lv_nmos w=1u l=1u ng=1
+* output branch, I_load/900, no floor; its leakage sets the gate ceiling
+
+* input branch floor
+XM18 ib ib vss vss sg13_lv_nmos w=5u l=2u ng=5
+* diode for ib_buf
+XM19 na ib vss vss sg13_lv_nmos w=2u l=2u ng=2
+* 20 nA floor
+
+* follower pair on X
+XM15 na vea vwell vwell sg13_lv_pmos w=4u l=0.13u ng=1
+* input, matched to M16
+XM16 vgate vgate vwell vwell sg13_lv_pmos w=4u l=0.13u ng=1
+* output diode, L of MP so the leakage ratio holds at zero load
+
+* feedback device
+XM17 vwell na vin vin sg13_lv_pmos w=1u l=0.5u ng=1
+* V_SG above V_SB + 0.1 V at 5 mA
+
+* inner loop compensation
+XCA vin na cap_cmim w=10u l=10u
+* 0.15 pF at A
+
+XCP1 na vss cparasitic c=2f
+XCP2 nrep vss cparasitic c=2f
+.ends ldo_buffer

@@ -1,0 +1,44 @@
+* ldo_ea: error amplifier
+.subckt ldo_ea vin vss inp inn vea itail
+* tail
+XMR itail itail vss vss sg13_lv_nmos w=20u l=2u ng=2
+* ref diode, 2 u/sq at 20 uA
+XMT tail itail vss vss sg13_lv_nmos w=30u l=2u ng=3
+* 1.5x ref, DIBL lifts it near 2x
+* input pair
+XM1 da inp tail vss sg13_lv_nmos w=40u l=1u ng=4
+* 40 um2, gm/ID 22 at 20 uA
+XM2 db inn tail vss sg13_lv_nmos w=40u l=1u ng=4
+* matches XM1
+* loads, diode and cross-coupled
+XM3 da da vin vin sg13_lv_pmos w=14u l=0.25u ng=14
+* 0.2 u/sq with XM3X, short for light da
+XM3X da db vin vin sg13_lv_pmos w=13u l=0.25u ng=13
+* cross, k = 13/14
+XM4 db db vin vin sg13_lv_pmos w=14u l=0.25u ng=14
+* matches XM3
+XM4X db da vin vin sg13_lv_pmos w=13u l=0.25u ng=13
+* matches XM3X
+* output mirrors
+XM5 vea da vin vin sg13_lv_pmos w=14u l=0.25u ng=14
+* B = 14/27, gm/ID 22, short drain
+XM6 dn db vin vin sg13_lv_pmos w=14u l=0.25u ng=14
+* matches XM5
+XM7 dn dn vss vss sg13_lv_nmos w=12u l=1u ng=4
+* 0.8 u/sq at 10 uA, L for r_o
+XM8 vea dn vss vss sg13_lv_nmos w=9u l=1u ng=3
+* 3/4 of XM7, centres offset
+* wire load
+XCA da vss cparasitic c=3f
+XCB db vss cparasitic c=3f
+XCT tail vss cparasitic c=3f
+XCN dn vss cparasitic c=2f
+XCO vea vss cparasitic c=5f
+* C_EA at vea 0.15 V, tt
+*   XM5 drain            7 fF, plus Miller of Cgd into da
+*   XM8 drain            7 fF
+*   buffer gate 2/0.5    10 fF
+*   replica gates 2x     1.4 fF
+*   wire                 5 fF
+*   sum 30 fF; from R_OA and pole 52 fF
+.ends ldo_ea
