@@ -27,13 +27,14 @@ foreach il 10u 100u 1m 5m
   set ibias_na = "$&ibias_na"
   ac dec 10 0.1 50k
   let low = vecmin(-db(v(vout)))
+  let worst_low = min($psr_min, low)
+  set psr_min = "$&worst_low"
+  set low = "$&low"
   ac lin 1 1meg 1meg
   let high = vecmin(-db(v(vout)))
-  echo "load $il: psr to 50 kHz $&low dB, at 1 MHz $&high dB"
-  let worst_low = min($psr_min, low)
   let worst_high = min($psr_1meg, high)
-  set psr_min = "$&worst_low"
   set psr_1meg = "$&worst_high"
+  echo "load $il: psr to 50 kHz $low dB, at 1 MHz $&high dB"
 end
 if $good > 0
   echo "ibias_na = $ibias_na"

@@ -30,8 +30,8 @@ XM17 vwell na vin vin sg13_lv_pmos w=1u l=0.5u ng=1
 * V_SG above V_SB + 0.1 V at 5 mA
 
 * inner loop compensation
-XCA vin na cap_cmim w=10u l=10u
-* 0.15 pF at A
+XCX vin vwell cap_cmim w=50u l=50u
+* 3.7 pF across the well, swamps the gate-to-well coupling of MP and the replicas
 
 XCP1 na vss cparasitic c=2f
 XCP2 nrep vss cparasitic c=2f

@@ -1,10 +1,16 @@
-* ldo_ea: error amplifier
+* ldo_ea
 .subckt ldo_ea vin vss inp inn vea itail
 * tail
 XMR itail itail vss vss sg13_lv_nmos w=20u l=2u ng=2
 * ref diode, 2 u/sq at 20 uA
-XMT tail itail vss vss sg13_lv_nmos w=30u l=2u ng=3
+XMT tail itail_f vss vss sg13_lv_nmos w=30u l=2u ng=3
 * 1.5x ref, DIBL lifts it near 2x
+
+* tail gate filter
+XRT itail itail_f vss rhigh w=0.5u l=300u b=0
+* about 1 MOhm, no DC current
+XCF itail_f vss cap_cmim w=37u l=37u
+* 2 pF, 2 us keeps the load-tracking bias loop below the main loop
 * input pair
 XM1 da inp tail vss sg13_lv_nmos w=40u l=1u ng=4
 * 40 um2, gm/ID 22 at 20 uA

@@ -1,19 +1,13 @@
 * ldo_shaper
 .subckt ldo_shaper vin vss vea vwell itail
 
-* load replica, 1:200
-XM29 d29 vea vin vwell sg13_lv_pmos w=1.5u l=0.13u ng=1
-* 1/200 of MP, gated by vea
+* load replica, 1:50
+XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=1
+* 1/50 of MP, gated by vea; 20 uA at 1 mA
 
 * bias cap
-XM30 f vss d29 vin sg13_lv_pmos w=2u l=0.6u ng=1
-* saturates near 20 uA with V_SG at VIN
-
-* kickback filter
-XRF f itail vss rhigh w=0.5u l=20u b=0
-* about 60 kOhm
-XCF f vss cap_cmim w=15u l=15u
-* 0.33 pF
+XM30 itail vss d29 vin sg13_lv_pmos w=4u l=0.6u ng=1
+* saturates near 15 uA with V_SG at VIN
 
 * current limit
 XM31 nl vea vin vwell sg13_lv_pmos w=0.3u l=0.13u ng=1
