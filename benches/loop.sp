@@ -9,6 +9,10 @@ RESR vout cout_top {esr}
 CL cout_top 0 {cout}
 IL vout 0 dc 0
 
+* Where the well is pinned at VIN (light load, the feedback device in triode,
+* DC gain of vwell over vea under 0.1) the inner loop is open, and the peak is
+* taken against the follower's ideal gain of 1 instead of that near-zero DC gain.
+
 * loop opened at the amplifier's feedback gate
 XRS vout vsense Rparasitic r=10
 LBRK vsense fb 1G
@@ -47,7 +51,11 @@ foreach il 0 1u 10u 100u 1m 5m
     let i = i + 1
   end
   let hbuf = mag(v(xldo.well_core) / v(xldo.xcore.vea))
-  let peak = db(vecmax(hbuf) / hbuf[0])
+  let h_ref = hbuf[0]
+  if h_ref < 0.1
+    let h_ref = 1
+  end
+  let peak = db(vecmax(hbuf) / h_ref)
   let dc_sign = real(t[0]) gt 0
   echo "load $il: pm $&pm_here deg, buffer peak $&peak dB, dc sign $&dc_sign"
   let worst_pm = min($pm_min, pm_here)
