@@ -11,37 +11,21 @@ IL vout 0 dc 1m
 
 .control
 set num_threads=1
-set good = 1
+set wr_singlescale
+set wr_vecnames
 op
-let verr = v(vout) - v(vref_src)
+let vref = v(vref_src)
 let vea = v(xldo.xbody.xcore.vea)
-let ibias = (v(vin) - v(xldo.xbody.xbias.rs)) / 1.55e6
-if abs(verr) > 0.02 | vea < 0.02 | vea > v(vin) - 0.02 | ibias < 25e-9
-  set good = 0
-end
-let ibias_na = ibias * 1e9
-set ibias_na = "$&ibias_na"
-set v_high = "$&v(vout)"
-set ibias_high = $ibias_na
+let vbias = v(vin) - v(xldo.xbody.xbias.rs)
+wrdata op_high vout vref vea vin vbias
 
 alter VIN dc = 1.0
 alter IL dc = 5m
 op
-let verr = v(vout) - v(vref_src)
+let vref = v(vref_src)
 let vea = v(xldo.xbody.xcore.vea)
-let ibias = (v(vin) - v(xldo.xbody.xbias.rs)) / 1.55e6
-if abs(verr) > 0.02 | vea < 0.02 | vea > v(vin) - 0.02 | ibias < 25e-9
-  set good = 0
-end
-let ibias_na = ibias * 1e9
-set ibias_na = "$&ibias_na"
-let dropout = ($v_high - v(vout)) * 1000
-echo "vgate_5ma_v = $&v(xldo.xbody.gate_pass)"
-if $good > 0
-  echo "ibias_na = $ibias_high"
-  echo "dropout_mv = $&dropout"
-else
-  echo "guard: no regulation at 1.2 V and 1 mA or at 1.0 V and 5 mA, no figure"
-end
+let vbias = v(vin) - v(xldo.xbody.xbias.rs)
+wrdata op_low vout vref vea vin vbias
+echo "gate at 1.0 V and 5 mA: $&v(xldo.xbody.gate_pass) V"
 .endc
 .end

@@ -20,50 +20,27 @@ XPROBE pd ps ps pb sg13_lv_pmos w=300u l=0.13u ng=60
 
 .control
 set num_threads=1
-set good = 1
-set vsb_max = -1
-set diode_max = -1
+set wr_singlescale
+set wr_vecnames
 alter RL r = 1e12
 foreach il 0 1u 10u 100u 1m 5m
   alter IL dc = $il
   op
-  let verr = v(vout) - v(vref_src)
+  let vref = v(vref_src)
   let vea = v(xldo.xbody.xcore.vea)
-  let ibias = (v(vin) - v(xldo.xbody.xbias.rs)) / 1.55e6
-  if abs(verr) > 0.02 | vea < 0.02 | vea > v(vin) - 0.02 | ibias < 25e-9
-    set good = 0
-  end
-  let ibias_na = ibias * 1e9
-  set ibias_na = "$&ibias_na"
+  let vbias = v(vin) - v(xldo.xbody.xbias.rs)
+  wrdata op_$il vout vref vea vin vbias
   let vsb = v(vin) - v(xldo.xbody.well_pass)
   let diode = i(VPB)
-  echo "load $il: vsb $&vsb V, diode $&diode A"
-  let worst_vsb = max($vsb_max, vsb)
-  let worst_diode = max($diode_max, diode)
-  set vsb_max = "$&worst_vsb"
-  set diode_max = "$&worst_diode"
-  if $il = 5m
-    set vsb_5ma = "$&vsb"
-  end
+  wrdata fbb_$il vsb diode
 end
 
 * start-up into 100 uA, then a step to 5 mA at 250 us
 alter IL dc = 0
 alter RL r = 8k
 tran 0.1u 300u 0 0.5u
-let vsb_tran = vecmax(v(vin) - v(xldo.xbody.well_pass))
-let diode_tran = vecmax(i(VPB))
-echo "transient: vsb $&vsb_tran V, diode $&diode_tran A"
-let vsb_all = max($vsb_max, vsb_tran) * 1000
-let diode_all = max($diode_max, diode_tran) * 1e9
-let vsb_5ma_mv = $vsb_5ma * 1000
-if $good > 0
-  echo "ibias_na = $ibias_na"
-  echo "vsb_5ma_mv = $&vsb_5ma_mv"
-  echo "vsb_mv = $&vsb_all"
-  echo "diode_na = $&diode_all"
-else
-  echo "guard: no regulation at some load, no figure"
-end
+let vsb = v(vin) - v(xldo.xbody.well_pass)
+let diode = i(VPB)
+wrdata fbb_tran vsb diode
 .endc
 .end

@@ -11,32 +11,14 @@ IL vout 0 dc 100u pwl(0 100u 20u 100u 20.1u 5m)
 
 .control
 set num_threads=1
-set good = 1
+set wr_singlescale
+set wr_vecnames
 op
-let verr = v(vout) - v(vref_src)
+let vref = v(vref_src)
 let vea = v(xldo.xbody.xcore.vea)
-let ibias = (v(vin) - v(xldo.xbody.xbias.rs)) / 1.55e6
-if abs(verr) > 0.02 | vea < 0.02 | vea > v(vin) - 0.02 | ibias < 25e-9
-  set good = 0
-end
-let ibias_na = ibias * 1e9
-set ibias_na = "$&ibias_na"
-set v_ref = "$&v(vref_src)"
+let vbias = v(vin) - v(xldo.xbody.xbias.rs)
+wrdata op_100u vout vref vea vin vbias
 tran 10n 80u 0 20n
-meas tran v_before find v(vout) at=19.9u
-meas tran v_min min v(vout) from=20u to=80u
-meas tran v_end find v(vout) at=80u
-let undershoot = (v_before - v_min) * 1000
-let after = (v_end - $v_ref) * 1000
-if abs(after) > 20
-  set good = 0
-end
-if $good > 0
-  echo "ibias_na = $ibias_na"
-  echo "vout_after_mv = $&after"
-  echo "undershoot_mv = $&undershoot"
-else
-  echo "guard: no regulation at 100 uA or after the step, no figure"
-end
+wrdata loadstep vout
 .endc
 .end

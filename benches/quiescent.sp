@@ -10,34 +10,17 @@ CL cout_top 0 {cout}
 
 .control
 set num_threads=1
-set good = 1
+set wr_singlescale
+set wr_vecnames
 op
-let verr = v(vout) - v(vref_src)
+let vref = v(vref_src)
 let vea = v(xldo.xbody.xcore.vea)
-let ibias = (v(vin) - v(xldo.xbody.xbias.rs)) / 1.55e6
-if abs(verr) > 0.02 | vea < 0.02 | vea > v(vin) - 0.02 | ibias < 25e-9
-  set good = 0
-end
-let ibias_na = ibias * 1e9
-set ibias_na = "$&ibias_na"
+let vbias = v(vin) - v(xldo.xbody.xbias.rs)
+wrdata op_0 vout vref vea vin vbias
 
 * transient from the zero-load operating point
 tran 10u 2m 0 10u
-meas tran iq avg i(VIN) from=1m to=2m
-meas tran v_start find v(vout) at=1m
-meas tran v_end find v(vout) at=2m
-let dvdt = (v_end - v_start) / 1e-3
-let iq_ua = -iq * 1e6
-let cap_ua = 1e-6 * dvdt * 1e6
-if abs(cap_ua) > 0.01 * iq_ua
-  set good = 0
-end
-if $good > 0
-  echo "ibias_na = $ibias_na"
-  echo "dvdt_mv_per_ms = $&dvdt"
-  echo "iq_ua = $&iq_ua"
-else
-  echo "guard: no regulation at zero load or VOUT still moving, no figure"
-end
+let i_in = i(VIN)
+wrdata quiescent i_in vout
 .endc
 .end

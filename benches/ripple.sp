@@ -12,41 +12,17 @@ IL vout 0 dc 10u
 
 .control
 set num_threads=1
-set good = 1
-set psr_tran = 1000
+set wr_singlescale
+set wr_vecnames
 foreach il 10u 5m
   alter IL dc = $il
   op
-  let verr = v(vout) - v(vref_src)
+  let vref = v(vref_src)
   let vea = v(xldo.xbody.xcore.vea)
-  let ibias = (v(vin) - v(xldo.xbody.xbias.rs)) / 1.55e6
-  if abs(verr) > 0.02 | vea < 0.02 | vea > v(vin) - 0.02 | ibias < 25e-9
-    set good = 0
-  end
-  let ibias_na = ibias * 1e9
-  set ibias_na = "$&ibias_na"
+  let vbias = v(vin) - v(xldo.xbody.xbias.rs)
+  wrdata op_$il vout vref vea vin vbias
   tran 0.2u 300u 0 0.2u
-  meas tran in_pp pp v(vin) from=260u to=300u
-  meas tran out_pp pp v(vout) from=260u to=300u
-  let psr_here = 20 * log10(in_pp / out_pp)
-  echo "load $il: ripple in $&in_pp V, out $&out_pp V, $&psr_here dB"
-  let worst = min($psr_tran, psr_here)
-  set psr_tran = "$&worst"
-  if $il = 10u
-    set psr_light = "$&psr_here"
-  end
-  if $il = 5m
-    set psr_heavy = "$&psr_here"
-  end
-  destroy all
-end
-if $good > 0
-  echo "ibias_na = $ibias_na"
-  echo "psr_tran_10ua_db = $psr_light"
-  echo "psr_tran_5ma_db = $psr_heavy"
-  echo "psr_tran_db = $psr_tran"
-else
-  echo "guard: no regulation at 10 uA or 5 mA, no figure"
+  wrdata ripple_$il vin vout
 end
 .endc
 .end

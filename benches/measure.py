@@ -1,0 +1,327 @@
+"""Figures of the regulator's benches, from the tables that the decks write."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+# regulation guard
+VOUT_WINDOW = 0.020
+VEA_MARGIN = 0.020
+BIAS_RESISTOR = 1.55e6
+BIAS_DESIGN = 50e-9
+
+# ripple and start-up
+RIPPLE_HZ = 50e3
+SETTLE_BAND = 0.01
+
+
+class MeasureError(Exception):
+    """Raised when a table is missing, garbled or cannot give the figure."""
+
+
+def read_table(path, columns):
+    """Read a table written by ngspice's wrdata with wr_vecnames set."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = lines[1:]
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: a row does not match the header")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def scalar(table, name):
+    """The single value of a column of a one-row table."""
+    values = table[name]
+    if len(values) != 1:
+        raise MeasureError(f"{name}: expected one value, found {len(values)}")
+    return float(values[0])
+
+
+# regulation guard
+
+def guard(point):
+    """Reasons why an operating point does not regulate (empty when it does)."""
+    reasons = []
+    error = point["vout"] - point["vref"]
+    if abs(error) > VOUT_WINDOW:
+        reasons.append(f"VOUT {error * 1e3:.1f} mV from VREF")
+    if point["vea"] < VEA_MARGIN or point["vea"] > point["vin"] - VEA_MARGIN:
+        reasons.append(f"vea {point['vea']:.3f} V on a rail")
+    if bias_current(point) < 0.5 * BIAS_DESIGN:
+        reasons.append(f"bias {bias_current(point) * 1e9:.1f} nA")
+    return reasons
+
+
+def bias_current(point):
+    """Bias current from the drop across the reference resistor, typical sheet."""
+    return point["vbias"] / BIAS_RESISTOR
+
+
+def read_point(folder, label):
+    table = read_table(os.path.join(folder, f"op_{label}"),
+                       ["vout", "vref", "vea", "vin", "vbias"])
+    return {name: scalar(table, name) for name in table}
+
+
+def checked_points(folder, labels):
+    """Operating points that all regulate, or an error naming those that don't."""
+    points = {label: read_point(folder, label) for label in labels}
+    failures = [f"{label}: {'; '.join(guard(point))}"
+                for label, point in points.items() if guard(point)]
+    if failures:
+        raise MeasureError("no regulation at " + ", ".join(failures))
+    return points
+
+
+def least_bias_na(points):
+    return worst([bias_current(point) for point in points.values()], "min") * 1e9
+
+
+# figures
+
+def worst(values, sense):
+    """The worst of several values: the smallest for 'min', the largest for 'max'."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to pick from")
+    if sense == "min":
+        return min(values)
+    if sense == "max":
+        return max(values)
+    raise ValueError(sense)
+
+
+def phase_margin(freq, real, imag):
+    """Smallest phase margin over every downward unity crossing of a loop gain."""
+    order = np.argsort(freq)
+    freq, real, imag = freq[order], real[order], imag[order]
+    gain = real + 1j * imag
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    margins = []
+    for index in range(1, len(freq)):
+        if magnitude[index - 1] >= 0 > magnitude[index]:
+            share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+            crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            margins.append(180 + crossing)
+    if not margins:
+        raise MeasureError("the loop gain never crosses 0 dB")
+    return min(margins)
+
+
+def dc_sign(freq, real):
+    """1 for a negative-feedback loop (positive broken-loop gain at DC), else 0."""
+    return 1 if real[np.argmin(freq)] > 0 else 0
+
+
+def peaking_db(freq, magnitude, open_below=0.1):
+    """Peak over the DC value; against 1 where the DC gain shows an open loop."""
+    low = magnitude[np.argmin(freq)]
+    reference = low if low >= open_below else 1.0
+    return 20 * math.log10(float(np.max(magnitude)) / reference)
+
+
+def settle_time(time, value, target, band=SETTLE_BAND):
+    """Last time that value lies outside target +/- band * |target|."""
+    outside = np.abs(value - target) > band * abs(target)
+    if outside[-1]:
+        raise MeasureError("still outside the settling band at the end")
+    if not np.any(outside):
+        return float(time[0])
+    return float(time[np.nonzero(outside)[0][-1]])
+
+
+def rejection_db(freq, magnitude, up_to):
+    """Least rejection, -20 log |vout/vin|, from the first point up to a frequency."""
+    order = np.argsort(freq)
+    freq, magnitude = freq[order], magnitude[order]
+    keep = freq <= up_to * (1 + 1e-9)
+    if not np.any(keep) or freq[-1] < up_to * (1 - 1e-9):
+        raise MeasureError(f"the sweep does not reach {up_to:g} Hz")
+    rejection = -20 * np.log10(magnitude)
+    edge = np.interp(math.log10(up_to), np.log10(freq), rejection)
+    return float(min(np.min(rejection[keep]), edge))
+
+
+def rejection_at(freq, magnitude, at):
+    """Rejection at one frequency of the sweep."""
+    match = np.nonzero(np.isclose(freq, at, rtol=1e-6))[0]
+    if len(match) == 0:
+        raise MeasureError(f"no point at {at:g} Hz")
+    return float(-20 * math.log10(magnitude[match[0]]))
+
+
+def peak_to_peak(time, value, start):
+    keep = time >= start
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError(f"fewer than 10 points after {start:g} s")
+    return float(np.ptp(value[keep]))
+
+
+def undershoot(time, value, step_at):
+    """Drop below the level just before a load step, in the same unit as value."""
+    before = time < step_at
+    after = time >= step_at
+    if not np.any(before) or not np.any(after):
+        raise MeasureError("the step time is outside the record")
+    return float(value[before][-1] - np.min(value[after]))
+
+
+def window_average(time, value, start, stop):
+    """Time average over a window, by the trapezoid rule."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than 2 points in the window")
+    span = time[keep][-1] - time[keep][0]
+    return float(np.trapezoid(value[keep], time[keep]) / span)
+
+
+# benches
+
+LOADS = ["0", "1u", "10u", "100u", "1m", "5m"]
+PSR_LOADS = ["10u", "100u", "1m", "5m"]
+
+
+def loop_figures(folder):
+    points = checked_points(folder, LOADS)
+    margins, peaks, signs = [], [], []
+    for load in LOADS:
+        table = read_table(os.path.join(folder, f"loop_{load}"),
+                           ["frequency", "t_re", "t_im", "h_buf"])
+        margins.append(phase_margin(table["frequency"], table["t_re"], table["t_im"]))
+        peaks.append(peaking_db(table["frequency"], table["h_buf"]))
+        signs.append(dc_sign(table["frequency"], table["t_re"]))
+    return {"ibias_na": least_bias_na(points),
+            "loop_dc_sign": worst(signs, "min"),
+            "pm_min_deg": worst(margins, "min"),
+            "buf_peak_db": worst(peaks, "max")}
+
+
+def psr_figures(folder):
+    points = checked_points(folder, PSR_LOADS)
+    low, high = [], []
+    for load in PSR_LOADS:
+        table = read_table(os.path.join(folder, f"psr_{load}"), ["frequency", "h_out"])
+        low.append(rejection_db(table["frequency"], table["h_out"], 50e3))
+        high.append(rejection_at(table["frequency"], table["h_out"], 1e6))
+    return {"ibias_na": least_bias_na(points),
+            "psr_min_db": worst(low, "min"), "psr_1meg_db": worst(high, "min")}
+
+
+def regulation_figures(folder):
+    points = checked_points(folder, LOADS)
+    errors = {load: (point["vout"] - point["vref"]) * 1e3 for load, point in points.items()}
+    return {"ibias_na": least_bias_na(points), "err_1ma_mv": errors["1m"],
+            "err_max_mv": worst([abs(error) for error in errors.values()], "max")}
+
+
+def dropout_figures(folder):
+    points = checked_points(folder, ["high", "low"])
+    return {"ibias_na": least_bias_na(points),
+            "dropout_mv": (points["high"]["vout"] - points["low"]["vout"]) * 1e3}
+
+
+def offset_figures(folder):
+    point = read_point(folder, "1m")
+    reasons = [reason for reason in guard(point) if not reason.startswith("VOUT")]
+    if reasons or abs(point["vout"] - point["vref"]) > 0.05:
+        raise MeasureError("no regulation at 1 mA: " + "; ".join(reasons))
+    return {"ibias_na": bias_current(point) * 1e9,
+            "vout_err_mv": (point["vout"] - point["vref"]) * 1e3}
+
+
+def quiescent_figures(folder, capacitance=1e-6):
+    points = checked_points(folder, ["0"])
+    table = read_table(os.path.join(folder, "quiescent"), ["time", "i_in", "vout"])
+    time, stop = table["time"], table["time"][-1]
+    start = stop / 2
+    supply = -window_average(time, table["i_in"], start, stop)
+    slope = (np.interp(stop, time, table["vout"]) - np.interp(start, time, table["vout"])) / (stop - start)
+    if abs(capacitance * slope) > 0.01 * supply:
+        raise MeasureError(f"VOUT still moves by {slope * 1e3:.3g} mV/s")
+    return {"ibias_na": least_bias_na(points), "dvdt_mv_per_ms": slope, "iq_ua": supply * 1e6}
+
+
+def loadstep_figures(folder, step_at=20e-6):
+    points = checked_points(folder, ["100u"])
+    table = read_table(os.path.join(folder, "loadstep"), ["time", "vout"])
+    final = table["vout"][-1] - points["100u"]["vref"]
+    if abs(final) > VOUT_WINDOW:
+        raise MeasureError(f"VOUT ends {final * 1e3:.1f} mV from VREF after the step")
+    return {"ibias_na": least_bias_na(points),
+            "undershoot_mv": undershoot(table["time"], table["vout"], step_at) * 1e3}
+
+
+def startup_figures(folder):
+    point = checked_points(folder, ["full"])["full"]
+    table = read_table(os.path.join(folder, "startup"), ["time", "vout", "vbias"])
+    if table["vbias"][-1] < 0.5 * point["vbias"]:
+        raise MeasureError("the bias did not start")
+    return {"ibias_na": bias_current(point) * 1e9,
+            "settle_us": settle_time(table["time"], table["vout"], point["vout"]) * 1e6,
+            "bias_settle_us": settle_time(table["time"], table["vbias"], point["vbias"]) * 1e6}
+
+
+def ripple_figures(folder):
+    points = checked_points(folder, ["10u", "5m"])
+    rejections = []
+    for load in ["10u", "5m"]:
+        table = read_table(os.path.join(folder, f"ripple_{load}"), ["time", "vin", "vout"])
+        start = table["time"][-1] - 2 / RIPPLE_HZ
+        ratio = peak_to_peak(table["time"], table["vin"], start) / peak_to_peak(table["time"], table["vout"], start)
+        rejections.append(20 * math.log10(ratio))
+    return {"ibias_na": least_bias_na(points), "psr_tran_10ua_db": rejections[0], "psr_tran_5ma_db": rejections[1],
+            "psr_tran_db": worst(rejections, "min")}
+
+
+def fbb_figures(folder):
+    points = checked_points(folder, LOADS)
+    steady = [read_table(os.path.join(folder, f"fbb_{load}"), ["vsb", "diode"]) for load in LOADS]
+    swing = read_table(os.path.join(folder, "fbb_tran"), ["time", "vsb", "diode"])
+    vsb = [scalar(table, "vsb") for table in steady] + [float(np.max(swing["vsb"]))]
+    diode = [scalar(table, "diode") for table in steady] + [float(np.max(swing["diode"]))]
+    return {"ibias_na": least_bias_na(points),
+            "vsb_5ma_mv": vsb[LOADS.index("5m")] * 1e3,
+            "vsb_mv": worst(vsb, "max") * 1e3,
+            "diode_na": worst(diode, "max") * 1e9}
+
+
+BENCHES = {"loop": loop_figures, "psr": psr_figures, "regulation": regulation_figures,
+           "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
+           "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
+           "fbb": fbb_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"guard: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,225 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "measure")
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.atleast_1d(columns[name]) for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + "  ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + "  ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def two_pole(freq, gain, pole1, pole2):
+    s = 1j * freq
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def analytic_margin(gain, pole1, pole2):
+    freq = np.logspace(-2, 9, 200001)
+    loop = two_pole(freq, gain, pole1, pole2)
+    index = np.argmin(np.abs(np.abs(loop) - 1))
+    return 180 + math.degrees(np.angle(loop[index]))
+
+
+# tables
+
+@pytest.mark.parametrize("name", ["garbled_number", "short_header", "wrong_column", "empty"])
+def test_garbled_tables_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(os.path.join(CASES, name), ["frequency", "h_out"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_table(str(tmp_path / "nothing"), ["time"])
+
+
+def test_table_reads_columns_by_name(tmp_path):
+    path = tmp_path / "table"
+    write_table(path, {"time": [0.0, 1.0], "b": [3.0, 4.0], "a": [1.0, 2.0]})
+    table = measure.read_table(str(path), ["a", "b"])
+    assert list(table["a"]) == [1.0, 2.0]
+    assert list(table["b"]) == [3.0, 4.0]
+
+
+# phase margin
+
+@pytest.mark.parametrize("gain, pole1, pole2", [(1000, 10, 1e5), (3000, 1, 3e4), (100, 1e3, 2e4)])
+def test_phase_margin_of_two_pole_loop(gain, pole1, pole2):
+    freq = np.logspace(-2, 8, 401)
+    loop = two_pole(freq, gain, pole1, pole2)
+    margin = measure.phase_margin(freq, loop.real, loop.imag)
+    assert margin == pytest.approx(analytic_margin(gain, pole1, pole2), abs=0.5)
+
+
+def test_phase_margin_independent_of_sweep_order():
+    freq = np.logspace(-2, 8, 401)
+    loop = two_pole(freq, 1000, 10, 1e5)
+    forward = measure.phase_margin(freq, loop.real, loop.imag)
+    backward = measure.phase_margin(freq[::-1], loop.real[::-1], loop.imag[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_phase_margin_takes_the_worst_crossing():
+    freq = np.logspace(0, 8, 801)
+    s = 1j * freq
+    # crosses 0 dB three times: a dip below 1 and back, then the final crossing
+    loop = 30 / (1 + s / 1e2) * (1 + s / 1e4) / (1 + s / 1e6) * (1 + s / 3e3) / (1 + s / 3e4)
+    margin = measure.phase_margin(freq, loop.real, loop.imag)
+    magnitude = np.abs(loop)
+    phases = np.degrees(np.unwrap(np.angle(loop)))
+    crossings = [180 + phases[i] for i in range(1, len(freq)) if magnitude[i - 1] >= 1 > magnitude[i]]
+    assert len(crossings) >= 1
+    assert margin == pytest.approx(min(crossings), abs=1)
+
+
+def test_phase_margin_without_crossing_fails():
+    freq = np.logspace(0, 6, 61)
+    loop = two_pole(freq, 0.5, 10, 1e5)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, loop.real, loop.imag)
+
+
+def test_dc_sign():
+    freq = np.array([1.0, 10.0])
+    assert measure.dc_sign(freq, np.array([5.0, 4.0])) == 1
+    assert measure.dc_sign(freq, np.array([-5.0, -4.0])) == 0
+    assert measure.dc_sign(freq[::-1], np.array([4.0, -5.0])) == 0
+
+
+# peaking
+
+@pytest.mark.parametrize("quality", [0.5, 0.707, 1.0, 2.0])
+def test_peaking_of_second_order_follower(quality):
+    freq = np.logspace(3, 9, 6001)
+    s = 1j * freq / 1e6
+    follower = 0.9 / (1 + s / quality + s ** 2)
+    expected = 0.0 if quality <= 1 / math.sqrt(2) else \
+        20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    assert measure.peaking_db(freq, np.abs(follower)) == pytest.approx(expected, abs=0.05)
+
+
+def test_peaking_of_pinned_well_is_against_unity():
+    freq = np.logspace(0, 8, 81)
+    magnitude = np.full(81, 1e-4)
+    magnitude[-1] = 5e-3
+    assert measure.peaking_db(freq, magnitude) == pytest.approx(20 * math.log10(5e-3))
+
+
+# settling
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 1e-3, 100001)
+    tau = 20e-6
+    value = 0.8 * (1 - np.exp(-time / tau))
+    assert measure.settle_time(time, value, 0.8) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settle_time_after_a_late_excursion():
+    time = np.linspace(0, 1e-3, 1001)
+    value = np.full(1001, 0.8)
+    value[600] = 0.7
+    assert measure.settle_time(time, value, 0.8) == pytest.approx(time[600])
+
+
+def test_unsettled_output_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.zeros(1001), 0.8)
+
+
+# rejection and the rest
+
+def test_rejection_of_first_order_leak():
+    freq = np.logspace(-1, 6, 71)
+    leak = np.abs(0.01 * (1 + 1j * freq / 1e4))
+    assert measure.rejection_db(freq, leak, 50e3) == pytest.approx(40 - 20 * math.log10(math.hypot(1, 5)), abs=0.01)
+    assert measure.rejection_at(freq, leak, 1e6) == pytest.approx(40 - 20 * math.log10(math.hypot(1, 100)), abs=0.01)
+    assert measure.rejection_db(freq[::-1], leak[::-1], 50e3) == pytest.approx(measure.rejection_db(freq, leak, 50e3))
+
+
+def test_rejection_needs_the_frequency():
+    freq = np.logspace(-1, 4, 51)
+    with pytest.raises(MeasureError):
+        measure.rejection_db(freq, np.full(51, 0.01), 50e3)
+    with pytest.raises(MeasureError):
+        measure.rejection_at(freq, np.full(51, 0.01), 1e6)
+
+
+@pytest.mark.parametrize("values", [[3.0, -2.0, 7.0], [7.0, -2.0, 3.0]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, "min") == -2.0
+    assert measure.worst(values, "max") == 7.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+
+
+def test_undershoot_and_average():
+    time = np.linspace(0, 80e-6, 8001)
+    value = 0.801 - 0.003 * np.exp(-(time - 20e-6) / 1e-6) * (time >= 20e-6)
+    assert measure.undershoot(time, value, 20e-6) == pytest.approx(0.003, rel=1e-3)
+    current = 1e-6 + 0.5e-6 * np.sin(2 * math.pi * 1e5 * time)
+    assert measure.window_average(time, current, 0, 80e-6) == pytest.approx(1e-6, rel=1e-3)
+    assert measure.peak_to_peak(time, current, 40e-6) == pytest.approx(1e-6, rel=1e-3)
+
+
+# guard
+
+GOOD = {"vout": 0.801, "vref": 0.8, "vea": 0.6, "vin": 1.2, "vbias": 0.075}
+
+
+def test_guard_passes_a_regulating_point():
+    assert measure.guard(GOOD) == []
+
+
+@pytest.mark.parametrize("change", [{"vout": 0.78}, {"vout": 0.0}, {"vea": 1.19}, {"vea": 0.01}, {"vbias": 0.03}])
+def test_guard_stops_a_dead_point(change):
+    assert measure.guard({**GOOD, **change})
+
+
+def write_point(folder, label, point):
+    write_table(os.path.join(folder, f"op_{label}"), point)
+
+
+def test_loop_bench_figures(tmp_path):
+    freq = np.logspace(-2, 8, 201)
+    for load in measure.LOADS:
+        write_point(tmp_path, load, GOOD)
+        loop = two_pole(freq, 1000, 10, 1e5)
+        write_table(tmp_path / f"loop_{load}",
+                    {"frequency": freq, "t_re": loop.real, "t_im": loop.imag, "h_buf": np.ones(201)})
+    figures = measure.loop_figures(str(tmp_path))
+    assert figures["loop_dc_sign"] == 1
+    assert figures["pm_min_deg"] == pytest.approx(analytic_margin(1000, 10, 1e5), abs=0.5)
+    assert figures["ibias_na"] == pytest.approx(0.075 / 1.55e6 * 1e9)
+
+
+def test_bench_with_a_dead_point_prints_nothing(tmp_path, capsys, monkeypatch):
+    for load in measure.LOADS:
+        write_point(tmp_path, load, GOOD if load != "1m" else {**GOOD, "vout": 0.05})
+        write_table(tmp_path / f"loop_{load}", {"frequency": [1.0, 2.0], "t_re": [10.0, 0.1],
+                                                 "t_im": [0.0, -0.1], "h_buf": [1.0, 1.0]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_bench_with_a_missing_table_prints_nothing(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "psr"]) == 1
+    assert capsys.readouterr().out == ""
