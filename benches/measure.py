@@ -225,8 +225,13 @@ def psr_figures(folder):
 
 
 def regulation_figures(folder):
-    points = checked_points(folder, LOADS)
+    points = {load: read_point(folder, load) for load in LOADS}
     errors = {load: (point["vout"] - point["vref"]) * 1e3 for load, point in points.items()}
+    # A point off its window fails the rows through its own error; a point in the
+    # window with a dead bias or a railed amplifier must not pass, so it stops here.
+    for load, point in points.items():
+        if abs(point["vout"] - point["vref"]) <= VOUT_WINDOW and guard(point):
+            raise MeasureError(f"no regulation at {load}: {'; '.join(guard(point))}")
     return {"ibias_na": least_bias_na(points), "err_1ma_mv": errors["1m"],
             "err_max_mv": worst([abs(error) for error in errors.values()], "max")}
 

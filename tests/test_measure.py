@@ -223,3 +223,28 @@ def test_bench_with_a_missing_table_prints_nothing(tmp_path, capsys, monkeypatch
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "psr"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_regulation_reports_a_latched_output(tmp_path):
+    for load in measure.LOADS:
+        write_point(tmp_path, load, {**GOOD, "vout": 1.2, "vea": 1.199})
+    figures = measure.regulation_figures(str(tmp_path))
+    assert figures["err_max_mv"] == pytest.approx(400)
+    assert figures["err_1ma_mv"] == pytest.approx(400)
+
+
+def test_regulation_refuses_a_dead_bias_in_the_window(tmp_path):
+    for load in measure.LOADS:
+        write_point(tmp_path, load, {**GOOD, "vbias": 0.0})
+    with pytest.raises(MeasureError):
+        measure.regulation_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("errors", [(-3.0, 2.0), (2.0, -3.0)])
+def test_regulation_worst_error_in_both_orders(tmp_path, errors):
+    for index, load in enumerate(measure.LOADS):
+        error = errors[0] if index == 0 else errors[1] if index == 5 else 0.5
+        write_point(tmp_path, load, {**GOOD, "vout": 0.8 + error * 1e-3})
+    figures = measure.regulation_figures(str(tmp_path))
+    assert figures["err_max_mv"] == pytest.approx(3.0)
+    assert figures["err_1ma_mv"] == pytest.approx(0.5)
