@@ -1,0 +1,43 @@
+PYTHON ?= python3
+BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb
+CORNER ?= tt
+
+.PHONY: all install tables plots sim test blocks results clean
+
+all: install sim
+
+install:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+tables:
+	$(PYTHON) design/tables.py build
+
+plots: tables
+	$(PYTHON) design/tables.py plot
+
+# every bench at one corner, the rows and figures as signoff prints them
+sim:
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/ldo.toml $$bench --corner $(CORNER) --out build/sim/$$bench | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+# what CI runs: the unit tests, the tables from the kit, then the whole sign-off
+test: tables
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ldo.toml
+
+# block benches outside signoff, typical corner
+blocks:
+	@mkdir -p build/blocks
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	@for deck in benches/blocks/*.sp; do \
+	  echo "== $$deck"; \
+	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck 2>&1) | grep ' = ' || exit 1; \
+	done
+
+# the README's results table, from the last whole sign-off run
+results:
+	$(PYTHON) doc/results.py build/signoff/ldo/spec/values.csv
+
+clean:
+	rm -rf build
