@@ -1,7 +1,7 @@
 * nostrum-rail loop stability bench
 .include cells/ldo.spice
 
-VIN vin 0 {vdd}
+VIN vin 0 dc {vdd} ac 0
 VREF vref_src 0 {vref}
 RREF vref_src vref {rref}
 XLDO vin 0 vout vref fb ldo_body
@@ -31,7 +31,17 @@ foreach il 0 1u 10u 100u 1m 5m
   let t_re = real(t)
   let t_im = imag(t)
   let h_buf = mag(v(xldo.well_core) / v(xldo.xcore.vea))
-  wrdata loop_$il t_re t_im h_buf
+  let h_ea = mag(v(xldo.xcore.vea) / v(fb))
+  wrdata loop_$il t_re t_im h_buf h_ea
+
+  * supply to amplifier output, both inputs held
+  alter VINJ ac = 0
+  alter VIN ac = 1
+  ac dec 10 0.01 1k
+  let alpha = real(v(xldo.xcore.vea))
+  wrdata alpha_$il alpha
+  alter VINJ ac = 1
+  alter VIN ac = 0
 end
 .endc
 .end

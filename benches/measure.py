@@ -107,8 +107,12 @@ def worst(values, sense):
     raise ValueError(sense)
 
 
-def phase_margin(freq, real, imag):
-    """Smallest phase margin over every downward unity crossing of a loop gain."""
+def phase_margin(freq, real, imag, below_unity=None):
+    """Smallest phase margin over every downward unity crossing of a loop gain.
+
+    A loop whose gain stays under 0 dB has no crossing; it gives below_unity
+    where that is a legal state, and an error otherwise.
+    """
     order = np.argsort(freq)
     freq, real, imag = freq[order], real[order], imag[order]
     gain = real + 1j * imag
@@ -121,6 +125,8 @@ def phase_margin(freq, real, imag):
             crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
             margins.append(180 + crossing)
     if not margins:
+        if below_unity is not None and np.all(magnitude < 0):
+            return below_unity
         raise MeasureError("the loop gain never crosses 0 dB")
     return min(margins)
 
@@ -135,6 +141,31 @@ def peaking_db(freq, magnitude, open_below=0.1):
     low = magnitude[np.argmin(freq)]
     reference = low if low >= open_below else 1.0
     return 20 * math.log10(float(np.max(magnitude)) / reference)
+
+
+def corner_frequency(freq, magnitude):
+    """First frequency where the magnitude falls 3 dB below its lowest-frequency value."""
+    order = np.argsort(freq)
+    freq, magnitude = freq[order], magnitude[order]
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("no -3 dB point in the sweep")
+    index = below[0]
+    level = 20 * np.log10(magnitude[index - 1:index + 1] / magnitude[0])
+    share = (-10 * math.log10(2) - level[0]) / (level[1] - level[0])
+    return float(10 ** (math.log10(freq[index - 1]) + share * math.log10(freq[index] / freq[index - 1])))
+
+
+def unity_frequency(freq, real, imag):
+    """Highest frequency where a loop gain falls through 0 dB."""
+    order = np.argsort(freq)
+    freq, magnitude = freq[order], 20 * np.log10(np.abs(real[order] + 1j * imag[order]))
+    crossings = [index for index in range(1, len(freq)) if magnitude[index - 1] >= 0 > magnitude[index]]
+    if not crossings:
+        raise MeasureError("the loop gain never crosses 0 dB")
+    index = crossings[-1]
+    share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    return float(10 ** (math.log10(freq[index - 1]) + share * math.log10(freq[index] / freq[index - 1])))
 
 
 def settle_time(time, value, target, band=SETTLE_BAND):
@@ -165,6 +196,22 @@ def rejection_at(freq, magnitude, at):
     if len(match) == 0:
         raise MeasureError(f"no point at {at:g} Hz")
     return float(-20 * math.log10(magnitude[match[0]]))
+
+
+def overshoot_pct(time, value, step_at, least=1e-3):
+    """Overshoot past the final value, in percent of the change after a step.
+
+    A change under least (volts) leaves nothing to ring, and gives 0.
+    """
+    before = time < step_at
+    if not np.any(before) or np.all(before):
+        raise MeasureError("the step time is outside the record")
+    start, final = value[before][-1], value[-1]
+    change = final - start
+    if abs(change) < least:
+        return 0.0
+    beyond = np.sign(change) * (value[~before] - final)
+    return float(max(0.0, np.max(beyond)) / abs(change) * 100)
 
 
 def peak_to_peak(time, value, start):
@@ -200,17 +247,24 @@ PSR_LOADS = ["10u", "100u", "1m", "5m"]
 
 def loop_figures(folder):
     points = checked_points(folder, LOADS)
-    margins, peaks, signs = [], [], []
+    margins, peaks, signs, ratios = [], [], [], []
     for load in LOADS:
         table = read_table(os.path.join(folder, f"loop_{load}"),
-                           ["frequency", "t_re", "t_im", "h_buf"])
-        margins.append(phase_margin(table["frequency"], table["t_re"], table["t_im"]))
-        peaks.append(peaking_db(table["frequency"], table["h_buf"]))
-        signs.append(dc_sign(table["frequency"], table["t_re"]))
+                           ["frequency", "t_re", "t_im", "h_buf", "h_ea"])
+        freq = table["frequency"]
+        margins.append(phase_margin(freq, table["t_re"], table["t_im"]))
+        peaks.append(peaking_db(freq, table["h_buf"]))
+        signs.append(dc_sign(freq, table["t_re"]))
+        ratios.append(corner_frequency(freq, table["h_ea"]) / unity_frequency(freq, table["t_re"], table["t_im"]))
+    heavy = read_table(os.path.join(folder, "loop_5m"), ["frequency", "h_ea"])
+    alpha = read_table(os.path.join(folder, "alpha_5m"), ["frequency", "alpha"])
     return {"ibias_na": least_bias_na(points),
             "loop_dc_sign": worst(signs, "min"),
             "pm_min_deg": worst(margins, "min"),
-            "buf_peak_db": worst(peaks, "max")}
+            "buf_peak_db": worst(peaks, "max"),
+            "a_ea_5ma_db": 20 * math.log10(heavy["h_ea"][np.argmin(heavy["frequency"])]),
+            "fea_over_ugf_min": worst(ratios, "min"),
+            "alpha_5ma": float(alpha["alpha"][np.argmin(alpha["frequency"])])}
 
 
 def psr_figures(folder):
@@ -307,7 +361,38 @@ def fbb_figures(folder):
             "diode_na": worst(diode, "max") * 1e9}
 
 
-BENCHES = {"loop": loop_figures, "psr": psr_figures, "regulation": regulation_figures,
+def inner_figures(folder):
+    margins = []
+    for load in LOADS:
+        table = read_table(os.path.join(folder, f"inner_{load}"), ["frequency", "t_re", "t_im"])
+        # at light load the feedback device is in triode and the loop gain stays
+        # below 0 dB, which is stable whatever the phase
+        margins.append(phase_margin(table["frequency"], table["t_re"], table["t_im"], below_unity=180.0))
+    return {"inner_pm_min_deg": worst(margins, "min")}
+
+
+def limit_figures(folder, short_at=20e-6):
+    points = checked_points(folder, ["1m"])
+    table = read_table(os.path.join(folder, "limit"), ["time", "i_short"])
+    time, current = table["time"], table["i_short"]
+    final = window_average(time, current, time[-1] - 20e-6, time[-1])
+    after = time >= short_at
+    settle = settle_time(time[after], current[after], final, band=0.05) - short_at
+    return {"ibias_na": least_bias_na(points), "ilim_ma": final * 1e3, "limit_settle_us": settle * 1e6}
+
+
+def ringdown_figures(folder, kick_at=10e-6):
+    points = checked_points(folder, ["0", "5m"])
+    overshoots = []
+    for case in ["0", "5m"]:
+        table = read_table(os.path.join(folder, f"ring_{case}"), ["time", "vgate", "vwell"])
+        for node in ["vgate", "vwell"]:
+            overshoots.append(overshoot_pct(table["time"], table[node], kick_at))
+    return {"ibias_na": least_bias_na(points), "ring_overshoot_pct": worst(overshoots, "max")}
+
+
+BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures,
+           "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
            "fbb": fbb_figures}

@@ -1,5 +1,11 @@
 * ldo_buffer
 .subckt ldo_buffer vin vss vea vgate vwell ib
+XOPEN vin vss vea vgate vwell ib na na ldo_buffer_open
+.ends ldo_buffer
+
+* the same with the feedback device's gate (fb) apart from node A (na), so that
+* a bench can open the inner loop there
+.subckt ldo_buffer_open vin vss vea vgate vwell ib na fb
 
 * replica of MP, 1:300
 XM11 nrep vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
@@ -26,7 +32,7 @@ XM16 vgate vgate vwell vwell sg13_lv_pmos w=4u l=0.13u ng=1
 * output diode, L of MP so the leakage ratio holds at zero load
 
 * feedback device
-XM17 vwell na vin vin sg13_lv_pmos w=1u l=0.5u ng=1
+XM17 vwell fb vin vin sg13_lv_pmos w=1u l=0.5u ng=1
 * V_SG above V_SB + 0.1 V at 5 mA
 
 * inner loop compensation
@@ -35,4 +41,4 @@ XCX vin vwell cap_cmim w=50u l=50u
 
 XCP1 na vss cparasitic c=2f
 XCP2 nrep vss cparasitic c=2f
-.ends ldo_buffer
+.ends ldo_buffer_open

@@ -13,8 +13,8 @@ XM30 itail bp d29 vin sg13_lv_pmos w=300u l=1u ng=30
 * current limit
 XM31 nl vea vin vwell sg13_lv_pmos w=0.3u l=0.13u ng=1
 * 1/1000 of MP, 12 uA at 12 mA
-XM32 nl itail vss vss sg13_lv_nmos w=24u l=2u ng=4
-* 1.2x the tail reference, limit near 16 mA at tt and 10 mA at slow_cold
+XM32 nl itail vss vss sg13_lv_nmos w=12u l=2u ng=2
+* 0.6x the tail reference: 25 mA into a short at tt, 11 mA at slow_cold
 XM33 vin nl vea vss sg13_lv_nmos w=1u l=0.5u ng=1
 * pulls vea up past the limit
 

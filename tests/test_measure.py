@@ -85,6 +85,31 @@ def test_phase_margin_takes_the_worst_crossing():
     assert margin == pytest.approx(min(crossings), abs=1)
 
 
+def test_corner_frequency_of_one_pole():
+    freq = np.logspace(0, 8, 161)
+    magnitude = np.abs(300 / (1 + 1j * freq / 2.5e4))
+    assert measure.corner_frequency(freq, magnitude) == pytest.approx(2.5e4, rel=0.01)
+    assert measure.corner_frequency(freq[::-1], magnitude[::-1]) == pytest.approx(2.5e4, rel=0.01)
+
+
+def test_corner_frequency_needs_a_roll_off():
+    freq = np.logspace(0, 3, 31)
+    with pytest.raises(MeasureError):
+        measure.corner_frequency(freq, np.ones(31))
+
+
+def test_unity_frequency_of_integrator():
+    freq = np.logspace(0, 8, 161)
+    loop = 1e5 / (1j * freq)
+    assert measure.unity_frequency(freq, loop.real, loop.imag) == pytest.approx(1e5, rel=0.01)
+
+
+def test_inner_loop_below_unity_is_stable():
+    freq = np.logspace(0, 8, 81)
+    loop = two_pole(freq, 0.5, 10, 1e5)
+    assert measure.phase_margin(freq, loop.real, loop.imag, below_unity=180.0) == 180.0
+
+
 def test_phase_margin_without_crossing_fails():
     freq = np.logspace(0, 6, 61)
     loop = two_pole(freq, 0.5, 10, 1e5)
@@ -201,12 +226,18 @@ def test_loop_bench_figures(tmp_path):
     for load in measure.LOADS:
         write_point(tmp_path, load, GOOD)
         loop = two_pole(freq, 1000, 10, 1e5)
-        write_table(tmp_path / f"loop_{load}",
-                    {"frequency": freq, "t_re": loop.real, "t_im": loop.imag, "h_buf": np.ones(201)})
+        amplifier = np.abs(200 / (1 + 1j * freq / 1e5))
+        write_table(tmp_path / f"loop_{load}", {"frequency": freq, "t_re": loop.real, "t_im": loop.imag,
+                                                "h_buf": np.ones(201), "h_ea": amplifier})
+        write_table(tmp_path / f"alpha_{load}", {"frequency": freq[:3], "alpha": [-0.2, -0.2, -0.2]})
     figures = measure.loop_figures(str(tmp_path))
     assert figures["loop_dc_sign"] == 1
     assert figures["pm_min_deg"] == pytest.approx(analytic_margin(1000, 10, 1e5), abs=0.5)
     assert figures["ibias_na"] == pytest.approx(0.075 / 1.55e6 * 1e9)
+    assert figures["a_ea_5ma_db"] == pytest.approx(20 * math.log10(200), abs=0.01)
+    assert figures["alpha_5ma"] == pytest.approx(-0.2)
+    unity = measure.unity_frequency(freq, loop.real, loop.imag)
+    assert figures["fea_over_ugf_min"] == pytest.approx(1e5 / unity, rel=0.02)
 
 
 def test_bench_with_a_dead_point_prints_nothing(tmp_path, capsys, monkeypatch):
@@ -248,3 +279,20 @@ def test_regulation_worst_error_in_both_orders(tmp_path, errors):
     figures = measure.regulation_figures(str(tmp_path))
     assert figures["err_max_mv"] == pytest.approx(3.0)
     assert figures["err_1ma_mv"] == pytest.approx(0.5)
+
+
+def test_overshoot_of_second_order_step():
+    time = np.linspace(0, 100e-6, 20001)
+    zeta, omega = 0.4, 2 * math.pi * 200e3
+    after = np.clip(time - 10e-6, 0, None)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * omega * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * after))
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    falling = 1.0 - 0.2 * response
+    assert measure.overshoot_pct(time, falling, 10e-6) == pytest.approx(expected, rel=0.01)
+    assert measure.overshoot_pct(time, 0.5 + 0.2 * response, 10e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_overshoot_of_a_still_node_is_zero():
+    time = np.linspace(0, 1e-3, 1001)
+    assert measure.overshoot_pct(time, np.full(1001, 1.2) + 1e-5 * (time > 5e-4), 1e-4) == 0.0
