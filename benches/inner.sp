@@ -2,7 +2,7 @@
 .include cells/ldo_buffer.spice
 
 VIN vin 0 {vdd}
-XBIAS vin 0 ib_ea ib_buf ib_mlg bp ldo_bias
+XBIAS vin 0 ib_ea ib_buf ib_mlg ldo_bias
 XBUF vin 0 vea vgate vwell ib_buf na fb ldo_buffer_open
 XPASS vin 0 vgate vwell vout ldo_pass
 XMLG vin 0 vout ib_mlg ldo_mlg

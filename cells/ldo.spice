@@ -7,8 +7,8 @@ XRS vout sense Rparasitic r=10
 
 * everything but the sense line, so that a bench can open the loop there
 .subckt ldo_body vin vss vout vref sense
-XBIAS vin vss ib_ea ib_buf ib_mlg bp ldo_bias
-XCORE vin vss sense vref ib_ea ib_buf bp gate_core well_core ldo_core
+XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
+XCORE vin vss sense vref ib_ea ib_buf gate_core well_core ldo_core
 XPASS vin vss gate_pass well_pass drain ldo_pass
 XMLG vin vss vout ib_mlg ldo_mlg
 

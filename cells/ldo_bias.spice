@@ -1,11 +1,11 @@
 * ldo_bias: PTAT beta multiplier, about 50 nA a branch
-.subckt ldo_bias vin vss ib_ea ib_buf ib_mlg bp
+.subckt ldo_bias vin vss ib_ea ib_buf ib_mlg
 
 * PTAT pair, n Ut ln(K) across XR
 * unit diode, 100 nA/sq, gm/ID 24, area for matching
-XM1 bp bp vin vin sg13_lv_pmos w=4u l=8u
+XM1 vp vp vin vin sg13_lv_pmos w=4u l=8u
 * K = 8 unit fingers, own n-well on rs
-XM2 vc bp rs rs sg13_lv_pmos w=32u l=8u ng=8
+XM2 vc vp rs rs sg13_lv_pmos w=32u l=8u ng=8
 * 1.55 MOhm (weff 0.42u), 76 mV at 49 nA
 XR vin rs vss rhigh w=0.5u l=46.8u b=9
 
@@ -15,29 +15,29 @@ XM3 na vn vss vss sg13_lv_nmos w=2u l=40u
 * matched to XM3
 XM4 vn vn vss vss sg13_lv_nmos w=2u l=40u
 * 100 nA/sq, holds XM3 drain at vn
-XM3C bp vc na vss sg13_lv_nmos w=4u l=8u
+XM3C vp vc na vss sg13_lv_nmos w=4u l=8u
 * matched to XM3C
 XM4C vc vc vn vss sg13_lv_nmos w=4u l=8u
 
 * output mirrors
 * unit copy of XM1, 0.1 V saturation
-XM5 ib_ea bp vin vin sg13_lv_pmos w=4u l=8u
+XM5 ib_ea vp vin vin sg13_lv_pmos w=4u l=8u
 * unit copy of XM1
-XM6 ib_buf bp vin vin sg13_lv_pmos w=4u l=8u
+XM6 ib_buf vp vin vin sg13_lv_pmos w=4u l=8u
 * unit copy of XM1
-XM7 ib_mlg bp vin vin sg13_lv_pmos w=4u l=8u
+XM7 ib_mlg vp vin vin sg13_lv_pmos w=4u l=8u
 
 * start-up
 * quarter copy, pulls x high
-XM8 x bp vin vin sg13_lv_pmos w=0.5u l=4u
-* Start-up relies on XM9 leaking more than XM8 with bp at vin.
+XM8 x vp vin vin sg13_lv_pmos w=0.5u l=4u
+* Start-up relies on XM9 leaking more than XM8 with vp at vin.
 * gate on source, leak 0.06 nA tt, 1.6 nA ff hot
 XM9 x vss vss vss sg13_lv_nmos w=0.5u l=10u
 * kick into the diode stack, microamps
 XM10 vc x vin vin sg13_lv_pmos w=0.5u l=1u
 
 * wire load
-XCP bp vss cparasitic c=5f
+XCP vp vss cparasitic c=5f
 XCN vn vss cparasitic c=5f
 XCC vc vss cparasitic c=5f
 XCR rs vss cparasitic c=5f

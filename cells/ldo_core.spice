@@ -3,9 +3,9 @@
 .include ldo_shaper.spice
 .include ldo_buffer.spice
 
-.subckt ldo_core vin vss vout vref ib_ea ib_buf bp vgate vwell
-XEA vin vss vout vref vea ib_ea ldo_ea
-XSH vin vss vea vwell ib_ea bp ldo_shaper
+.subckt ldo_core vin vss vout vref ib_ea ib_buf vgate vwell
+XEA vin vss vout vref vea itail ldo_ea
+XSH vin vss vea vwell itail ib_ea ldo_shaper
 XBUF vin vss vea vgate vwell ib_buf ldo_buffer
 XCW1 vea vss cparasitic c=5f
 * vea wire, amplifier to buffer and replicas

@@ -1,23 +1,36 @@
 * ldo_shaper
-.subckt ldo_shaper vin vss vea vwell itail bp
+.subckt ldo_shaper vin vss vea vwell itail ib
+
+* local cap line, kept off the bias core
+XM34 ib ib vss vss sg13_lv_nmos w=2u l=8u ng=1
+* diode for ib_ea, 50 nA
+XM35 pl ib vss vss sg13_lv_nmos w=1u l=8u ng=1
+* 1:2 into the line's diode; DIBL at its high drain lifts it to about 35 nA
+XM36 pl pl vin vin sg13_lv_pmos w=1u l=1u ng=1
+* line diode; L of M30
+XM37 itail pl vin vin sg13_lv_pmos w=1u l=1u ng=1
+* I_BL into the tail reference, as the line
 
 * load replica, 1:50
 XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=1
 * 1/50 of MP, gated by vea; 20 uA at 1 mA
 
 * bias cap
-XM30 itail bp d29 vin sg13_lv_pmos w=300u l=1u ng=30
-* cap about 13 uA at tt, 600 squares against the bias diode's 0.5; gate on the
-* bias mirror line, so the cap does not move with VIN ripple
+XM30 itail pl d29 vin sg13_lv_pmos w=600u l=1u ng=60
+* cap 600 x 30 nA, so about 18 uA at tt; its gate follows VIN, so ripple does not
+* move it. Its 2 pF gate kicks the line as d29 swings, which is why the line
+* is a local one and not the bias core's mirror line.
 
 * current limit
 XM31 nl vea vin vwell sg13_lv_pmos w=0.3u l=0.13u ng=1
 * 1/1000 of MP, 12 uA at 12 mA
-XM32 nl itail vss vss sg13_lv_nmos w=12u l=2u ng=2
-* 0.6x the tail reference: 25 mA into a short at tt, 11 mA at slow_cold
+XM32 nl itail vss vss sg13_lv_nmos w=24u l=2u ng=4
+* 1.2x the tail reference: 11 mA into a short at slow_cold, so that the
+* limit stays clear of the 5 mA load there
 XM33 vin nl vea vss sg13_lv_nmos w=1u l=0.5u ng=1
 * pulls vea up past the limit
 
 XCP1 d29 vss cparasitic c=2f
 XCP2 nl vss cparasitic c=2f
+XCP3 pl vss cparasitic c=2f
 .ends ldo_shaper

@@ -11,10 +11,7 @@
 VS vs 0 DC {vdd} PWL(0 0 10u {vdd})
 RS vs vin 10
 
-XB vin 0 ib_ea ib_buf ib_mlg bp ldo_bias
-
-* shaper cap gate on the mirror line
-XLBP vin bp vin vin sg13_lv_pmos w=300u l=1u ng=30
+XB vin 0 ib_ea ib_buf ib_mlg ldo_bias
 
 * consumer diodes
 VMEA ib_ea nea 0
