@@ -13,11 +13,11 @@ XM37 itail pl vin vin sg13_lv_pmos w=1u l=1u ng=1
 
 * load replica, 1:50
 XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=1
-* 1/50 of MP, gated by vea; 20 uA at 1 mA
+* 1/50 of MP, gated by vea; its share reaches the cap near 2 mA
 
 * bias cap
 XM30 itail pl d29 vin sg13_lv_pmos w=600u l=1u ng=60
-* cap 600 x 30 nA, so about 18 uA at tt; its gate follows VIN, so ripple does not
+* caps the share near 10 uA at tt (tail 17 uA); its gate follows VIN, so ripple does not
 * move it. Its 2 pF gate kicks the line as d29 swings, which is why the line
 * is a local one and not the bias core's mirror line.
 

@@ -1,0 +1,108 @@
+# nostrum-rail
+
+nostrum-rail is an always-on low-dropout regulator for the retention and wake-up domain of an edge inference accelerator, on IHP SG13G2 with lv devices only. It makes 0.8 V from a 1.0 to 1.32 V input, for loads from zero to 5 mA, over -20 to 85 C, into a 1 uF output capacitor with 10 mOhm ESR. The reference comes from the bench through a 100 kOhm source. Its main figure is supply rejection next to switching logic: at least 40 dB from DC to 50 kHz.
+
+The loop has unity feedback, so no divider draws current at light load, and every block is biased from the load. A replica of the pass device, driven from the error amplifier's output rather than from the slow gate, scales the amplifier and buffer currents with the load. The buffer is an adaptively biased differential flipped-voltage follower whose second output, its source node, is the n-well of the pass device: the well is forward-biased at heavy load without a further amplifier (Adorni, Stanzione and Boni, "A 10-mA LDO With 16-nA IQ and Operating From 800-mV Supply", Sections II and III).
+
+```
+            ib_ea                vea                 vgate, vwell
+ ldo_bias ─────────> ldo_ea ──────────> ldo_buffer ───────────────> ldo_pass (MP) ──┬──> VOUT
+    │                ^ ^ ^  inp                ^                                    │
+    │   ldo_shaper ──┘ │ └───────────────────────────────────────────────────────────┤
+    │   tail share     └── VREF (inn)          │ ib_buf                             │
+    │   and limit                              │                                    │
+    ├──────────────────────────────────────────┘                                    │
+    │ ib_mlg                                                                        │
+    └──────────> ldo_mlg (replica of MP at its zero-load ceiling), sinks I_LOW <────┘
+```
+
+The pass device inverts and the buffer follows, so VOUT drives the amplifier's non-inverting input and VREF its inverting one. The loop bench checks the sign of the broken loop's DC gain.
+
+## Ports
+
+| Port | Direction | Range | Meaning |
+|---|---|---|---|
+| VIN | supply | 1.0 to 1.32 V | unregulated input, source of the pass device |
+| VOUT | output | 0.8 V, 0 to 5 mA | regulated output, 1 uF + 10 mOhm off chip, also the feedback sense |
+| VREF | input | 0.8 V | reference, from a 100 kOhm source |
+| VSS | ground | 0 V | substrate and ground |
+
+## Cells
+
+Each block is one hand-written SPICE subcircuit under `cells/`, with the reason for each size beside the device.
+
+| Cell | File | What it is |
+|---|---|---|
+| ldo_bias | `cells/ldo_bias.spice` | weak-inversion beta multiplier on an rhigh resistor, cascoded NMOS mirror, start-up, three PMOS outputs of about 50 nA |
+| ldo_core | `cells/ldo_core.spice` | the amplifier, the shaper and the buffer; the cell that will be drawn |
+| ldo_ea | `cells/ldo_ea.spice` | current-mirror amplifier with cross-coupled PMOS loads and a filtered tail mirror |
+| ldo_shaper | `cells/ldo_shaper.spice` | replica of MP that adds a share of the load to the amplifier tail, capped, and the current limit |
+| ldo_buffer | `cells/ldo_buffer.spice` | the flipped-voltage-follower buffer with its replica, driving the gate and the well of MP |
+| ldo_pass | `cells/ldo_pass.spice` | the pass device, sg13_lv_pmos 300 um by 0.13 um, n-well on vwell |
+| ldo_mlg | `cells/ldo_mlg.spice` | minimum-load generator: a replica of the buffer at its zero-load ceiling and of MP, sinking I_LOW from VOUT |
+| ldo | `cells/ldo.spice` | the top level with estimated wire loads (the kit's Rparasitic and cparasitic) between the cells |
+
+The sizes come from the gm/ID tables that `make tables` builds from the kit's models (`design/`). The plot below shows the pass device's gm/ID against its current density at three source-to-well voltages, from the kit's models at tt and 27 C, made by `python3 design/tables.py plot`.
+
+![pass device gm/ID](doc/img/pass_gmid.png)
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, from one whole run of `signoff run signoff/ldo.toml` (`make test`) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner. The offset row is a 30-sample fixed-seed mismatch run at tt. No figure comes from a model or an extracted layout yet. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv`.
+
+| Row | Limit | Unit | tt | Worst | Where | Status | Source |
+|---|---|---|---|---|---|---|---|
+| psr | ≥ 40 | dB | 47.36 | 44.79 | slow_hot vdd=1.1 | met | schematic |
+| iq | ≤ 2.5 | uA | 0.6203 | 0.6203 | tt | met | schematic |
+| dropout | ≤ 16 | mV | 1.647 | 2.849 | slow_hot | met | schematic |
+| pm | ≥ 45 | deg | 69.29 | 69.29 | tt | met | schematic |
+| undershoot | ≤ 60 | mV | 1.067 | 3.253 | slow_hot | met | schematic |
+| vout_error | ≥ -20 and ≤ 20 | mV |  | 5.364 | tt, 3sigma of 30 samples | met | schematic |
+| startup | ≤ 500 | us | 45.22 | 115.7 | slow_cold | met | schematic |
+| function_tt | ≥ -10 and ≤ 10 | mV | 0.7589 | 0.7589 | tt | met | schematic |
+| function | ≤ 20 | mV | 2.196 | 4.912 | fast_hot | met | schematic |
+| buffer_peaking | ≤ 2.3 | dB | 0.6032 | 0.8312 | slow_cold | met | schematic |
+| bias_startup | ≤ 100 | us | 13.2 | 15.15 | slow_hot | met | schematic |
+| model_agreement | ≤ 3 | dB | | | | pending | |
+| psr_1meg | ≥ 40 | dB | 36.65 | 36.63 | slow_cold vdd=1.1 | missed (stretch) | schematic |
+| iq_1ua | ≤ 1 | uA | 0.6203 | 0.6203 | tt | met (stretch) | schematic |
+| psr_transient | ≥ 40 | dB | 47.92 | 45.24 | slow_hot vdd=1.1 | met (stretch) | schematic |
+| fbb_vsb | reported | mV |  | 527.6 | fast_hot | reported (stretch) | schematic |
+| fbb_diode | reported | nA |  | 912.3 | fast_hot | reported (stretch) | schematic |
+| pm_slow_high_input | ≥ 45 | deg |  | 51.86 | slow_cold vdd=1.32 | met | schematic |
+| inner_pm | ≥ 45 | deg | 67.74 | 61.2 | slow_cold | met | schematic |
+| ea_gain_5ma | ≥ 48 | dB | 46.56 | 44.39 | fast_hot vdd=1.1 | missed | schematic |
+| ea_pole | ≥ 3 | x | 3.644 | 3.644 | tt | met | schematic |
+| alpha | reported | V/V | 0.1924 | 0.3767 | fast_hot vdd=1.1 | reported (stretch) | schematic |
+| current_limit | ≥ 6 and ≤ 25 | mA | 30.02 | 67.29 | fast_hot | missed | schematic |
+| current_limit_settling | ≤ 50 | us | 5.328 | 5.328 | tt | met | schematic |
+| ring_down | ≤ 25 | % | 1.249 | 1.249 | tt | met | schematic |
+
+The rows from psr to bias_startup and model_agreement are the specification's. The specification asks for PSR, dropout, phase margin, undershoot and start-up on the extracted core; the core is not drawn yet, so these stand on the schematic only. The rows below model_agreement up to fbb_diode are stretch or reported rows. The last eight are the project's own, with bounds from the plan: pm_slow_high_input runs slow silicon at 1.32 V, inner_pm opens the buffer's inner loop at the feedback device's gate, and the others read the amplifier's gain, output pole and alpha inside the loop, the current into a short, and the ring-down of the gate and the well after a small load step. What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
+
+## Use
+
+The project needs `signoff`, the sign-off command that is installed on this machine, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every row at every corner; its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+On a fresh machine:
+
+```
+make        # installs the Python requirements, then simulates every bench at tt
+make test   # what CI runs: pytest, the gm/ID tables from the kit, and signoff run on signoff/ldo.toml
+```
+
+`make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. A whole `.ci/run` took 34 s of wall time on 8 cores.
+
+The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | the subcircuits |
+| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures |
+| `benches/blocks/` | block benches run outside signoff |
+| `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`) |
+| `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
+| `tests/` | pytest cases, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
+| `doc/` | the design review table, the failure notes and the plots |
