@@ -13,12 +13,12 @@ XM37 itail pl vin vin sg13_lv_pmos w=1u l=1u ng=1
 
 * load replica, 1:50
 XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=1
-* 1/50 of MP, gated by vea; its share reaches the cap near 2 mA
+* 1/50 of MP, gated by vea; capped by M30 from about 1 mA up
 
 * bias cap
 XM30 itail pl d29 vin sg13_lv_pmos w=600u l=1u ng=60
 * caps the share near 10 uA at tt (tail 17 uA); its gate follows VIN, so ripple does not
-* move it. Its 2 pF gate kicks the line as d29 swings, which is why the line
+* move it. Its large gate kicks the line as d29 swings, which is why the line
 * is a local one and not the bias core's mirror line.
 
 * current limit

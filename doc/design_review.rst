@@ -68,7 +68,7 @@ The plan was reviewed before any circuit was drawn, and again by a second readin
      - The cap device's gate sits on a line referred to VIN.
      - psr and psr_transient rows.
    * - F3
-     - That cap line was first the bias core's own mirror line; the cap device's 2 pF gate kicked the bias when the output came into regulation, and bias_startup read 112 us at slow_cold.
+     - That cap line was first the bias core's own mirror line; the cap device's large gate kicked the bias when the output came into regulation, and bias_startup read 112 us at slow_cold.
      - high
      - A local line in the shaper, fed from ib_ea, carries the cap device.
      - bias_startup row (15 us worst).

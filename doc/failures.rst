@@ -16,7 +16,7 @@ Mismatch put slow_cold near the dead-bias guard.
    With w=2u l=4u PMOS and w=1u l=20u NMOS the output sigma was 4.9%. Doubling W and L of the pair, the outputs and the mirror brought it to 2.5%.
 
 Bias start-up read 112 us at slow_cold.
-   The shaper's cap device hung its 2 pF gate on the bias core's mirror line, and the swing of its source when the output came into regulation kicked the core. The shaper now has a line of its own, fed from ib_ea.
+   The shaper's cap device hung its large gate (300 um by 1 um) on the bias core's mirror line, and the swing of its source when the output came into regulation kicked the core. The shaper now has a line of its own, fed from ib_ea.
 
 Amplifier
 ---------
