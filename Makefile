@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb
 CORNER ?= tt
 
-.PHONY: all install tables plots sim test blocks results clean
+.PHONY: all install tables plots sizing sim test blocks results clean
 
 all: install sim
 
@@ -15,14 +15,18 @@ tables:
 plots: tables
 	$(PYTHON) design/tables.py plot
 
+# pass device and gate pole figures from the tables
+sizing: tables
+	$(PYTHON) design/sizing.py
+
 # every bench at one corner, the rows and figures as signoff prints them
 sim:
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/ldo.toml $$bench --corner $(CORNER) --out build/sim/$$bench | grep -v '^Not a sign-off' || exit 1; \
 	done
 
-# what CI runs: the unit tests, the tables from the kit, then the whole sign-off
-test: tables
+# what CI runs: the tables from the kit, the unit tests, then the whole sign-off
+test: sizing
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ldo.toml
 

@@ -42,7 +42,7 @@ Each block is one hand-written SPICE subcircuit under `cells/`, with the reason 
 | ldo_mlg | `cells/ldo_mlg.spice` | minimum-load generator: a replica of the buffer at its zero-load ceiling and of MP, sinking I_LOW from VOUT |
 | ldo | `cells/ldo.spice` | the top level with estimated wire loads (the kit's Rparasitic and cparasitic) between the cells |
 
-The sizes come from the gm/ID tables that `make tables` builds from the kit's models (`design/`). The plot below shows the pass device's gm/ID against its current density at three source-to-well voltages, from the kit's models at tt and 27 C, made by `python3 design/tables.py plot`.
+The sizes come from the gm/ID tables that `make tables` builds from the kit's models (`design/`); `make sizing` prints the pass device's current at the dropout corner, its g_m/g_ds at 1.1 V and 5 mA, and the gate pole over the loop's unity-gain frequency from those tables. The plot below shows the pass device's gm/ID against its current density at three source-to-well voltages, from the kit's models at tt and 27 C, made by `python3 design/tables.py plot`.
 
 ![pass device gm/ID](doc/img/pass_gmid.png)
 
