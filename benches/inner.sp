@@ -16,7 +16,8 @@ CL cout_top 0 {cout}
 IL vout 0 dc 0
 
 * slow servo in place of the amplifier holds VOUT at VREF; open in .ac
-BSERVO 0 vs i = 1e-6 * (v(vout) - {vref})
+VREFP vref_src 0 {vref}
+BSERVO 0 vs i = 1e-6 * (v(vout) - v(vref_src))
 RSERVO vs 0 1e12
 CSERVO vs 0 1
 BVEA vea 0 v = max(0, min(v(vin), v(vs)))
@@ -35,6 +36,9 @@ foreach il 0 1u 10u 100u 1m 5m
   alter IL dc = $il
   op
   echo "load $il: vea $&v(vea) vgate $&v(vgate) vwell $&v(vwell) A $&v(na)"
+  let vref = v(vref_src)
+  let vbias = v(vin) - v(xbias.rs)
+  wrdata op_$il vout vref vea vin vbias
   ac dec 20 1 1g
   let t = -v(na) / v(fb)
   let t_re = real(t)

@@ -362,13 +362,14 @@ def fbb_figures(folder):
 
 
 def inner_figures(folder):
+    points = checked_points(folder, LOADS)
     margins = []
     for load in LOADS:
         table = read_table(os.path.join(folder, f"inner_{load}"), ["frequency", "t_re", "t_im"])
         # at light load the feedback device is in triode and the loop gain stays
         # below 0 dB, which is stable whatever the phase
         margins.append(phase_margin(table["frequency"], table["t_re"], table["t_im"], below_unity=180.0))
-    return {"inner_pm_min_deg": worst(margins, "min")}
+    return {"ibias_na": least_bias_na(points), "inner_pm_min_deg": worst(margins, "min")}
 
 
 def limit_figures(folder, short_at=20e-6):

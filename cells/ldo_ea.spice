@@ -11,11 +11,13 @@ XRT itail itail_f vss rhigh w=0.5u l=300u b=0
 * about 1 MOhm, no DC current
 XCF itail_f vss cap_cmim w=37u l=37u
 * 2 pF, 2 us keeps the load-tracking bias loop below the main loop
+
 * input pair
 XM1 da inp tail vss sg13_lv_nmos w=40u l=1u ng=4
 * 40 um2, gm/ID 22 at 20 uA
 XM2 db inn tail vss sg13_lv_nmos w=40u l=1u ng=4
 * matches XM1
+
 * loads, diode and cross-coupled
 XM3 da da vin vin sg13_lv_pmos w=14u l=0.25u ng=14
 * 0.2 u/sq with XM3X, short for light da
@@ -25,6 +27,7 @@ XM4 db db vin vin sg13_lv_pmos w=14u l=0.25u ng=14
 * matches XM3
 XM4X db da vin vin sg13_lv_pmos w=13u l=0.25u ng=13
 * matches XM3X
+
 * output mirrors
 XM5 vea da vin vin sg13_lv_pmos w=14u l=0.25u ng=14
 * B = 14/27, gm/ID 22, short drain
@@ -34,17 +37,21 @@ XM7 dn dn vss vss sg13_lv_nmos w=12u l=1u ng=4
 * 0.8 u/sq at 10 uA, L for r_o
 XM8 vea dn vss vss sg13_lv_nmos w=9u l=1u ng=3
 * 3/4 of XM7, centres offset
+
 * wire load
 XCA da vss cparasitic c=3f
 XCB db vss cparasitic c=3f
 XCT tail vss cparasitic c=3f
 XCN dn vss cparasitic c=2f
 XCO vea vss cparasitic c=5f
-* C_EA at vea 0.15 V, tt
-*   XM5 drain            7 fF, plus Miller of Cgd into da
-*   XM8 drain            7 fF
-*   buffer gate 2/0.5    10 fF
-*   replica gates 2x     1.4 fF
-*   wire                 5 fF
-*   sum 30 fF; from R_OA and pole 52 fF
+
+* C_EA at vea, tt; gates from the tables at V_SG 0.45 V
+*   XM5 drain                  7 fF, plus its Miller share into da
+*   XM8 drain                  7 fF
+*   buffer input M15, 4/0.13   4.8 fF
+*   buffer replica M11         1.2 fF
+*   shaper replica M29         7.2 fF
+*   limit replica M31          0.4 fF
+*   wire, here and in the core 10 fF
+*   sum 38 fF
 .ends ldo_ea
