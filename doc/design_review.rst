@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding below names the case that fails, how bad it is, what we changed, and the bench or run that now shows the case. A finding counts as closed only where that run exists and passes. Findings F1 to F6 were met while building the first cut.
+The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding below names the case that fails, how bad it is, what we changed, and the bench or run that now shows the case. A finding counts as closed only where that run exists and passes. Findings F1 to F6 were met while building the first cut. Figures quoted here are from the schematic, from the whole sign-off run behind the README's results table; nothing here comes from a model or an extracted layout.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what went wrong, its cause and the fix. They are in the order we met them.
+Each note gives what went wrong, its cause and the fix. They are in the order we met them. The figures are from schematic simulations of the bench named, as they stood when the failure was met; block figures come from the block benches under ``benches/blocks/``.
 
 Bias
 ----

@@ -70,7 +70,7 @@ Every figure below is from the schematic with estimated wire loads, from one who
 | fbb_vsb | reported | mV |  | 527.6 | fast_hot | reported (stretch) | schematic |
 | fbb_diode | reported | nA |  | 912.3 | fast_hot | reported (stretch) | schematic |
 | pm_slow_high_input | ≥ 45 | deg |  | 51.86 | slow_cold vdd=1.32 | met | schematic |
-| inner_pm | ≥ 45 | deg | 67.74 | 61.2 | slow_cold | met | schematic |
+| inner_pm | ≥ 45 | deg | 67.73 | 61.2 | slow_cold | met | schematic |
 | ea_gain_5ma | ≥ 48 | dB | 46.56 | 44.39 | fast_hot vdd=1.1 | missed | schematic |
 | ea_pole | ≥ 3 | x | 3.644 | 3.644 | tt | met | schematic |
 | alpha | reported | V/V | 0.1924 | 0.3767 | fast_hot vdd=1.1 | reported (stretch) | schematic |
