@@ -11,10 +11,11 @@ CL cout_top 0 {cout}
 IL vout 0 dc 0 pwl(0 0 250u 0 250.1u 4.9m)
 RL vout 0 8k
 
-* copy of the pass device, off, whose junctions follow MP's terminals
-ES ps 0 vin 0 1
-ED pd 0 vout 0 1
-EB pb_src 0 xldo.xbody.well_pass 0 1
+* copy of the pass device, off, with its source at VIN, its drain at 0.8 V and
+* its well swept below VIN: the static source-to-well diode curve
+VPS ps 0 {vdd}
+VPD pd 0 0.8
+VSB ps pb_src 0
 VPB pb_src pb 0
 XPROBE pd ps ps pb sg13_lv_pmos w=300u l=0.13u ng=60
 
@@ -31,8 +32,7 @@ foreach il 0 1u 10u 100u 1m 5m
   let vbias = v(vin) - v(xldo.xbody.xbias.rs)
   wrdata op_$il vout vref vea vin vbias
   let vsb = v(vin) - v(xldo.xbody.well_pass)
-  let diode = i(VPB)
-  wrdata fbb_$il vsb diode
+  wrdata fbb_$il vsb
 end
 
 * start-up into 100 uA, then a step to 5 mA at 250 us
@@ -40,7 +40,12 @@ alter IL dc = 0
 alter RL r = 8k
 tran 0.1u 300u 0 0.5u
 let vsb = v(vin) - v(xldo.xbody.well_pass)
-let diode = i(VPB)
-wrdata fbb_tran vsb diode
+wrdata fbb_tran vsb
+
+* forward current out of the well, against V_SB
+dc VSB 0 0.8 0.01
+let vsb = v(ps) - v(pb)
+let diode = -i(VPB)
+wrdata fbb_diode vsb diode
 .endc
 .end

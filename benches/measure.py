@@ -349,16 +349,27 @@ def ripple_figures(folder):
             "psr_tran_db": worst(rejections, "min")}
 
 
+def diode_at(curve_vsb, curve_current, vsb):
+    """Static diode current at a forward bias, from a swept curve."""
+    order = np.argsort(curve_vsb)
+    curve_vsb, curve_current = curve_vsb[order], curve_current[order]
+    if vsb < curve_vsb[0] or vsb > curve_vsb[-1]:
+        raise MeasureError(f"V_SB {vsb:.3f} V is outside the diode curve")
+    return float(np.interp(vsb, curve_vsb, curve_current))
+
+
 def fbb_figures(folder):
     points = checked_points(folder, LOADS)
-    steady = [read_table(os.path.join(folder, f"fbb_{load}"), ["vsb", "diode"]) for load in LOADS]
-    swing = read_table(os.path.join(folder, "fbb_tran"), ["time", "vsb", "diode"])
-    vsb = [scalar(table, "vsb") for table in steady] + [float(np.max(swing["vsb"]))]
-    diode = [scalar(table, "diode") for table in steady] + [float(np.max(swing["diode"]))]
+    steady = [scalar(read_table(os.path.join(folder, f"fbb_{load}"), ["vsb"]), "vsb") for load in LOADS]
+    swing = read_table(os.path.join(folder, "fbb_tran"), ["time", "vsb"])
+    curve = read_table(os.path.join(folder, "fbb_diode"), ["vsb", "diode"])
+    # the diode current is taken from the static curve, so the well's
+    # charging current in the transients is not counted as diode current
+    vsb = worst(steady + [float(np.max(swing["vsb"]))], "max")
     return {"ibias_na": least_bias_na(points),
-            "vsb_5ma_mv": vsb[LOADS.index("5m")] * 1e3,
-            "vsb_mv": worst(vsb, "max") * 1e3,
-            "diode_na": worst(diode, "max") * 1e9}
+            "vsb_5ma_mv": steady[LOADS.index("5m")] * 1e3,
+            "vsb_mv": vsb * 1e3,
+            "diode_na": diode_at(curve["vsb"], curve["diode"], max(vsb, 0.0)) * 1e9}
 
 
 def inner_figures(folder):

@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, and again by a second readin
      - At fast_hot an unlimited pass device sources tens of milliamps at start-up or in a load step, and the n-well forward bias reaches about 0.8 V.
      - medium
      - Current limit through a second replica that pulls vea up. It follows the PTAT bias, so it spreads from 12.5 mA (slow_cold) to 67 mA (fast_hot) into a short, above the plan's 12 mA; that row stands in the pending list.
-     - fbb rows over the DC loads, the start-up and a load step (0.53 V and 0.91 uA at fast_hot); ``limit`` bench (current into a short and its settling).
+     - fbb rows over the DC loads, the start-up and a load step (0.53 V and 1.3 uA at fast_hot); ``limit`` bench (current into a short and its settling).
    * - S1
      - Phase margin of slow silicon is checked only at 1.0 V, where MP is in triode; at 1.32 V it is saturated and the loop is faster.
      - medium

@@ -69,5 +69,8 @@ A comparison in a ``let`` wrote a file.
 Vectors vanished between analyses.
    A vector made with ``let`` belongs to the plot of the analysis before it and is gone after the next one. Each deck writes its data with ``wrdata`` straight after its analysis.
 
+The first diode figure had the wrong sign and counted charging current.
+   The bench read the bulk current of a copy of the pass device whose well followed MP's, so in the transients it measured the copy's junction capacitance charging, and it took the reverse direction as positive. The diode current now comes from the copy's static curve against V_SB, read at the largest V_SB of the run, with forward current positive.
+
 ngspice gate capacitance about 3.7 times too small.
    The ``cgg`` operating-point value leaves out the overlap capacitance; the tables use ``cgg + cgsol + cgdol``, checked against an AC measurement.

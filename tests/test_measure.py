@@ -296,3 +296,12 @@ def test_overshoot_of_second_order_step():
 def test_overshoot_of_a_still_node_is_zero():
     time = np.linspace(0, 1e-3, 1001)
     assert measure.overshoot_pct(time, np.full(1001, 1.2) + 1e-5 * (time > 5e-4), 1e-4) == 0.0
+
+
+def test_diode_current_from_its_curve():
+    vsb = np.linspace(0, 0.8, 81)
+    current = 1e-15 * np.exp(vsb / 0.03)
+    assert measure.diode_at(vsb, current, 0.5) == pytest.approx(1e-15 * math.exp(0.5 / 0.03), rel=0.05)
+    assert measure.diode_at(vsb[::-1], current[::-1], 0.5) == pytest.approx(measure.diode_at(vsb, current, 0.5))
+    with pytest.raises(MeasureError):
+        measure.diode_at(vsb, current, 0.9)

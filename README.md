@@ -68,7 +68,7 @@ Every figure below is from the schematic with estimated wire loads, from one who
 | iq_1ua | ≤ 1 | uA | 0.6203 | 0.6203 | tt | met (stretch) | schematic |
 | psr_transient | ≥ 40 | dB | 47.92 | 45.24 | slow_hot vdd=1.1 | met (stretch) | schematic |
 | fbb_vsb | reported | mV |  | 527.6 | fast_hot | reported (stretch) | schematic |
-| fbb_diode | reported | nA |  | 912.3 | fast_hot | reported (stretch) | schematic |
+| fbb_diode | reported | nA |  | 1307 | fast_hot | reported (stretch) | schematic |
 | pm_slow_high_input | ≥ 45 | deg |  | 51.86 | slow_cold vdd=1.32 | met | schematic |
 | inner_pm | ≥ 45 | deg | 67.73 | 61.2 | slow_cold | met | schematic |
 | ea_gain_5ma | ≥ 48 | dB | 46.56 | 44.39 | fast_hot vdd=1.1 | missed | schematic |
