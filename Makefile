@@ -5,6 +5,7 @@ CORNER ?= tt
 .PHONY: all install tables plots sizing sim test blocks results clean
 
 all: install sim
+	@$(PYTHON) doc/results.py build/sim/*/spec/values.csv
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -1,4 +1,4 @@
-"""Print the README's results table from a whole sign-off run's values.csv."""
+"""Print the README's results table from the values.csv files of sign-off runs."""
 
 import csv
 import sys
@@ -28,11 +28,12 @@ def is_met(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def main(values_path):
+def main(paths):
     values = {}
-    with open(values_path) as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], []).append(record)
+    for path in paths:
+        with open(path) as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], []).append(record)
     pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
                if line.strip() and not line.startswith("#")}
 
@@ -67,4 +68,6 @@ def main(values_path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) < 2:
+        sys.exit("usage: results.py VALUES.csv [VALUES.csv ...]")
+    main(sys.argv[1:])
