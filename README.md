@@ -91,7 +91,7 @@ make        # installs the Python requirements, then simulates every bench at tt
 make test   # what CI runs: pytest, the gm/ID tables from the kit, and signoff run on signoff/ldo.toml
 ```
 
-`make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. A whole `.ci/run` took 34 s of wall time on 8 cores.
+`make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. A whole `.ci/run` took 51 s of wall time on 8 cores, in a fresh clone with an empty HOME.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
