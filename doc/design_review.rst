@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was drawn, and again by a second readin
    * - R5
      - PSR counted on 0.3 to 0.4 of the input ripple reaching the gate; with a symmetric amplifier that share is near zero and PSR had 1 dB of margin.
      - high
-     - Alpha is measured and counted only as margin. The amplifier's tail cap is referred to VIN, so input ripple does not move the tail (F4). The plan's 48 dB amplifier gain is not reached (44.4 to 48.1 dB at 1.1 V), and stands in the pending list.
+     - Alpha is measured and counted only as margin. The amplifier's tail cap is referred to VIN, so input ripple does not move the tail (F2). The plan's 48 dB amplifier gain is not reached (44.4 to 48.1 dB at 1.1 V), and stands in the pending list.
      - psr row at every corner (44.8 dB worst); ``ea_gain_5ma`` and ``alpha`` rows from the loop bench.
    * - R6
      - A settling test against its own final value passes a dead bias or a latched output, and an ideal sink drives VOUT below ground at power-up.
