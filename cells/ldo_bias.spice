@@ -2,39 +2,39 @@
 .subckt ldo_bias vin vss ib_ea ib_buf ib_mlg
 
 * PTAT pair, n Ut ln(K) across XR
-* unit diode, 100 nA/sq, gm/ID 24, area for matching
 XM1 vp vp vin vin sg13_lv_pmos w=4u l=8u
-* K = 8 unit fingers, own n-well on rs
+* unit diode, 100 nA/sq, gm/ID 24, area for matching
 XM2 vc vp rs rs sg13_lv_pmos w=32u l=8u ng=8
-* 1.55 MOhm (weff 0.42u), 76 mV at 49 nA
+* K = 8 unit fingers, own n-well on rs
 XR vin rs vss rhigh w=0.5u l=46.8u b=9
+* 1.55 MOhm (weff 0.42u), 76 mV at 49 nA
 
 * cascoded NMOS mirror
-* 1 uA/sq, gm/ID 18, Vgs above 4 Ut hot
 XM3 na vn vss vss sg13_lv_nmos w=2u l=40u
-* matched to XM3
+* 1 uA/sq, gm/ID 18, Vgs above 4 Ut hot
 XM4 vn vn vss vss sg13_lv_nmos w=2u l=40u
-* 100 nA/sq, holds XM3 drain at vn
+* matched to XM3
 XM3C vp vc na vss sg13_lv_nmos w=4u l=8u
-* matched to XM3C
+* 100 nA/sq, holds XM3 drain at vn
 XM4C vc vc vn vss sg13_lv_nmos w=4u l=8u
+* matched to XM3C
 
 * output mirrors
-* unit copy of XM1, 0.1 V saturation
 XM5 ib_ea vp vin vin sg13_lv_pmos w=4u l=8u
-* unit copy of XM1
+* unit copy of XM1, 0.1 V saturation
 XM6 ib_buf vp vin vin sg13_lv_pmos w=4u l=8u
 * unit copy of XM1
 XM7 ib_mlg vp vin vin sg13_lv_pmos w=4u l=8u
+* unit copy of XM1
 
 * start-up
-* quarter copy, pulls x high
 XM8 x vp vin vin sg13_lv_pmos w=0.5u l=4u
-* Start-up relies on XM9 leaking more than XM8 with vp at vin.
-* gate on source, leak 0.06 nA tt, 1.6 nA ff hot
+* quarter copy, pulls x high once the bias runs
 XM9 x vss vss vss sg13_lv_nmos w=0.5u l=10u
-* kick into the diode stack, microamps
+* gate on source, leak 0.06 nA tt, 1.6 nA ff hot; with vp at vin it
+* out-leaks XM8 and pulls x low, which starts the core
 XM10 vc x vin vin sg13_lv_pmos w=0.5u l=1u
+* kick into the diode stack, microamps
 
 * wire load
 XCP vp vss cparasitic c=5f
