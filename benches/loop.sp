@@ -35,13 +35,15 @@ foreach il 0 1u 10u 100u 1m 5m
   wrdata loop_$il t_re t_im h_buf h_ea
 
   * supply to amplifier output, both inputs held
-  alter VINJ ac = 0
-  alter VIN ac = 1
-  ac dec 10 0.01 1k
-  let alpha = real(v(xldo.xcore.vea))
-  wrdata alpha_$il alpha
-  alter VINJ ac = 1
-  alter VIN ac = 0
+  if $il = 5m
+    alter VINJ ac = 0
+    alter VIN ac = 1
+    ac dec 10 0.01 1k
+    let alpha = real(v(xldo.xcore.vea))
+    wrdata alpha_$il alpha
+    alter VINJ ac = 1
+    alter VIN ac = 0
+  end
 end
 .endc
 .end

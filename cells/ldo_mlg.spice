@@ -25,7 +25,7 @@ XM20 nm ng vin nx sg13_lv_pmos w=30u l=0.13u ng=6
 XM25 nm nm vss vss sg13_lv_nmos w=1u l=4u ng=1
 * diode, long L against DIBL at sub-nA
 XM26 vout nm vss vss sg13_lv_nmos w=15u l=4u ng=15
-* I_LOW, 3.5x MP at its ceiling with this V_SD
+* I_LOW 140 nA at tt, about 4x MP at its ceiling with this V_SD
 
 XCP1 ng vss cparasitic c=2f
 XCP2 nm vss cparasitic c=5f

@@ -5,7 +5,7 @@
 XM34 ib ib vss vss sg13_lv_nmos w=2u l=8u ng=1
 * diode for ib_ea, 50 nA
 XM35 pl ib vss vss sg13_lv_nmos w=1u l=8u ng=1
-* 1:2 into the line's diode; DIBL at its high drain lifts it to about 35 nA
+* 1:2 into the line's diode; DIBL at its high drain lifts it to about 30 nA
 XM36 pl pl vin vin sg13_lv_pmos w=1u l=1u ng=1
 * line diode; L of M30
 XM37 itail pl vin vin sg13_lv_pmos w=1u l=1u ng=1
