@@ -26,10 +26,10 @@ XM19 na ib vss vss sg13_lv_nmos w=2u l=2u ng=2
 * 20 nA floor
 
 * follower pair on X
-XM15 na vea vwell vwell sg13_lv_pmos w=4u l=0.13u ng=1
+XM15 na vea vwell vwell sg13_lv_pmos w=4u l=0.13u ng=4
 * input, matched to M16
-XM16 vgate vgate vwell vwell sg13_lv_pmos w=4u l=0.13u ng=1
-* output diode, L of MP so the leakage ratio holds at zero load
+XM16 vgate vgate vwell vwell sg13_lv_pmos w=4u l=0.13u ng=4
+* output diode, fingers of MP so the leakage ratio holds at zero load
 
 * feedback device
 XM17 vwell fb vin vin sg13_lv_pmos w=1u l=0.5u ng=1

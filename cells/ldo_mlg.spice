@@ -8,17 +8,17 @@ XM19 na ib vss vss sg13_lv_nmos w=2u l=2u ng=2
 * 20 nA, as the main buffer
 
 * follower replica, input at VIN
-XM21 na vin nx nx sg13_lv_pmos w=4u l=0.13u ng=1
+XM21 na vin nx nx sg13_lv_pmos w=4u l=0.13u ng=4
 * copy of M15
 XM23 nx na vin vin sg13_lv_pmos w=1u l=0.5u ng=1
 * copy of M17
-XM22 ng ng nx nx sg13_lv_pmos w=4u l=0.13u ng=1
+XM22 ng ng nx nx sg13_lv_pmos w=4u l=0.13u ng=4
 * copy of M16
 XM24 ng vss vss vss sg13_lv_nmos w=1u l=1u ng=1
 * copy of M14 at zero load; its leakage sets ng
 
 * scaled pass replica
-XM20 nm ng vin nx sg13_lv_pmos w=30u l=0.13u ng=6
+XM20 nm ng vin nx sg13_lv_pmos w=30u l=0.13u ng=30
 * 1/10 of MP at the gate ceiling
 
 * output mirror, 1.5 x 10

@@ -12,7 +12,7 @@ XM37 itail pl vin vin sg13_lv_pmos w=1u l=1u ng=1
 * I_BL into the tail reference, as the line
 
 * load replica, 1:50
-XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=1
+XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=6
 * 1/50 of MP, gated by vea; capped by M30 from about 1 mA up
 
 * bias cap
