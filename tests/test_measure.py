@@ -305,3 +305,39 @@ def test_diode_current_from_its_curve():
     assert measure.diode_at(vsb[::-1], current[::-1], 0.5) == pytest.approx(measure.diode_at(vsb, current, 0.5))
     with pytest.raises(MeasureError):
         measure.diode_at(vsb, current, 0.9)
+
+
+# open reference
+
+def write_open_case(folder, outputs, drop=12e-6, vbias=0.075):
+    write_point(folder, "1m", GOOD)
+    write_table(os.path.join(folder, "pin"), {"vin": [1.2], "ref_drop": [drop]})
+    for load, vout in zip(["0", "1m"], outputs):
+        write_table(os.path.join(folder, f"open_{load}"), {"vin": [1.2], "vout_open": [vout], "vpin": [0.01],
+                                                            "vbias": [vbias]})
+
+
+@pytest.mark.parametrize("outputs", [(0.9, 0.3), (0.3, 0.9)])
+def test_open_reference_takes_the_higher_output(tmp_path, outputs):
+    write_open_case(tmp_path, outputs)
+    figures = measure.refopen_figures(str(tmp_path))
+    assert figures["vout_open_v"] == pytest.approx(0.9)
+    assert figures["ref_drop_uv"] == pytest.approx(12.0)
+
+
+def test_open_reference_drop_keeps_its_sign(tmp_path):
+    write_open_case(tmp_path, (0.1, 0.1), drop=-5e-6)
+    assert measure.refopen_figures(str(tmp_path))["ref_drop_uv"] == pytest.approx(-5.0)
+
+
+def test_open_reference_with_a_dead_bias_fails(tmp_path):
+    write_open_case(tmp_path, (0.1, 0.1), vbias=0.0)
+    with pytest.raises(MeasureError, match="bias"):
+        measure.refopen_figures(str(tmp_path))
+
+
+def test_open_reference_without_its_table_fails(tmp_path):
+    write_open_case(tmp_path, (0.1, 0.1))
+    os.remove(os.path.join(tmp_path, "open_1m"))
+    with pytest.raises(MeasureError, match="missing"):
+        measure.refopen_figures(str(tmp_path))
