@@ -38,7 +38,4 @@ XM17 vwell fb vin vin sg13_lv_pmos w=1u l=0.5u ng=1
 * inner loop compensation
 XCX vin vwell cap_cmim w=50u l=50u
 * 3.7 pF across the well, swamps the gate-to-well coupling of MP and the replicas
-
-XCP1 na vss cparasitic c=2f
-XCP2 nrep vss cparasitic c=2f
 .ends ldo_buffer_open

@@ -7,6 +7,4 @@
 XEA vin vss vout vref vea itail ldo_ea
 XSH vin vss vea vwell itail ib_ea ldo_shaper
 XBUF vin vss vea vgate vwell ib_buf ldo_buffer
-XCW1 vea vss cparasitic c=5f
-* vea wire, amplifier to buffer and replicas
 .ends ldo_core

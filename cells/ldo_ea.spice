@@ -38,13 +38,6 @@ XM7 dn dn vss vss sg13_lv_nmos w=12u l=1u ng=4
 XM8 vea dn vss vss sg13_lv_nmos w=9u l=1u ng=3
 * 3/4 of XM7, centres offset
 
-* wire load
-XCA da vss cparasitic c=3f
-XCB db vss cparasitic c=3f
-XCT tail vss cparasitic c=3f
-XCN dn vss cparasitic c=2f
-XCO vea vss cparasitic c=5f
-
 * C_EA at vea, tt; gates from the tables at V_SG 0.45 V
 *   XM5 drain                  7 fF, plus its Miller share into da
 *   XM8 drain                  7 fF

@@ -29,8 +29,4 @@ XM32 nl itail vss vss sg13_lv_nmos w=24u l=2u ng=4
 * limit stays clear of the 5 mA load there
 XM33 vin nl vea vss sg13_lv_nmos w=1u l=0.5u ng=1
 * pulls vea up past the limit
-
-XCP1 d29 vss cparasitic c=2f
-XCP2 nl vss cparasitic c=2f
-XCP3 pl vss cparasitic c=2f
 .ends ldo_shaper
