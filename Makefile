@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit ringdown
 CORNER ?= tt
 
-.PHONY: all install tables plots sizing sim test blocks results clean
+.PHONY: all install tables plots sizing layout sim test blocks results clean
 
 all: install sim
 	@$(PYTHON) doc/results.py build/sim/*/spec/values.csv
@@ -20,6 +20,10 @@ plots: tables
 sizing: tables
 	$(PYTHON) design/sizing.py
 
+# the core's GDS and its picture
+layout:
+	$(PYTHON) layout/ldo_core.py build/layout/ldo_core.gds
+
 # every bench at one corner, the rows and figures as signoff prints them
 sim:
 	@for bench in $(BENCHES); do \
@@ -27,8 +31,9 @@ sim:
 	done
 
 # what CI runs: the tables from the kit, the unit tests, then the whole sign-off
-test: sizing
+test: sizing layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ldo_core.toml
 	signoff run signoff/ldo.toml
 
 # block benches outside signoff, typical corner
