@@ -489,22 +489,26 @@ def build(path):
         widths = [b[3] for b in row_boxes if b[2] >= y0 - 1e-6 and b[4] <= y1 + 1e-6]
         draw.rect("nwell", -0.6, y0, max(widths) + 0.6, y1)
 
-    # remote pins: filter resistor and capacitors to the right of the array
+    # filter resistor beside the narrow rows, capacitors right of the array
     remote = []
-    x_cap = array_width + 8.0
-    filter_cap = CAPACITORS["XCF"]
-    top_tab, bottom_tab = cmim(draw, x_cap, 6.0, *filter_cap[2:])
-    remote += [(filter_cap[0], top_tab, "m5"), (filter_cap[1], bottom_tab, "m5")]
-    well_cap = CAPACITORS["XCX"]
-    top_tab, bottom_tab = cmim(draw, x_cap, 6.0 + filter_cap[3] + 8.0, *well_cap[2:])
-    remote += [(well_cap[0], top_tab, "m5"), (well_cap[1], bottom_tab, "m5")]
+    line_box = row_boxes[0]
+    res_x = max(box[3] for box in row_boxes[1:]) + 6.0
+    res_y = line_box[4] + 4.0
     res_a, res_b, width, length, segments = RESISTORS["XRT"]
-    ends = rhigh(draw, x_cap + filter_cap[2] + 6.0, 20.0, width, length, segments)
+    ends = rhigh(draw, res_x, res_y, width, length, segments)
 
     # second end lowered, so that the two Metal4 lines stay apart
     ex, ey = ends[1]
     draw.rect("m1", ex - 0.2, ey - 1.8, ex + 0.2, ey)
     remote += [(res_a, ends[0], "m1"), (res_b, (ex, ey - 1.6), "m1")]
+
+    x_cap = max(array_width, res_x + segments * (width + 2.0)) + 6.0
+    filter_cap = CAPACITORS["XCF"]
+    top_tab, bottom_tab = cmim(draw, x_cap, 1.0, *filter_cap[2:])
+    remote += [(filter_cap[0], top_tab, "m5"), (filter_cap[1], bottom_tab, "m5")]
+    well_cap = CAPACITORS["XCX"]
+    top_tab, bottom_tab = cmim(draw, x_cap, 1.0 + filter_cap[3] + 8.0, *well_cap[2:])
+    remote += [(well_cap[0], top_tab, "m5"), (well_cap[1], bottom_tab, "m5")]
 
     # trunks in Metal3, one column a net
     columns = {}
@@ -520,7 +524,7 @@ def build(path):
         for k in range(-400, 400):
             column = round(want / TRUNK_PITCH) + k
             cx = column * TRUNK_PITCH
-            if cx < -20 or cx > array_width + 4.0:
+            if cx < -20 or cx > res_x - 2.0:
                 continue
             if all(y1 + 0.5 < a or y0 - 0.5 > b for a, b in columns.get(column, [])):
                 if best is None or abs(cx - want) < abs(best * TRUNK_PITCH - want):
