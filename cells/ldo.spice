@@ -22,4 +22,6 @@ XCWL well_pass vss cparasitic c=15f
 XRD drain vout Rparasitic r=0.05
 * drain bus to pad
 XCS sense vss cparasitic c=10f
+XCWC well_core vss cparasitic c=30f
+* core n-well to substrate, not extracted: 160 um2 and 51 um of edge
 .ends ldo_body

@@ -45,6 +45,6 @@ XM8 vea dn vss vss sg13_lv_nmos w=9u l=1u ng=3
 *   buffer replica M11         1.2 fF
 *   shaper replica M29         7.2 fF
 *   limit replica M31          0.4 fF
-*   wire, here and in the core 10 fF
-*   sum 38 fF
+*   wire, extracted core       13 fF
+*   sum 41 fF
 .ends ldo_ea

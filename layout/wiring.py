@@ -17,7 +17,7 @@ def wiring(path):
     total = defaultdict(float)
     for line in open(path):
         fields = line.split()
-        if len(fields) >= 4 and fields[0].lower().startswith("cw"):
+        if len(fields) >= 4 and fields[0][0].lower() == "c":
             value = farads(fields[3])
             total[fields[1]] += value
             total[fields[2]] += value
