@@ -20,7 +20,7 @@ plots: tables
 sizing: tables
 	$(PYTHON) design/sizing.py
 
-# the core's GDS and its picture
+# the core's GDS
 layout:
 	$(PYTHON) layout/ldo_core.py build/layout/ldo_core.gds
 

@@ -152,20 +152,18 @@ def chain(fingers, start):
     return nets
 
 
-# pairs of fingers share a drain; units of a and b in the order ABBA
+# pairs of fingers share a drain: ABBA for equal counts, else the fewer spread evenly
 def abba(units_a, units_b):
-    order, ia, ib = [], 0, 0
-    pattern = "ABBA"
-    k = 0
-    while ia < len(units_a) or ib < len(units_b):
-        want = pattern[k % 4]
-        k += 1
-        if (want == "A" and ia < len(units_a)) or ib >= len(units_b):
-            order.append(units_a[ia])
-            ia += 1
-        else:
-            order.append(units_b[ib])
-            ib += 1
+    if len(units_a) == len(units_b):
+        order = []
+        for k in range(len(units_a)):
+            order += [units_a[k], units_b[k]] if k % 2 == 0 else [units_b[k], units_a[k]]
+    else:
+        few, many = sorted((units_a, units_b), key=len)
+        total = len(few) + len(many)
+        slots = {round((k + 0.5) * total / len(few) - 0.5) for k in range(len(few))}
+        few_left, many_left = list(few), list(many)
+        order = [few_left.pop(0) if k in slots else many_left.pop(0) for k in range(total)]
     return [name for unit in order for name in unit]
 
 
@@ -179,6 +177,19 @@ def units(*names):
     pairs = [fingers[k:k + 2] for k in range(0, len(fingers) - 1, 2)]
     half = fingers[-1:] if len(fingers) % 2 else []
     return pairs, half
+
+
+def centroid(side_a, side_b, rail):
+    """Drain pairs of two sides in ABBA, odd fingers at the ends; returns fingers and first diffusion."""
+    units_a, half_a = units(*side_a)
+    units_b, half_b = units(*side_b)
+    fingers = turn_units(half_a + abba(units_a, units_b) + half_b, len(half_a))
+    return fingers, DEV[half_a[0]]["d"] if half_a else rail
+
+
+def single(name):
+    dev = DEV[name]
+    return Island([name] * dev["fingers"], dev["d"])
 
 
 def turn_units(fingers, start):
@@ -262,14 +273,14 @@ class Island:
 class Row:
     """Islands side by side with tracks below for diffusions and above for gates."""
 
-    def __init__(self, name, islands, tap, matched=False, gap=ISLAND_GAP):
-        self.name, self.islands, self.tap, self.matched, self.gap = name, islands, tap, matched, gap
+    def __init__(self, name, islands, tap):
+        self.name, self.islands, self.tap = name, islands, tap
 
     def layout_islands(self):
         # end dummies: shared where the end diffusion is the rail, else an island of their own
         placed = []
         for island in self.islands:
-            if not (self.matched and island.rail):
+            if not island.rail:
                 placed.append((island, ()))
                 continue
             rail = island.rail
@@ -371,49 +382,41 @@ def build(path):
     cell = lib.new_cell("ldo_core")
     draw = Drawing(cell)
 
-    # input pair and loads in common centroid
-    pair_a, _ = units("XM1")
-    pair_b, _ = units("XM2")
-    pair = abba(pair_a, pair_b)
-    da_units, da_half = units("XM3", "XM3X")
-    db_units, db_half = units("XM4", "XM4X")
-    quad = da_half + abba(da_units, db_units) + db_half
-    quad = turn_units(quad, len(da_half))
-    quad_start = "da" if da_half else "vin"
+    # matched groups in common centroid, interdigitated mirrors
+    pair = centroid(["XM1"], ["XM2"], "tail")
+    quad = centroid(["XM3", "XM3X"], ["XM4", "XM4X"], "vin")
+    mirror_p = centroid(["XM5"], ["XM6"], "vin")
+    mirror_n = centroid(["XM8"], ["XM7"], "vss")
+    follower = centroid(["XM15"], ["XM16"], "vwell")
+    tail_mirror = centroid(["XMR"], ["XMT"], "vss")
+    floor = centroid(["XM18"], ["XM19"], "vss")
+    line = centroid(["XM36"], ["XM37"], "vin")
 
-    # output mirrors interdigitated
-    m5_units, m5_half = units("XM5")
-    m6_units, m6_half = units("XM6")
-    mirror_p = m5_half + abba(m5_units, m6_units) + m6_half
-    m7_units, m7_half = units("XM7")
-    m8_units, m8_half = units("XM8")
-    mirror_n = m8_half + abba(m7_units, m8_units) + m7_half
-
-    # replicas of MP and the follower pair
-    replicas = ["XM11"] + ["XM29"] * DEV["XM29"]["fingers"]
-    f15, _ = units("XM15")
-    f16, _ = units("XM16")
-    follower = abba(f15, f16)
-    buffer_mirror = ["XM13"] + ["XM12"] * DEV["XM12"]["fingers"]
-    tail_mirror = ["XMT"] + ["XMR"] * DEV["XMR"]["fingers"] + ["XMT"] * (DEV["XMT"]["fingers"] - 1)
-    floor = ["XM18", "XM19", "XM19"] + ["XM18"] * (DEV["XM18"]["fingers"] - 1)
+    # replicas of MP in its finger width and orientation
+    replicas = Island(["XM11"] * DEV["XM11"]["fingers"] + ["XM29"] * DEV["XM29"]["fingers"], "nrep", dummies="vin")
+    buffer_mirror = Island(["XM13"] * DEV["XM13"]["fingers"] + ["XM12"] * DEV["XM12"]["fingers"], "na", dummies="vss")
 
     rows = [
-        Row("line", [Island(["XM30"] * DEV["XM30"]["fingers"], "itail"),
-                     Island(["XM36", "XM37"], "pl", dummies="vin")], "ntap_vin", matched=True),
-        Row("shaper", [Island(["XM34"], "ib_ea"), Island(["XM35"], "vss"),
-                       Island(["XM32"] * DEV["XM32"]["fingers"], "vss"),
-                       Island(tail_mirror, "tail", dummies="vss")], "ptap", matched=True),
-        Row("pair", [Island(pair, "tail", dummies="vss")], "ptap", matched=True),
-        Row("loads", [Island(quad, quad_start, dummies="vin")], "ntap_vin", matched=True),
-        Row("mirrors", [Island(mirror_p, m5_half and "vea" or "vin", dummies="vin"), Island(["XM17"], "vwell")],
-            "ntap_vin", matched=True),
-        Row("replicas", [Island(["XM31"], "nl"), Island(replicas, "nrep", dummies="vin"),
-                         Island(follower, "vwell", dummies="vwell")], "ntap_vwell", matched=True),
-        Row("sinks", [Island(["XM33"], "vea"), Island(mirror_n, m8_half and "vea" or "vss", dummies="vss"),
-                      Island(buffer_mirror, "na", dummies="vss"), Island(["XM14"], "vgate"),
-                      Island(floor, "ib_buf", dummies="vss")], "ptap", matched=True),
+        Row("line", [single("XM30"), Island(*line, dummies="vin")], "ntap_vin"),
+        Row("shaper", [single("XM34"), single("XM35"), single("XM32"),
+                       Island(*tail_mirror, dummies="vss")], "ptap"),
+        Row("pair", [Island(*pair, dummies="vss")], "ptap"),
+        Row("loads", [Island(*quad, dummies="vin")], "ntap_vin"),
+        Row("mirrors", [Island(*mirror_p, dummies="vin"), single("XM17")], "ntap_vin"),
+        Row("replicas", [single("XM31"), replicas, Island(*follower, dummies="vwell")], "ntap_vwell"),
+        Row("sinks", [single("XM33"), Island(*mirror_n, dummies="vss"), buffer_mirror, single("XM14"),
+                      Island(*floor, dummies="vss")], "ptap"),
     ]
+
+    # every finger of the table placed once
+    placed = {}
+    for row in rows:
+        for island in row.islands:
+            for name in island.fingers:
+                placed[name] = placed.get(name, 0) + 1
+    for name, dev in DEV.items():
+        if not name.startswith("DUMMY") and placed.get(name, 0) != dev["fingers"]:
+            raise ValueError(f"{name}: {placed.get(name, 0)} fingers placed, {dev['fingers']} in the table")
 
     # place rows bottom up: tap, diffusion tracks, devices, gate tracks
     tracks = {}
