@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 
 # devices: type, drain gate source bulk, fingers, finger width and length (um)
+# Every gate runs vertically, the orientation planned for MP's fingers.
 DEVICES = """
 XMR   n  itail   itail    vss    vss    2   10    2
 XMT   n  tail    itail_f  vss    vss    3   10    2
@@ -138,11 +139,8 @@ class Pin:
 def chain(fingers, start):
     nets = [start]
     for name in fingers:
-        dev = DEV[name] if name in DEV else None
+        dev = DEV[name]
         left = nets[-1]
-        if dev is None:
-            nets.append(left)
-            continue
         if left == dev["s"]:
             nets.append(dev["d"])
         elif left == dev["d"]:
@@ -327,7 +325,7 @@ def rhigh(draw, x0, y0, width, length, segments):
             draw.rect(layer, x - 0.18, y0, x + width + 0.18, y0 + seg)
         draw.rect("poly", x, y0 - 0.43, x + width, y0 + seg + 0.43)
         for base, sign in ((y0, -1), (y0 + seg, 1)):
-            inner, outer = base, base + sign * 0.61
+            outer = base + sign * 0.61
             far = base - sign * 0.18
             for layer in ("psd", "nsd", "extb"):
                 draw.rect(layer, x - 0.18, far, x + width + 0.18, outer)
@@ -409,14 +407,14 @@ def build(path):
     ]
 
     # every finger of the table placed once
-    placed = {}
+    count = {}
     for row in rows:
         for island in row.islands:
             for name in island.fingers:
-                placed[name] = placed.get(name, 0) + 1
+                count[name] = count.get(name, 0) + 1
     for name, dev in DEV.items():
-        if not name.startswith("DUMMY") and placed.get(name, 0) != dev["fingers"]:
-            raise ValueError(f"{name}: {placed.get(name, 0)} fingers placed, {dev['fingers']} in the table")
+        if count.get(name, 0) != dev["fingers"]:
+            raise ValueError(f"{name}: {count.get(name, 0)} fingers placed, {dev['fingers']} in the table")
 
     # place rows bottom up: tap, diffusion tracks, devices, gate tracks
     tracks = {}
@@ -453,20 +451,15 @@ def build(path):
             level[("above", net)] = gate_y0 + k * TRACK_PITCH
 
         # stubs in Metal1 to the tracks
+        spans = {}
         for pin in pins:
             ty = level[(pin.side, pin.net)]
             draw.rect("m1", pin.x - CONT / 2, min(pin.y, ty), pin.x + CONT / 2, max(pin.y, ty))
             draw.box("m1", pin.x, ty, VIA + 0.02, VIA + 0.1)
             draw.box("via1", pin.x, ty, VIA, VIA)
-            tracks.setdefault(pin.net, []).append([ty, pin.x, pin.x])
-        merged = {}
-        for net, entries in tracks.items():
-            for entry in entries:
-                merged.setdefault((net, entry[0]), []).append(entry)
-        for (net, ty), entries in merged.items():
-            lo = min(e[1] for e in entries)
-            hi = max(e[2] for e in entries)
-            tracks[net] = [e for e in tracks[net] if e[0] != ty] + [[ty, lo, hi]]
+            spans.setdefault((pin.net, ty), []).append(pin.x)
+        for (net, ty), xs in spans.items():
+            tracks.setdefault(net, []).append([ty, min(xs), max(xs)])
 
         # ties along the row
         rail = {"ptap": "vss", "ntap_vin": "vin", "ntap_vwell": "vwell"}[row.tap]
@@ -483,7 +476,6 @@ def build(path):
         y = top_y + (3.0 if row.tap != rows[min(rows.index(row) + 1, len(rows) - 1)].tap else 0.8)
 
     array_width = max(b[3] for b in row_boxes)
-    array_top = y
 
     # n-wells
     for key, spans, _ in wells:
