@@ -19,6 +19,4 @@ XMR4 nr2 nr2 vss vss sg13_lv_nmos w=2u l=8u ng=1
 XMREF vref nr2 vss vss sg13_lv_nmos w=0.15u l=60u ng=1
 * a second small step: tens of pA to 0.4 nA into the pin, at most 40 uV across
 * 100 kOhm, and still above the input gate's pA leakage that lifts an open pin
-XCW1 vea vss cparasitic c=5f
-* vea wire, amplifier to buffer and replicas
 .ends ldo_core
