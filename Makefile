@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit ringdown
+BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown
 CORNER ?= tt
 
 .PHONY: all install tables plots sizing sim test blocks results clean

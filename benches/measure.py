@@ -12,6 +12,9 @@ VEA_MARGIN = 0.020
 BIAS_RESISTOR = 1.55e6
 BIAS_DESIGN = 50e-9
 
+# current limit onset
+ONSET_DROP = 0.020
+
 # ripple and start-up
 RIPPLE_HZ = 50e3
 SETTLE_BAND = 0.01
@@ -393,6 +396,29 @@ def limit_figures(folder, short_at=20e-6):
     return {"ibias_na": least_bias_na(points), "ilim_ma": final * 1e3, "limit_settle_us": settle * 1e6}
 
 
+def onset_load(load, vout, reference, drop=ONSET_DROP):
+    """First load at which VOUT lies a drop below its reference, interpolated."""
+    load, vout = np.asarray(load, float), np.asarray(vout, float)
+    if len(load) < 2 or np.any(np.diff(load) <= 0):
+        raise MeasureError("load sweep is not rising")
+    below = np.flatnonzero(vout < reference - drop)
+    if len(below) == 0:
+        raise MeasureError(f"VOUT stays within {drop * 1e3:.0f} mV up to {load[-1] * 1e3:.2f} mA")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("VOUT is already low at the first load")
+    level = reference - drop
+    fraction = (vout[index - 1] - level) / (vout[index - 1] - vout[index])
+    return load[index - 1] + fraction * (load[index] - load[index - 1])
+
+
+def onset_figures(folder):
+    points = checked_points(folder, ["1m"])
+    table = read_table(os.path.join(folder, "onset"), ["iload", "vout"])
+    onset = onset_load(table["iload"], table["vout"], points["1m"]["vout"])
+    return {"ibias_na": least_bias_na(points), "onset_ma": onset * 1e3}
+
+
 def ringdown_figures(folder, kick_at=10e-6):
     points = checked_points(folder, ["0", "5m"])
     overshoots = []
@@ -403,7 +429,7 @@ def ringdown_figures(folder, kick_at=10e-6):
     return {"ibias_na": least_bias_na(points), "ring_overshoot_pct": worst(overshoots, "max")}
 
 
-BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures,
+BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures, "onset": onset_figures,
            "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,

@@ -305,3 +305,56 @@ def test_diode_current_from_its_curve():
     assert measure.diode_at(vsb[::-1], current[::-1], 0.5) == pytest.approx(measure.diode_at(vsb, current, 0.5))
     with pytest.raises(MeasureError):
         measure.diode_at(vsb, current, 0.9)
+
+
+# limit onset
+
+def onset_sweep(knee, slope=-10.0):
+    load = np.arange(1e-3, 20e-3 + 1e-9, 0.1e-3)
+    vout = 0.8 + slope * np.clip(load - knee, 0, None)
+    return load, vout
+
+
+def test_onset_of_a_linear_fall():
+    load, vout = onset_sweep(8e-3)
+    assert measure.onset_load(load, vout, 0.8) == pytest.approx(10e-3, rel=1e-6)
+
+
+def test_onset_counts_only_a_fall():
+    load, vout = onset_sweep(8e-3, slope=10.0)
+    with pytest.raises(MeasureError, match="within"):
+        measure.onset_load(load, vout, 0.8)
+
+
+def test_onset_takes_the_first_crossing():
+    load = np.array([1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
+    vout = np.array([0.80, 0.77, 0.79, 0.70, 0.60])
+    assert measure.onset_load(load, vout, 0.8) == pytest.approx(1e-3 + 1e-3 * 20 / 30)
+
+
+def test_onset_is_against_the_reference():
+    load, vout = onset_sweep(8e-3)
+    assert measure.onset_load(load, vout, 0.81) == pytest.approx(9e-3, rel=1e-6)
+
+
+def test_onset_needs_a_rising_sweep():
+    load, vout = onset_sweep(8e-3)
+    with pytest.raises(MeasureError, match="rising"):
+        measure.onset_load(load[::-1], vout[::-1], 0.8)
+
+
+def test_onset_bench_figures(tmp_path):
+    write_point(tmp_path, "1m", GOOD)
+    load, vout = onset_sweep(8e-3)
+    write_table(tmp_path / "onset", {"iload": load, "vout": vout + 0.001, "vea": np.full(len(load), 0.5)})
+    figures = measure.onset_figures(str(tmp_path))
+    assert figures["onset_ma"] == pytest.approx(10.0, rel=1e-4)
+
+
+def test_onset_bench_with_a_garbled_sweep_prints_nothing(tmp_path, capsys, monkeypatch):
+    write_point(tmp_path, "1m", GOOD)
+    with open(os.path.join(CASES, "onset_no_load")) as source:
+        (tmp_path / "onset").write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "onset"]) == 1
+    assert capsys.readouterr().out == ""

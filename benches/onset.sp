@@ -1,0 +1,29 @@
+* nostrum-rail current limit onset bench
+.include cells/ldo.spice
+
+VIN vin 0 {vdd}
+VREF vref_src 0 {vref}
+RREF vref_src vref {rref}
+XLDO vin 0 vout vref ldo
+RESR vout cout_top {esr}
+CL cout_top 0 {cout}
+IL vout load dc 1m
+VLOAD load 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vref = v(vref_src)
+let vea = v(xldo.xbody.xcore.vea)
+let vbias = v(vin) - v(xldo.xbody.xbias.rs)
+wrdata op_1m vout vref vea vin vbias
+
+* load from 1 mA past the limit
+dc IL 1m 30m 25u
+let iload = i(VLOAD)
+let vea = v(xldo.xbody.xcore.vea)
+wrdata onset iload vout vea
+.endc
+.end
