@@ -51,7 +51,9 @@ XCO vea vss cparasitic c=5f
 *   buffer input M15, 4/0.13   4.8 fF
 *   buffer replica M11         1.2 fF
 *   shaper replica M29         7.2 fF
-*   limit replica M31          0.4 fF
+*   limit replica M31          1.2 fF
+*   limit pull-up M38 drain    0.5 fF
+*   limit Miller cap XCC       6 fF
 *   wire, here and in the core 10 fF
-*   sum 38 fF
+*   sum 45 fF
 .ends ldo_ea

@@ -2,10 +2,10 @@
 .subckt ldo_shaper vin vss vea vwell itail ib
 
 * local cap line, kept off the bias core
-XM34 ib ib vss vss sg13_lv_nmos w=2u l=8u ng=1
-* diode for ib_ea, 50 nA
+XM34 ib ib vss vss sg13_lv_nmos w=2u l=8u ng=2
+* diode for ib_ea, 50 nA, two fingers of M35
 XM35 pl ib vss vss sg13_lv_nmos w=1u l=8u ng=1
-* 1:2 into the line's diode; DIBL at its high drain lifts it to about 30 nA
+* 1:2 into the line's diode; DIBL at its high drain lifts it to about 33 nA
 XM36 pl pl vin vin sg13_lv_pmos w=1u l=1u ng=1
 * line diode; L of M30
 XM37 itail pl vin vin sg13_lv_pmos w=1u l=1u ng=1
@@ -16,21 +16,32 @@ XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=6
 * 1/50 of MP, gated by vea; capped by M30 from about 1 mA up
 
 * bias cap
-XM30 itail pl d29 vin sg13_lv_pmos w=600u l=1u ng=60
-* caps the share near 10 uA at tt (tail 17 uA); its gate follows VIN, so ripple does not
+XM30 itail pl d29 vin sg13_lv_pmos w=500u l=1u ng=500
+* 500 fingers of the line diode; caps the share near 11 uA at tt (tail 18.5 uA
+* at 5 mA). Its gate follows VIN, so ripple does not
 * move it. Its large gate kicks the line as d29 swings, which is why the line
 * is a local one and not the bias core's mirror line.
 
 * current limit
-XM31 nl vea vin vwell sg13_lv_pmos w=0.3u l=0.13u ng=1
-* 1/1000 of MP, 12 uA at 12 mA
-XM32 nl itail vss vss sg13_lv_nmos w=24u l=2u ng=4
-* 1.2x the tail reference: 11 mA into a short at slow_cold, so that the
-* limit stays clear of the 5 mA load there
-XM33 vin nl vea vss sg13_lv_nmos w=1u l=0.5u ng=1
-* pulls vea up past the limit
+* The trip point is V_GS(M32)/R(RL), not a copy of the PTAT bias. V_GS falls
+* from slow cold to fast hot as the rhigh sheet does, so the limit stays within
+* 13 to 18 mA while the bias spreads 3.5 times. The low trip voltage keeps the
+* replica's drain near ground, as MP's is in a short.
+XM31 nl vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
+* one finger of MP, 1:300
+XRL nl vss vss rhigh w=1u l=2.4u b=0
+* about 5 kOhm; 0.25 V at slow_cold, 0.09 V at fast_hot
+XM32 nc nl vss vss sg13_lv_nmos w=1u l=1u ng=1
+* trip device, V_GS at the line current
+XM33 nc pl vin vin sg13_lv_pmos w=1u l=1u ng=1
+* line copy; holds nc at VIN below the limit
+XM38 vea nc vin vin sg13_lv_pmos w=1u l=0.5u ng=1
+* pulls vea up past the limit, over the amplifier's full sink
+XCC nc vea cap_cmim w=2u l=2u
+* Miller, 6 fF; splits the limit loop's poles at nc and vea
 
 XCP1 d29 vss cparasitic c=2f
 XCP2 nl vss cparasitic c=2f
+XCP4 nc vss cparasitic c=2f
 XCP3 pl vss cparasitic c=2f
 .ends ldo_shaper
