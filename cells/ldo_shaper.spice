@@ -17,28 +17,28 @@ XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=6
 
 * bias cap
 XM30 itail pl d29 vin sg13_lv_pmos w=500u l=1u ng=500
-* 500 fingers of the line diode; caps the share near 11 uA at tt (tail 18.5 uA
-* at 5 mA). Its gate follows VIN, so ripple does not
-* move it. Its large gate kicks the line as d29 swings, which is why the line
-* is a local one and not the bias core's mirror line.
+* 500 fingers of the line diode, capping the share near 11 uA at tt (tail
+* 18.5 uA at 5 mA). Its gate follows VIN, so ripple does not move it. Its
+* large gate kicks the line as d29 swings, which is why the line is a local
+* one and not the bias core's mirror line.
 
 * current limit
-* The trip point is V_GS(M32)/R(RL), not a copy of the PTAT bias. V_GS falls
-* from slow cold to fast hot as the rhigh sheet does, so the limit stays within
-* 13 to 18 mA while the bias spreads 3.5 times. The low trip voltage keeps the
-* replica's drain near ground, as MP's is in a short.
+* The trip point is V_GS(M32)/R(RL), not a share of the PTAT bias. V_GS falls
+* from slow cold to fast hot as the rhigh sheet does, so the short-circuit
+* current stays within 15 to 17 mA while the bias spreads 3.5 times. The low
+* trip voltage keeps the replica's drain near ground, as MP's is in a short.
 XM31 nl vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
 * one finger of MP, 1:300
-XRL nl vss vss rhigh w=1u l=2.4u b=0
-* about 5 kOhm; 0.25 V at slow_cold, 0.09 V at fast_hot
-XM32 nc nl vss vss sg13_lv_nmos w=1u l=1u ng=1
-* trip device, V_GS at the line current
+XRL nl vss vss rhigh w=1u l=2.6u b=0
+* 4 kOhm at tt, tripping at 0.25 V (slow_cold) to 0.12 V (fast_hot)
+XM32 nc nl vss vss sg13_lv_nmos w=1u l=4u ng=1
+* trip device; long L lifts V_GS and halves its offset
 XM33 nc pl vin vin sg13_lv_pmos w=1u l=1u ng=1
-* line copy; holds nc at VIN below the limit
+* line copy, holds nc at VIN below the limit
 XM38 vea nc vin vin sg13_lv_pmos w=1u l=0.5u ng=1
 * pulls vea up past the limit, over the amplifier's full sink
 XCC nc vea cap_cmim w=2u l=2u
-* Miller, 6 fF; splits the limit loop's poles at nc and vea
+* Miller cap of 6 fF, splits the limit loop's poles at nc and vea
 
 XCP1 d29 vss cparasitic c=2f
 XCP2 nl vss cparasitic c=2f
