@@ -44,7 +44,9 @@ XM8 vea dn vss vss sg13_lv_nmos w=9u l=1u ng=3
 *   buffer input M15, 4/0.13   4.8 fF
 *   buffer replica M11         1.2 fF
 *   shaper replica M29         7.2 fF
-*   limit replica M31          0.4 fF
+*   limit replica M31          1.2 fF
+*   limit pull-up M38 drain    0.5 fF
+*   limit Miller cap XCC       6 fF
 *   wire, extracted core       13 fF
-*   sum 41 fF
+*   sum 48 fF
 .ends ldo_ea
