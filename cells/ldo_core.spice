@@ -8,15 +8,15 @@ XEA vin vss vout vref vea itail ldo_ea
 XSH vin vss vea vwell itail ib_ea ldo_shaper
 XBUF vin vss vea vgate vwell ib_buf ldo_buffer
 * open-reference sink
-XMR1 nr1 ib_ea vss vss sg13_lv_nmos w=0.15u l=40u ng=1
-* about 1/20 of ib_ea, 2.6 nA at tt
+XMR1 nr1 ib_ea vss vss sg13_lv_nmos w=0.3u l=40u ng=1
+* a few nA from the ib_ea line
 XMR2 nr1 nr1 vin vin sg13_lv_pmos w=2u l=8u ng=1
 * diode, turns the small current up
 XMR3 nr2 nr1 vin vin sg13_lv_pmos w=1u l=8u ng=1
 * half of XMR2
-XMR4 nr2 nr2 vss vss sg13_lv_nmos w=2u l=8u ng=1
-* diode sized as the shaper's ib_ea diode, so nr2 sits below that line
-XMREF vref nr2 vss vss sg13_lv_nmos w=0.15u l=60u ng=1
-* a second small step: tens of pA to 0.4 nA into the pin, at most 40 uV across
+XMR4 nr2 nr2 vss vss sg13_lv_nmos w=8u l=8u ng=4
+* wide diode, so nr2 sits well below the ib_ea line
+XMREF vref nr2 vss vss sg13_lv_nmos w=0.3u l=60u ng=1
+* a second small step: 20 to 400 pA into the pin, at most 40 uV across
 * 100 kOhm, and still above the input gate's pA leakage that lifts an open pin
 .ends ldo_core

@@ -3,8 +3,8 @@
 * tail
 XMR itail itail vss vss sg13_lv_nmos w=20u l=2u ng=2
 * ref diode, 2 u/sq at 20 uA
-XMT tail itail_f vss vss sg13_lv_nmos w=30u l=2u ng=3
-* 1.5x ref, DIBL lifts it near 2x
+XMT tail itail_f vss vss sg13_lv_nmos w=80u l=2u ng=8
+* 4x ref in whole fingers; the current density at 5 mA sets the pole at da
 
 * tail gate filter
 XRT itail itail_f vss rhigh w=0.5u l=300u b=0
@@ -13,9 +13,9 @@ XCF itail_f vss cap_cmim w=37u l=37u
 * 2 pF, 2 us keeps the load-tracking bias loop below the main loop
 
 * input pair
-XM1 da inp tail vss sg13_lv_nmos w=40u l=1u ng=4
-* 40 um2, gm/ID 22 at 20 uA
-XM2 db inn tail vss sg13_lv_nmos w=40u l=1u ng=4
+XM1 da inp tail vss sg13_lv_nmos w=40u l=0.35u ng=4
+* 14 um2 for 1 mV sigma; short L lifts V_GS, so the pair keeps its V_DS at 1.0 V
+XM2 db inn tail vss sg13_lv_nmos w=40u l=0.35u ng=4
 * matches XM1
 
 * loads, diode and cross-coupled

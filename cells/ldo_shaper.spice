@@ -37,7 +37,7 @@ XM33 nc pl vin vin sg13_lv_pmos w=1u l=1u ng=1
 * line copy, holds nc at VIN below the limit
 XM38 vea nc vin vin sg13_lv_pmos w=1u l=0.5u ng=1
 * pulls vea up past the limit, over the amplifier's full sink
-XCC nc vea cap_cmim w=2u l=2u
+XCC vea nc cap_cmim w=2u l=2u
 * Miller cap of 6 fF, splits the limit loop's poles at nc and vea
 
 .ends ldo_shaper

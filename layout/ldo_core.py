@@ -9,9 +9,9 @@ import gdstk
 # Every gate runs vertically, the orientation planned for MP's fingers.
 DEVICES = """
 XMR   n  itail   itail    vss    vss    2   10    2
-XMT   n  tail    itail_f  vss    vss    3   10    2
-XM1   n  da      vout     tail   vss    4   10    1
-XM2   n  db      vref     tail   vss    4   10    1
+XMT   n  tail    itail_f  vss    vss    8   10    2
+XM1   n  da      vout     tail   vss    4   10    0.35
+XM2   n  db      vref     tail   vss    4   10    0.35
 XM3   p  da      da       vin    vin   14    1    0.25
 XM3X  p  da      db       vin    vin   13    1    0.25
 XM4   p  db      db       vin    vin   14    1    0.25
@@ -20,15 +20,16 @@ XM5   p  vea     da       vin    vin   14    1    0.25
 XM6   p  dn      db       vin    vin   14    1    0.25
 XM7   n  dn      dn       vss    vss    4    3    1
 XM8   n  vea     dn       vss    vss    3    3    1
-XM34  n  ib_ea   ib_ea    vss    vss    1    2    8
+XM34  n  ib_ea   ib_ea    vss    vss    2    1    8
 XM35  n  pl      ib_ea    vss    vss    1    1    8
 XM36  p  pl      pl       vin    vin    1    1    1
 XM37  p  itail   pl       vin    vin    1    1    1
 XM29  p  d29     vea      vin    vwell  6    1    0.13
-XM30  p  itail   pl       d29    vin   60   10    1
-XM31  p  nl      vea      vin    vwell  1    0.3  0.13
-XM32  n  nl      itail    vss    vss    4    6    2
-XM33  n  vin     nl       vea    vss    1    1    0.5
+XM30  p  itail   pl       d29    vin  500    1    1
+XM31  p  nl      vea      vin    vwell  1    1    0.13
+XM32  n  nc      nl       vss    vss    1    1    4
+XM33  p  nc      pl       vin    vin    1    1    1
+XM38  p  vea     nc       vin    vin    1    1    0.5
 XM11  p  nrep    vea      vin    vwell  1    1    0.13
 XM12  n  nrep    nrep     vss    vss    3    1    1
 XM13  n  na      nrep     vss    vss    1    1    1
@@ -38,14 +39,19 @@ XM19  n  na      ib_buf   vss    vss    2    1    2
 XM15  p  na      vea      vwell  vwell  4    1    0.13
 XM16  p  vgate   vgate    vwell  vwell  4    1    0.13
 XM17  p  vwell   na       vin    vin    1    1    0.5
+XMR1  n  nr1     ib_ea    vss    vss    1    0.3  40
+XMR2  p  nr1     nr1      vin    vin    1    2    8
+XMR3  p  nr2     nr1      vin    vin    1    1    8
+XMR4  n  nr2     nr2      vss    vss    4    2    8
+XMREF n  vref    nr2      vss    vss    1    0.3  60
 """
 
 # rhigh: ends, width, length and segments; cap_cmim: top and bottom plate, width, length (um)
-RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10)}
-CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "vwell", 50, 50)}
+RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10), "XRL": ("nl", "vss", 1, 2.6, 1)}
+CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "vwell", 50, 50), "XCC": ("vea", "nc", 2, 2)}
 
 PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell".split()
-PROBED = "vea na nrep da db tail dn itail itail_f d29 nl pl".split()
+PROBED = "vea na nrep da db tail dn itail itail_f d29 nl nc pl".split()
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "m1": (8, 0), "m2": (10, 0),
@@ -355,9 +361,13 @@ def cmim(draw, x0, y0, width, length):
         for j in range(ny):
             draw.rect("vmim", sx + i * 1.26, sy + j * 1.26, sx + i * 1.26 + 0.42, sy + j * 1.26 + 0.42)
 
-    # bottom plate tab
-    bottom_tab = (x0 - 2.0, y0 + 2.0)
-    draw.rect("m5", x0 - 3.0, y0 + 1.0, x0, y0 + 3.0)
+    # bottom plate tab, on the far side where the plate is too short for both
+    if length >= 8.0:
+        bottom_tab = (x0 - 2.0, y0 + 2.0)
+        draw.rect("m5", x0 - 3.0, y0 + 1.0, x0, y0 + 3.0)
+    else:
+        bottom_tab = (x0 + width + 2.0, y0 + length / 2)
+        draw.rect("m5", x0 + width, y0 + length / 2 - 1.0, x0 + width + 3.0, y0 + length / 2 + 1.0)
 
     # top plate out to its own Metal5 pad
     top_tab = (x0 - 3.0, y0 + length - 2.0)
@@ -390,19 +400,31 @@ def build(path):
     floor = centroid(["XM18"], ["XM19"], "vss")
     line = centroid(["XM36"], ["XM37"], "vin")
 
+    shaper_line = centroid(["XM34"], ["XM35"], "vss")
+
     # replicas of MP in its finger width and orientation
-    replicas = Island(["XM11"] * DEV["XM11"]["fingers"] + ["XM29"] * DEV["XM29"]["fingers"], "nrep", dummies="vin")
+    replicas = Island(["XM11"] * DEV["XM11"]["fingers"] + ["XM29"] * DEV["XM29"]["fingers"]
+                      + ["XM31"] * DEV["XM31"]["fingers"], "nrep", dummies="vin")
     buffer_mirror = Island(["XM13"] * DEV["XM13"]["fingers"] + ["XM12"] * DEV["XM12"]["fingers"], "na", dummies="vss")
 
-    rows = [
-        Row("line", [single("XM30"), Island(*line, dummies="vin")], "ntap_vin"),
-        Row("shaper", [single("XM34"), single("XM35"), single("XM32"),
+    # the cap device folded over rows of equal finger counts
+    folds = 5
+    per_fold = DEV["XM30"]["fingers"] // folds
+    assert per_fold * folds == DEV["XM30"]["fingers"]
+    cap_rows = [Row(f"cap{k}", [Island(["XM30"] * per_fold, "itail", dummies="vin")], "ntap_vin")
+                for k in range(folds)]
+
+    rows = cap_rows + [
+        Row("line", [Island(*line, dummies="vin"), single("XM33"), single("XM38"), single("XMR2"),
+                     single("XMR3")], "ntap_vin"),
+        Row("shaper", [Island(*shaper_line, dummies="vss"), single("XM32"), single("XMR4"),
                        Island(*tail_mirror, dummies="vss")], "ptap"),
+        Row("reference", [single("XMREF"), single("XMR1")], "ptap"),
         Row("pair", [Island(*pair, dummies="vss")], "ptap"),
         Row("loads", [Island(*quad, dummies="vin")], "ntap_vin"),
         Row("mirrors", [Island(*mirror_p, dummies="vin"), single("XM17")], "ntap_vin"),
-        Row("replicas", [single("XM31"), replicas, Island(*follower, dummies="vwell")], "ntap_vwell"),
-        Row("sinks", [single("XM33"), Island(*mirror_n, dummies="vss"), buffer_mirror, single("XM14"),
+        Row("replicas", [replicas, Island(*follower, dummies="vwell")], "ntap_vwell"),
+        Row("sinks", [Island(*mirror_n, dummies="vss"), buffer_mirror, single("XM14"),
                       Island(*floor, dummies="vss")], "ptap"),
     ]
 
@@ -486,8 +508,8 @@ def build(path):
 
     # filter resistor beside the narrow rows, capacitors right of the array
     remote = []
-    line_box = row_boxes[0]
-    res_x = max(box[3] for box in row_boxes[1:]) + 6.0
+    line_box = row_boxes[folds - 1]
+    res_x = max(box[3] for box in row_boxes[folds:]) + 6.0
     res_y = line_box[4] + 4.0
     res_a, res_b, width, length, segments = RESISTORS["XRT"]
     ends = rhigh(draw, res_x, res_y, width, length, segments)
@@ -497,13 +519,25 @@ def build(path):
     draw.rect("m1", ex - 0.2, ey - 1.8, ex + 0.2, ey)
     remote += [(res_a, ends[0], "m1"), (res_b, (ex, ey - 1.6), "m1")]
 
-    x_cap = max(array_width, res_x + segments * (width + 2.0)) + 6.0
+    # limit's sense resistor beside it
+    sense_a, sense_b, sense_w, sense_l, sense_n = RESISTORS["XRL"]
+    sense_x = res_x + segments * (width + 2.0) + 2.0
+    # raised clear of the filter resistor's Metal4 leads
+    ends = rhigh(draw, sense_x, res_y + 3.0, sense_w, sense_l, sense_n)
+    remote += [(sense_a, ends[0], "m1"), (sense_b, ends[1], "m1")]
+
+    x_cap = max(array_width, sense_x + sense_n * (sense_w + 2.0)) + 6.0
     filter_cap = CAPACITORS["XCF"]
     top_tab, bottom_tab = cmim(draw, x_cap, 1.0, *filter_cap[2:])
     remote += [(filter_cap[0], top_tab, "m5"), (filter_cap[1], bottom_tab, "m5")]
     well_cap = CAPACITORS["XCX"]
     top_tab, bottom_tab = cmim(draw, x_cap, 1.0 + filter_cap[3] + 8.0, *well_cap[2:])
     remote += [(well_cap[0], top_tab, "m5"), (well_cap[1], bottom_tab, "m5")]
+    miller_cap = CAPACITORS["XCC"]
+    # the limit's Miller cap sits beside the pair, close to the vea trunk
+    pair_box = [box for box in row_boxes if box[0] == "pair"][0]
+    top_tab, bottom_tab = cmim(draw, pair_box[3] + 12.0, pair_box[2] + 4.0, *miller_cap[2:])
+    remote += [(miller_cap[0], top_tab, "m5"), (miller_cap[1], bottom_tab, "m5")]
 
     # trunks in Metal3, one column a net
     columns = {}
