@@ -36,8 +36,12 @@ XM17 vwell fb vin vin sg13_lv_pmos w=1u l=0.5u ng=1
 * V_SG above V_SB + 0.1 V at 5 mA
 
 * inner loop compensation
-XCX vin vwell cap_cmim w=50u l=50u
-* 3.7 pF across the well, swamps the gate-to-well coupling of MP and the replicas
+XCX vin nx cap_cmim w=70u l=70u
+* 7.3 pF, dominant pole at X in weak inversion
+XRX nx vwell vss rhigh w=2u l=29.4u b=0
+* 20 kOhm, zero near 1 MHz; hides XCX from the main loop at 5 mA
+* Keep X the dominant node and put no capacitor at A: a pole at A lets X follow
+* vea open-loop and lifts vwell/vea above the DC gain that the adaptive bias sets.
 
 XCP1 na vss cparasitic c=2f
 XCP2 nrep vss cparasitic c=2f
