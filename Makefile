@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit ringdown
 CORNER ?= tt
 
-.PHONY: all install tables plots sizing sim test blocks results clean
+.PHONY: all install tables plots sizing sim test blocks margins results clean
 
 all: install sim
 	@$(PYTHON) doc/results.py build/sim/*/spec/values.csv
@@ -39,6 +39,10 @@ blocks:
 	  echo "== $$deck"; \
 	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck 2>&1) | grep ' = ' || exit 1; \
 	done
+
+# the rows again with the core's wire loads scaled, outside CI (doc/margins.rst)
+margins:
+	$(PYTHON) design/margins.py
 
 # the README's results table, from the last whole sign-off run
 results:
