@@ -39,6 +39,7 @@ CASES = {
     "na_30f": (1, {("ldo_buffer_open", "na"): 30}),
     "wires_x3": (3, {}),
     "both": (3, {("ldo_buffer_open", "na"): 30}),
+    "na_100f_x3": (3, {("ldo_buffer_open", "na"): 100}),
 }
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]

@@ -1,7 +1,7 @@
 Wire-load margins
 =================
 
-Until the core is drawn, every row is judged on the schematic with estimated wire loads, the kit's cparasitic on each node. An extracted core will not match those estimates, so we run the rows again with the core's loads scaled up. The run stays outside CI, because it takes 140 simulations and adds no row of its own.
+Until the core is drawn, every row is judged on the schematic with estimated wire loads, the kit's cparasitic on each node. An extracted core will not match those estimates, so we run the rows again with the core's loads scaled up. The run stays outside CI, because it takes 175 simulations and adds no row of its own.
 
 ``design/margins.py`` holds its own table of estimates and does not read them from the cells, which lose their cparasitic instances once the core is drawn. For each case it copies the cells into ``build/margins/CASE/cells/``, drops any cparasitic on a listed node and adds a plain capacitor of k times the estimate plus the case's fixed extra. It copies the benches with their includes pointed at those cells, writes ``build/margins/CASE/ldo.toml`` (the project's configuration with the same benches and the locked limits, planted faults left out) and checks it with ``signoff validate``. It then runs ``signoff sim`` one bench, one corner and one input at a time, two at once, and writes ``build/margins/table.rst`` and ``build/margins/figures.csv``. Each run's log starts with the command that made it.
 
@@ -58,11 +58,14 @@ Cases
    * - both
      - 3
      - na +30 fF
+   * - na_100f_x3
+     - 3
+     - na +100 fF
 
 Results
 -------
 
-Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, and over the inputs at which the row is judged, with the corner and input where it occurs. Every figure comes from the schematic. The run was made with ``make margins`` (which runs ``python3 design/margins.py``) and took 3 minutes.
+Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, and over the inputs at which the row is judged, with the corner and input where it occurs. Every figure comes from the schematic. The run was made with ``make margins`` (which runs ``python3 design/margins.py``) and took 4.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -73,32 +76,38 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - na_30f
      - wires_x3
      - both
+     - na_100f_x3
    * - buffer_peaking
      - at most 2.3 dB
      - 0.0425 (fast_hot 1.32 V)
      - 0.6866 (slow_cold 1 V)
      - 0.1095 (slow_cold 1 V)
      - 0.6726 (slow_cold 1 V)
+     - 2.214 (slow_cold 1 V)
    * - pm
      - at least 45 deg
      - 71.5 (tt 1.2 V)
      - 71.63 (tt 1.2 V)
      - 68.39 (tt 1.2 V)
      - 68.52 (tt 1.2 V)
+     - 68.8 (tt 1.2 V)
    * - inner_pm
      - at least 45 deg
      - 66.32 (slow_cold 1 V)
      - 69.31 (slow_cold 1 V)
      - 65.6 (slow_cold 1 V)
      - 67.36 (slow_cold 1 V)
+     - 53.63 (slow_cold 1 V)
    * - ring_down
      - at most 25 %
      - 1.279 (tt 1.2 V)
      - 1.226 (tt 1.2 V)
      - 2.549 (tt 1.2 V)
      - 2.475 (tt 1.2 V)
+     - 2.299 (tt 1.2 V)
    * - psr
      - at least 40 dB
+     - 44.84 (slow_hot 1.1 V)
      - 44.84 (slow_hot 1.1 V)
      - 44.84 (slow_hot 1.1 V)
      - 44.84 (slow_hot 1.1 V)
@@ -109,8 +118,10 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 4.72 (fast_hot 1.32 V)
      - 4.72 (fast_hot 1.32 V)
      - 4.72 (fast_hot 1.32 V)
+     - 4.72 (fast_hot 1.32 V)
    * - function_tt
      - at least -10 and at most 10 mV
+     - 0.7474 (tt 1.2 V)
      - 0.7474 (tt 1.2 V)
      - 0.7474 (tt 1.2 V)
      - 0.7474 (tt 1.2 V)
@@ -121,11 +132,13 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 3.249 (slow_hot 1 V)
      - 3.249 (slow_hot 1 V)
      - 3.249 (slow_hot 1 V)
+     - 3.249 (slow_hot 1 V)
    * - startup
      - at most 500 us
      - 117 (slow_cold 1 V)
      - 117.1 (slow_cold 1 V)
      - 117.2 (slow_cold 1 V)
+     - 116.8 (slow_cold 1 V)
      - 116.8 (slow_cold 1 V)
    * - bias_startup
      - at most 100 us
@@ -133,8 +146,10 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 15.01 (slow_hot 1 V)
      - 15.07 (slow_hot 1 V)
      - 14.71 (slow_hot 1 V)
+     - 15.06 (slow_hot 1 V)
    * - iq
      - at most 2.5 uA
+     - 0.6253 (tt 1.2 V)
      - 0.6253 (tt 1.2 V)
      - 0.6253 (tt 1.2 V)
      - 0.6253 (tt 1.2 V)
@@ -145,18 +160,21 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 2.841 (slow_hot 1 V)
      - 2.841 (slow_hot 1 V)
      - 2.841 (slow_hot 1 V)
+     - 2.841 (slow_hot 1 V)
    * - ea_pole
      - at least 3 x
      - 3.569 (tt 1.2 V)
      - 3.567 (tt 1.2 V)
      - 3.213 (tt 1.2 V)
      - 3.21 (tt 1.2 V)
+     - 3.202 (tt 1.2 V)
    * - pm_slow_high_input
      - at least 45 deg
      - 56.33 (slow_cold 1.32 V)
      - 56.47 (slow_cold 1.32 V)
      - 51.68 (slow_cold 1.32 V)
      - 51.81 (slow_cold 1.32 V)
+     - 52.11 (slow_cold 1.32 V)
 
 The buffer's own rows at each corner, with the estimates and in the case both:
 
@@ -184,8 +202,8 @@ The buffer's own rows at each corner, with the estimates and in the case both:
      - 85.3, 87.3
      - 0.0006, 0.0016
 
-Every row is met in every case at every corner. The buffer's rows barely move, so node A now takes +30 fF and the core three times its estimates together. The least margins are elsewhere. The amplifier's output pole falls from 3.57 to 3.21 times the loop's unity-gain frequency at tt, and pm_slow_high_input from 56.3 to 51.7 degrees, both from the extra load on vea and the amplifier's first-stage nodes. PSR, regulation, dropout, the quiescent current and start-up do not depend on the wire loads.
+Every row is met in every case at every corner. The buffer's rows barely move in the four cases asked for, so node A now takes +30 fF and the core three times its estimates together. The fifth case finds the edge: with every node at three times its estimate, node A takes about +100 fF, where buffer_peaking reads 2.21 dB and inner_pm 53.6 degrees at slow_cold. In the four cases the least margins are elsewhere. The amplifier's output pole falls from 3.57 to 3.21 times the loop's unity-gain frequency at tt, and pm_slow_high_input from 56.3 to 51.7 degrees, both from the extra load on vea and the amplifier's first-stage nodes. PSR, regulation, dropout, the quiescent current and start-up do not depend on the wire loads.
 
-Before the buffer was reworked, the same configuration in the case both read buffer_peaking 4.86 dB and inner_pm 36.8 degrees at slow_cold, and 3.88 dB and 44.6 degrees at tt. The inner loop's dominant pole then sat at node X on a bare 3.7 pF capacitor, and node A's parasitic pole came down into its crossing. X now carries 7.3 pF through a 20 kOhm resistor (``cells/ldo_buffer.spice``). The capacitor keeps X dominant at light load, where the inner loop crosses below 1 MHz, and above about 1 MHz the node sees only the resistor, which gives the inner loop its lead and keeps the capacitor out of the main loop at 5 mA.
+The buffer as it stood before this rework (commit a2d6957), put into the case both, read buffer_peaking 4.86 dB and inner_pm 36.8 degrees at slow_cold, and 3.88 dB and 44.6 degrees at tt. The inner loop's dominant pole then sat at node X on a bare 3.7 pF capacitor, and node A's parasitic pole came down into its crossing. X now carries 7.3 pF through a 20 kOhm resistor (``cells/ldo_buffer.spice``). The capacitor keeps X dominant at light load, where the inner loop crosses below 1 MHz, and above about 1 MHz the node sees only the resistor, which gives the inner loop its lead and keeps the capacitor out of the main loop at 5 mA.
 
 The offset row (30 samples), the limit, fbb and ripple benches are not part of this run.
