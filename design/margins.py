@@ -60,7 +60,7 @@ def loads_of(scale, extras):
 def rewrite_cell(text, loads):
     """Drop the kit's wire loads on the listed nodes and put ours before each .ends."""
     listed = {(subckt, node) for subckt, node, _ in loads}
-    lines, subckt = [], None
+    lines, subckt, placed = [], None, set()
     for line in text.splitlines():
         words = line.split()
         if words[:1] == [".subckt"]:
@@ -71,8 +71,11 @@ def rewrite_cell(text, loads):
             for owner, node, femto in loads:
                 if owner == subckt:
                     lines.append(f"Cmargin_{node} {node} vss {femto:g}f")
+                    placed.add((owner, node))
             subckt = None
         lines.append(line)
+    if placed != listed:
+        raise SystemExit(f"no subcircuit for the wire loads {sorted(listed - placed)}")
     return "\n".join(lines) + "\n"
 
 
