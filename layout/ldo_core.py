@@ -47,8 +47,9 @@ XMREF n  vref    nr2      vss    vss    1    0.3  60
 """
 
 # rhigh: ends, width, length and segments; cap_cmim: top and bottom plate, width, length (um)
-RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10), "XRL": ("nl", "vss", 1, 2.6, 1)}
-CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "vwell", 50, 50), "XCC": ("vea", "nc", 2, 2)}
+RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10), "XRL": ("nl", "vss", 1, 2.6, 1),
+             "XRX": ("nx", "vwell", 2, 29.4, 1)}
+CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "XCC": ("vea", "nc", 2, 2)}
 
 PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell".split()
 PROBED = "vea na nrep da db tail dn itail itail_f d29 nl nc pl".split()
@@ -526,13 +527,22 @@ def build(path):
     ends = rhigh(draw, sense_x, res_y + 3.0, sense_w, sense_l, sense_n)
     remote += [(sense_a, ends[0], "m1"), (sense_b, ends[1], "m1")]
 
-    x_cap = max(array_width, sense_x + sense_n * (sense_w + 2.0)) + 6.0
+    x_cap = max(array_width, sense_x + sense_n * (sense_w + 2.0)) + 12.0
     filter_cap = CAPACITORS["XCF"]
     top_tab, bottom_tab = cmim(draw, x_cap, 1.0, *filter_cap[2:])
     remote += [(filter_cap[0], top_tab, "m5"), (filter_cap[1], bottom_tab, "m5")]
     well_cap = CAPACITORS["XCX"]
     top_tab, bottom_tab = cmim(draw, x_cap, 1.0 + filter_cap[3] + 8.0, *well_cap[2:])
-    remote += [(well_cap[0], top_tab, "m5"), (well_cap[1], bottom_tab, "m5")]
+    remote.append((well_cap[0], top_tab, "m5"))
+
+    # its series resistor hangs below the bottom plate's tab, joined on Metal5
+    well_a, well_b, well_w, well_l, well_n = RESISTORS["XRX"]
+    tab_x, tab_y = bottom_tab
+    ends = rhigh(draw, x_cap - 8.5, tab_y - 0.28 - well_l, well_w, well_l, well_n)
+    head_x, head_y = ends[1]
+    stack_down(draw, head_x, head_y, to="m1", top="m5")
+    draw.rect("m5", head_x - 0.3, head_y - 0.3, tab_x, head_y + 0.3)
+    remote.append((well_b, ends[0], "m1"))
     miller_cap = CAPACITORS["XCC"]
     # the limit's Miller cap sits beside the pair, close to the vea trunk
     pair_box = [box for box in row_boxes if box[0] == "pair"][0]
