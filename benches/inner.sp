@@ -4,8 +4,6 @@
 VIN vin 0 {vdd}
 XBIAS vin 0 ib_ea ib_buf ib_mlg ldo_bias
 XBUF vin 0 vea vgate vwell ib_buf na fb ldo_buffer_open
-CNA na 0 8f
-* na wiring as extracted from the drawn core, which the buffer's own schematic no longer carries
 XPASS vin 0 vgate vwell vout ldo_pass
 XMLG vin 0 vout ib_mlg ldo_mlg
 

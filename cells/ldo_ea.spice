@@ -3,8 +3,8 @@
 * tail
 XMR itail itail vss vss sg13_lv_nmos w=20u l=2u ng=2
 * ref diode, 2 u/sq at 20 uA
-XMT tail itail_f vss vss sg13_lv_nmos w=80u l=2u ng=8
-* 4x ref in whole fingers; the current density at 5 mA sets the pole at da
+XMT tail itail_f vss vss sg13_lv_nmos w=90u l=2u ng=9
+* 4.5x ref in whole fingers; the current density at 5 mA sets the pole at da
 
 * tail gate filter
 XRT itail itail_f vss rhigh w=0.5u l=300u b=0
@@ -41,12 +41,12 @@ XM8 vea dn vss vss sg13_lv_nmos w=9u l=1u ng=3
 * C_EA at vea, tt; gates from the tables at V_SG 0.45 V
 *   XM5 drain                  7 fF, plus its Miller share into da
 *   XM8 drain                  7 fF
-*   buffer input M15, 4/0.13   4.8 fF
-*   buffer replica M11         1.2 fF
-*   shaper replica M29         7.2 fF
-*   limit replica M31          1.2 fF
+*   buffer input M15, 4 x 1/0.13  4.8 fF
+*   buffer replica M11, 1/0.13    1.2 fF
+*   shaper replica M29, 6 x 1/0.13  7.2 fF
+*   limit replica M31, 1/0.13     1.2 fF
 *   limit pull-up M38 drain    0.5 fF
 *   limit Miller cap XCC       6 fF
-*   wire, extracted core       13 fF
-*   sum 48 fF
+*   wire, extracted core       16 fF (22 fF with XCC's plate)
+*   sum 51 fF; the margins run puts 30 fF of wire here, three times the estimate
 .ends ldo_ea

@@ -26,6 +26,7 @@ WIRE_LOADS = [
     ("ldo_shaper.spice", "ldo_shaper", "d29", 2),
     ("ldo_shaper.spice", "ldo_shaper", "nl", 2),
     ("ldo_shaper.spice", "ldo_shaper", "pl", 2),
+    ("ldo_shaper.spice", "ldo_shaper", "nc", 2),
     ("ldo_buffer.spice", "ldo_buffer_open", "na", 2),
     ("ldo_buffer.spice", "ldo_buffer_open", "nrep", 2),
     ("ldo_core.spice", "ldo_core", "vea", 5),
@@ -102,6 +103,8 @@ def write_case(case):
     config = config.replace('schematic = "cells/', f'schematic = "{relative}/cells/')
     config = config.replace('deck = "benches/', f'deck = "{relative}/benches/')
     config = config.split("# Planted faults")[0]
+    # the schematics with scaled wiring, never the drawn core's extraction
+    config = "\n".join(line for line in config.splitlines() if not line.startswith("layout ="))
     path = folder / "ldo.toml"
     path.write_text(config)
     subprocess.run(["signoff", "validate", str(path.relative_to(ROOT))], cwd=ROOT, check=True,
@@ -160,6 +163,13 @@ def simulate(case, bench, corner, vdd, by_input):
     if table.exists():
         with open(table) as handle:
             values = {record["row"]: float(record["value"]) for record in csv.DictReader(handle)}
+    # signoff's own word on each row of this run
+    verdicts = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^row (\S+), (met|missed)\b", line)
+        if match:
+            verdicts[match.group(1)] = match.group(2) == "met"
+    values = {name: (value, verdicts.get(name)) for name, value in values.items()}
     return case, bench, corner, vdd, values
 
 
@@ -171,18 +181,15 @@ def worst(row, found):
     return max(found, key=lambda item: abs(item[0]))
 
 
-def met(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
 def table(results, cases, rows, corners):
     figures, missing = {}, []
     for case, bench, corner, vdd, values in results:
         for name, row in rows.items():
             if row["figure"].split(".")[0] != bench or vdd not in inputs(row, corners[corner]):
                 continue
-            if name in values:
-                figures.setdefault((name, case), []).append((values[name], f"{corner} {vdd:g} V"))
+            if name in values and values[name][1] is not None:
+                value, verdict = values[name]
+                figures.setdefault((name, case), []).append((value, f"{corner} {vdd:g} V", verdict))
             else:
                 missing.append(f"{case}: {name} at {corner} {vdd:g} V")
 
@@ -199,8 +206,9 @@ def table(results, cases, rows, corners):
             if not found:
                 lines.append("     - no figure")
                 continue
-            value, where = worst(row, found)
-            verdict = "" if met(row, value) else ", missed"
+            value, where, _ = worst(row, found)
+            misses = sum(1 for item in found if not item[2])
+            verdict = f", missed at {misses} of {len(found)}" if misses else ""
             lines.append(f"     - {value:.4g} ({where}{verdict})")
     return "\n".join(lines), missing
 
@@ -210,6 +218,7 @@ def main(argv):
     parser.add_argument("--case", action="append", choices=sorted(CASES))
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     cases = args.case or list(CASES)
     benches = args.bench or BENCHES
@@ -221,16 +230,15 @@ def main(argv):
             for corner in args.corner or CORNERS for bench in benches
             for vdd in points(bench, corners[corner], rows)]
 
-    # two simulations at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda run: simulate(*run), runs))
 
     with open(OUT / "figures.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["case", "bench", "corner", "vdd", "row", "value"])
+        writer.writerow(["case", "bench", "corner", "vdd", "row", "value", "signoff"])
         for case, bench, corner, vdd, values in results:
-            for name, value in sorted(values.items()):
-                writer.writerow([case, bench, corner, vdd, name, value])
+            for name, (value, verdict) in sorted(values.items()):
+                writer.writerow([case, bench, corner, vdd, name, value, {True: "met", False: "missed"}.get(verdict, "")])
 
     text, missing = table(results, cases, rows, corners)
     (OUT / "table.rst").write_text(text + "\n")

@@ -9,7 +9,7 @@ import gdstk
 # Every gate runs vertically, the orientation planned for MP's fingers.
 DEVICES = """
 XMR   n  itail   itail    vss    vss    2   10    2
-XMT   n  tail    itail_f  vss    vss    8   10    2
+XMT   n  tail    itail_f  vss    vss    9   10    2
 XM1   n  da      vout     tail   vss    4   10    0.35
 XM2   n  db      vref     tail   vss    4   10    0.35
 XM3   p  da      da       vin    vin   14    1    0.25
