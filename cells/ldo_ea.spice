@@ -3,8 +3,8 @@
 * tail
 XMR itail itail vss vss sg13_lv_nmos w=20u l=2u ng=2
 * ref diode, 2 u/sq at 20 uA
-XMT tail itail_f vss vss sg13_lv_nmos w=90u l=2u ng=9
-* 4.5x ref in whole fingers; the current density at 5 mA sets the pole at da
+XMT tail itail_f vss vss sg13_lv_nmos w=50u l=2u ng=5
+* 2.5x ref in whole fingers; the tail's current density at 5 mA sets the amplifier's bandwidth
 
 * tail gate filter
 XRT itail itail_f vss rhigh w=0.5u l=300u b=0

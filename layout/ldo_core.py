@@ -9,7 +9,7 @@ import gdstk
 # Every gate runs vertically, the orientation planned for MP's fingers.
 DEVICES = """
 XMR   n  itail   itail    vss    vss    2   10    2
-XMT   n  tail    itail_f  vss    vss    9   10    2
+XMT   n  tail    itail_f  vss    vss    5   10    2
 XM1   n  da      vout     tail   vss    4   10    0.35
 XM2   n  db      vref     tail   vss    4   10    0.35
 XM3   p  da      da       vin    vin   14    1    0.25
@@ -49,7 +49,8 @@ XMREF n  vref    nr2      vss    vss    1    0.3  60
 # rhigh: ends, width, length and segments; cap_cmim: top and bottom plate, width, length (um)
 RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10), "XRL": ("nl", "vss", 1, 2.6, 1),
              "XRX": ("nx", "vwell", 2, 29.4, 1)}
-CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "XCC": ("vea", "nc", 2, 2)}
+CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "XCC": ("vea", "nc", 2, 2),
+              "XCR": ("vref", "vss", 50, 50)}
 
 PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell".split()
 PROBED = "vea na nrep da db tail dn itail itail_f d29 nl nc pl".split()
@@ -543,6 +544,11 @@ def build(path):
     stack_down(draw, head_x, head_y, to="m1", top="m5")
     draw.rect("m5", head_x - 0.3, head_y - 0.3, tab_x, head_y + 0.3)
     remote.append((well_b, ends[0], "m1"))
+
+    # reference filter on top of the column
+    reference_cap = CAPACITORS["XCR"]
+    top_tab, bottom_tab = cmim(draw, x_cap, 1.0 + filter_cap[3] + well_cap[3] + 16.0, *reference_cap[2:])
+    remote += [(reference_cap[0], top_tab, "m5"), (reference_cap[1], bottom_tab, "m5")]
     miller_cap = CAPACITORS["XCC"]
     # the limit's Miller cap sits beside the pair, close to the vea trunk
     pair_box = [box for box in row_boxes if box[0] == "pair"][0]
