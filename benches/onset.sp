@@ -7,8 +7,13 @@ RREF vref_src vref {rref}
 XLDO vin 0 vout vref ldo
 RESR vout cout_top {esr}
 CL cout_top 0 {cout}
-IL vout load dc 1m
+IL vout load dc 1m pwl(0 1m 10m 30m)
 VLOAD load 0 0
+
+* An ideal sink also has a solution with the regulator off and VOUT below
+* ground; start-up is the startup bench's, so the solver starts here at VREF,
+* and the load then ramps from that operating point.
+.nodeset v(vout)=0.8
 
 .control
 set num_threads=1
@@ -20,8 +25,8 @@ let vea = v(xldo.xbody.xcore.vea)
 let vbias = v(vin) - v(xldo.xbody.xbias.rs)
 wrdata op_1m vout vref vea vin vbias
 
-* load from 1 mA past the limit
-dc IL 1m 30m 25u
+* load ramped from 1 mA past the limit, slowly against the loop
+tran 2u 10m 0 2u
 let iload = i(VLOAD)
 let vea = v(xldo.xbody.xcore.vea)
 wrdata onset iload vout vea

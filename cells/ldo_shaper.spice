@@ -29,14 +29,15 @@ XM30 itail pl d29 vin sg13_lv_pmos w=500u l=1u ng=500
 * trip voltage keeps the replica's drain near ground, as MP's is in a short.
 XM31 nl vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
 * one finger of MP, 1:300
-XRL nl vss vss rhigh w=1u l=2.6u b=0
-* 4 kOhm at tt, tripping at 0.25 V (slow_cold) to 0.12 V (fast_hot)
+XRL nl vss vss rhigh w=1u l=2.0u b=0
+* 3.2 kOhm at tt, tripping at 0.25 V (slow_cold) to 0.12 V (fast_hot)
 XM32 nc nl vss vss sg13_lv_nmos w=1u l=4u ng=1
 * trip device; long L lifts V_GS and halves its offset
 XM33 nc pl vin vin sg13_lv_pmos w=1u l=1u ng=1
 * line copy, holds nc at VIN below the limit
-XM38 vea nc vin vin sg13_lv_pmos w=1u l=0.5u ng=1
-* pulls vea up past the limit, over the amplifier's full sink
+XM38 vea nc vin vin sg13_lv_pmos w=4u l=0.5u ng=4
+* pulls vea up past the limit, over the amplifier's full sink of up to 50 uA
+* at ff, 85 C and 1.0 V, where one finger gives only 35 uA
 XCC vea nc cap_cmim w=2u l=2u
 * Miller cap of 6 fF, splits the limit loop's poles at nc and vea
 

@@ -33,7 +33,7 @@ BENCHES = {
     "ldo_bias": ["startup"],
     "ldo_ea": ["loop"],
     "ldo_buffer": ["inner"],
-    "ldo_shaper": ["limit"],
+    "ldo_shaper": ["limit", "onset"],
     "ldo_pass, ldo_mlg": ["regulation", "dropout"],
     "whole regulator": ["psr", "refopen"],
 }
@@ -107,8 +107,9 @@ def run(config, crossing, bench):
         else:
             unparsed.append(line)
     figures = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} ")]
+    # signoff sim exits 1 when a row is missed; that is a figure, not a failed run
     problem = ""
-    if result.returncode != 0 or not rows or unparsed:
+    if result.returncode not in (0, 1) or not rows or unparsed:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         problem = f"exit {result.returncode}; " + " / ".join(tail + unparsed)
     return crossing, bench, rows, figures, problem

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what went wrong, its cause and the fix. They are in the order we met them. The figures are from schematic simulations of the bench named, as they stood when the failure was met; block figures come from the block benches under ``benches/blocks/``.
+Each note gives what went wrong, its cause and the fix. They are in the order we met them. The figures are from schematic simulations of the bench named, as they stood when the failure was met, unless a note says extracted; block figures come from the block benches under ``benches/blocks/``. The first sections are from the first cut, the last from the repairs and the drawn core, where a later note supersedes an earlier one.
 
 Bias
 ----
@@ -40,7 +40,7 @@ PSR 35.9 dB at slow_hot (psr bench).
    The tail cap device had its gate at ground, so its current moved with VIN and carried the ripple into the tail. Its gate now sits on a line referred to VIN.
 
 Phase margin fell to 65 degrees at tt, and to 44.9 degrees at slow_cold and 1.32 V, once the cap sat on a bias line (loop bench).
-   Referred to a 50 nA line, the cap device gave the tail far less current than the cap at ground had, so the amplifier's output pole came down at 5 mA. The cap device grew to 600 um by 1 um; the tail is now about 17 uA at 5 mA, tt.
+   Referred to a 50 nA line, the cap device gave the tail far less current than the cap at ground had, so the amplifier's output pole came down at 5 mA. The cap device grew to 600 um by 1 um and the tail to about 17 uA at 5 mA, tt (later 500 fingers of 1 um, and a tail of 2.5 times its reference, in the last section).
 
 Quiescent current rose from 0.62 to 0.86 uA with the shaper's own line (quiescent bench, tt).
    The 1:1 NMOS mirror that feeds the line had its output drain near VIN and its diode near 0.2 V, and drain-induced barrier lowering made 74 nA of 50. The mirror went to L = 8 um at 1:2; the line carries about 30 nA and the quiescent current is 0.62 uA again.
@@ -58,10 +58,52 @@ Buffer peaking 13 dB at zero load and 6 dB at 100 uA (loop bench, tt).
    The gate couples into the well through MP's gate-to-well capacitance, and at light load the well is only loosely held. 3.7 pF from the well to VIN swamps that coupling.
 
 Current limit cut the 5 mA load at slow_cold (regulation bench).
-   The limit compares a replica of MP with a share of the tail reference, which follows the PTAT bias and is lowest at slow_cold. The share was set from that corner. The limit then spreads to 67 mA at fast_hot (limit bench), above the plan's 12 mA; that stays open in the pending list.
+   Superseded by the limit in the last section. The limit compares a replica of MP with a share of the tail reference, which follows the PTAT bias and is lowest at slow_cold. The share was set from that corner. The limit then spreads to 67 mA at fast_hot (limit bench), above the plan's 12 mA.
 
 Quiescent current is 7.4 uA at fast_hot (quiescent bench, not a row there).
    The minimum-load generator follows the pass device's leakage at its gate ceiling, about a hundred times higher at ff and 85 C than at tt, and sinks 5 uA there. This is the corner tracking the plan asks for; the specification holds the quiescent current at tt only (0.62 uA). Open: a smaller copy ratio would trade margin at the ceiling for current at the hot corners.
+
+Repairs, limit and drawn core
+-----------------------------
+
+Node A took no layout capacitance (loop and inner benches, slow_cold, na +10 fF).
+   The well node X was the dominant pole on a bare 3.7 pF, and node A's pole fell into the inner loop's crossing: buffer_peaking 2.79 dB, inner_pm 46.5 degrees. Four fixes failed. A 1 pF capacitor at A made A dominant, and X then followed vea with a gain near 1 above the inner loop's bandwidth (peaking 10.7 dB). A 1 pF Miller capacitor with 10 kOhm from A to X did the same (8.5 dB). A bare 12 pF at X slowed the main loop at 5 mA (pm_slow_high_input 44.1 degrees at slow_cold, 1.32 V). A slow series RC at A made A dominant below its corner (4.2 to 6.4 dB). The fix is 7.3 pF in series with 20 kOhm across the well, a zero near 1.1 MHz, with no capacitor at A.
+
+The limit tripped at 3.7 mA at slow_cold with its first resistor (onset bench).
+   The limit now trips at V_GS of a small NMOS over an rhigh resistor, and V_GS at the line current is only 0.09 to 0.25 V over the corners. A lower resistor and a 4 um long trip device raised the trip voltage and cut its spread from 2.8 to 2 times.
+
+The limit loop oscillated between 5.5 and 10.3 mA at tt (limit bench).
+   The loop from vea through the replica, the trip device and the pull-up has poles at nc and vea close together. A 6 fF capacitor from vea to nc splits them; the broken loop then has 69 to 75 degrees at a 12 to 18 MHz crossover (a probe deck of the limit loop, not committed).
+
+The tail rose when the shaper's mirrors went to whole fingers (loop bench, tt; psr bench, slow_hot).
+   The cap device at 600 fingers of 1 um carried more than at 60 fingers of 10 um, because 1 um PMOS fingers carry more per width, and the split ib_ea diode raised the line at slow_cold from 14 to 17.7 nA. The tail at 5 mA went from 17.4 to 20.6 uA and psr at slow_hot from 44.84 to 44.59 dB. The cap device went to 500 fingers.
+
+The limit's onset falls below 6.5 mA at fast silicon with wcs resistors (limit and onset benches at crossings).
+   V_GS over R cancels only when transistors and resistors move together. At ff, 85 C and wcs the onset is 5.7 mA, and at ss, -20 C and bcs the short reaches about 25 mA. A cascode holding the replica's drain at VOUT cut the short-to-onset ratio at slow_cold from 1.56 to 1.08, but left the crossings at 3.77 times against the 3.85 that the two rows allow together, with no margin and 30 nA from VOUT, so it was not kept. The crossings stay open in the pending list.
+
+The amplifier pole fell to 1.76 times the unity-gain frequency at slow_cold and 1.32 V (loop bench).
+   The row was judged only at each corner's own input. More tail current raised it (2.4 at 1.67 times the tail, 3.2 at 2.67 times) but cost 2.5 dB of PSR at slow_hot, and smaller loads cost headroom (PSR 31 dB at slow_hot). Larger output mirrors did nothing, because the output node was not the limit: the inverting input follows the tail through the pair's gate capacitance into the 100 kOhm reference source above a few MHz. A 3.7 pF capacitor on the reference pin holds that input, and with the pair at 0.35 um and the tail at 2.5 times its reference the ratio is 4.4 on the extracted core, PSR 42.7 dB at slow_hot and the PSR at 1 MHz 40.2 dB.
+
+An open reference pin left VOUT at 0.91 V at tt and 1.07 V at fast_hot (refopen bench).
+   The input gate's leakage of a few pA lifts the floating pin. One sink device from the ib_ea line drew 2.6 nA at tt and 6.6 nA at fast_hot, a drop of 0.66 mV across the source. A two-step divider now sinks 20 to 400 pA.
+
+Sink devices of 0.15 um could not be drawn.
+   A diffusion that narrow takes no contact. The sink devices are 0.3 um wide, with a wider diode between the steps to keep the current.
+
+The first extraction shorted every port to the substrate (ldo_core drc and lvs).
+   The gate poly stopped 0.02 um short of the top of the diffusion. The poly now runs up to the gate pad.
+
+da and db carried 59 and 52 fF of wiring (ldo_core pex).
+   The tracks were 0.26 um apart and the Metal1 of the 54 one-micron load fingers adds about 12 fF each. A 0.8 um track pitch brought them to 38 and 40 fF.
+
+itail_f carried 41 fF (ldo_core pex).
+   The filter resistor's leads ran under the filter capacitor's bottom plate. The resistor was moved clear of the capacitors; 27 fF remained, then 44 fF once the larger well capacitor and its resistor came in.
+
+The limit's Miller capacitor put 38 fF on vea (ldo_core pex).
+   It sat in the capacitor column and its leads ran across the core on Metal4. Placed beside the pair, close to the vea trunk, vea carries 22 fF.
+
+Two layout slips shorted nets (ldo_core lvs).
+   The sense resistor's Metal4 lead ran on the same line as the filter resistor's and shorted nl to itail; it was raised 3 um. The well capacitor's resistor was joined to the reference capacitor's tab because a variable in the script was reused; it now joins the well capacitor.
 
 Benches and tools
 -----------------

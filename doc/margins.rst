@@ -1,14 +1,14 @@
 Wire-load margins
 =================
 
-Until the core is drawn, every row is judged on the schematic with estimated wire loads, the kit's cparasitic on each node. An extracted core will not match those estimates, so we run the rows again with the core's loads scaled up. The run stays outside CI, because it takes 175 simulations and adds no row of its own.
+The core is drawn and every row of CI now simulates its extraction. Before the drawing we wanted to know that the core could take a realistic layout, and we still want to know how far it is from the edge. So we run the rows again on the schematics, with the core's wire loads set to multiples of our estimates. The run stays outside CI, because it takes 175 simulations and adds no row of its own.
 
-``design/margins.py`` holds its own table of estimates and does not read them from the cells, which lose their cparasitic instances once the core is drawn. For each case it copies the cells into ``build/margins/CASE/cells/``, drops any cparasitic on a listed node and adds a plain capacitor of k times the estimate plus the case's fixed extra. It copies the benches with their includes pointed at those cells, writes ``build/margins/CASE/ldo.toml`` (the project's configuration with the same benches and the locked limits, planted faults left out) and checks it with ``signoff validate``. It then runs ``signoff sim`` one bench, one corner and one input at a time, two at once, and writes ``build/margins/table.rst`` and ``build/margins/figures.csv``. Each run's log starts with the command that made it.
+``design/margins.py`` holds its own table of estimates, because the drawn cells carry no cparasitic instances any more. For each case it copies the cells into ``build/margins/CASE/cells/`` and adds a plain capacitor of k times the estimate plus the case's fixed extra on each listed node. It writes ``build/margins/CASE/ldo.toml`` (the project's configuration with its cells moved, the layout key and the planted faults left out, and the same benches and locked limits) and checks it with ``signoff validate``. It then runs ``signoff sim`` one bench, one corner and one input at a time and writes ``build/margins/table.rst`` and ``build/margins/figures.csv``, with signoff's own verdict for each row of each run. Each run's log starts with the command that made it.
 
 Estimates
 ---------
 
-Every estimate is the cparasitic value in the cells as they stood for this run, except itail_f, which has none in its cell (its 2 pF filter swamps any wire) and is given 2 fF.
+The estimates are the cparasitic values that the cells carried before they were drawn, with 2 fF for itail_f (its 2 pF filter swamps any wire) and for the limit's node nc, which came later. The extraction of the drawn core is larger on most nodes (vea 22 fF, da 38 fF, itail_f 44 fF), which the case wires_x3 covers for vea and node A but not for da, db and itail_f.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Every estimate is the cparasitic value in the cells as they stood for this run, 
      - vea
      - 5 in each cell, 10 in all
    * - ldo_shaper
-     - d29, nl, pl
+     - d29, nl, nc, pl
      - 2 each
    * - ldo_buffer
      - na, nrep
@@ -65,7 +65,7 @@ Cases
 Results
 -------
 
-Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, and over the inputs at which the row is judged, with the corner and input where it occurs. Every figure comes from the schematic. The run was made with ``make margins`` (which runs ``python3 design/margins.py``) and took 4.5 minutes.
+Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, and over the inputs at which the row is judged, with the corner and input where it occurs. Every figure comes from the schematic. The run was made with ``python3 design/margins.py --jobs 3`` (``make margins`` runs it two at a time) on the design as committed with this page, and took 4.6 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -79,18 +79,18 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - na_100f_x3
    * - buffer_peaking
      - at most 2.3 dB
-     - 0.0425 (fast_hot 1.32 V)
-     - 0.6866 (slow_cold 1 V)
-     - 0.1095 (slow_cold 1 V)
-     - 0.6726 (slow_cold 1 V)
-     - 2.214 (slow_cold 1 V)
+     - 0.04254 (fast_hot 1.32 V)
+     - 0.7426 (slow_cold 1 V)
+     - 0.1126 (slow_cold 1 V)
+     - 0.726 (slow_cold 1 V)
+     - 2.222 (slow_cold 1 V)
    * - pm
      - at least 45 deg
-     - 71.5 (tt 1.2 V)
-     - 71.63 (tt 1.2 V)
-     - 68.39 (tt 1.2 V)
-     - 68.52 (tt 1.2 V)
-     - 68.8 (tt 1.2 V)
+     - 84.43 (slow_cold 1 V)
+     - 84.5 (slow_cold 1 V)
+     - 82.43 (slow_cold 1 V)
+     - 82.5 (slow_cold 1 V)
+     - 82.66 (slow_cold 1 V)
    * - inner_pm
      - at least 45 deg
      - 66.32 (slow_cold 1 V)
@@ -100,83 +100,83 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 53.63 (slow_cold 1 V)
    * - ring_down
      - at most 25 %
-     - 1.279 (tt 1.2 V)
-     - 1.226 (tt 1.2 V)
-     - 2.549 (tt 1.2 V)
-     - 2.475 (tt 1.2 V)
-     - 2.299 (tt 1.2 V)
+     - 0.1363 (slow_cold 1 V)
+     - 0.1334 (slow_cold 1 V)
+     - 0.1786 (slow_cold 1 V)
+     - 0.1752 (slow_cold 1 V)
+     - 0.1674 (slow_cold 1 V)
    * - psr
      - at least 40 dB
-     - 44.84 (slow_hot 1.1 V)
-     - 44.84 (slow_hot 1.1 V)
-     - 44.84 (slow_hot 1.1 V)
-     - 44.84 (slow_hot 1.1 V)
-     - 44.84 (slow_hot 1.1 V)
+     - 42.71 (slow_hot 1.1 V)
+     - 42.71 (slow_hot 1.1 V)
+     - 42.71 (slow_hot 1.1 V)
+     - 42.71 (slow_hot 1.1 V)
+     - 42.71 (slow_hot 1.1 V)
    * - function
      - at most 20 mV
-     - 4.72 (fast_hot 1.32 V)
-     - 4.72 (fast_hot 1.32 V)
-     - 4.72 (fast_hot 1.32 V)
-     - 4.72 (fast_hot 1.32 V)
-     - 4.72 (fast_hot 1.32 V)
+     - 4.178 (fast_hot 1.32 V)
+     - 4.178 (fast_hot 1.32 V)
+     - 4.178 (fast_hot 1.32 V)
+     - 4.178 (fast_hot 1.32 V)
+     - 4.178 (fast_hot 1.32 V)
    * - function_tt
      - at least -10 and at most 10 mV
-     - 0.7474 (tt 1.2 V)
-     - 0.7474 (tt 1.2 V)
-     - 0.7474 (tt 1.2 V)
-     - 0.7474 (tt 1.2 V)
-     - 0.7474 (tt 1.2 V)
+     - 0.6974 (tt 1.2 V)
+     - 0.6974 (tt 1.2 V)
+     - 0.6974 (tt 1.2 V)
+     - 0.6974 (tt 1.2 V)
+     - 0.6974 (tt 1.2 V)
    * - undershoot
      - at most 60 mV
-     - 3.249 (slow_hot 1 V)
-     - 3.249 (slow_hot 1 V)
-     - 3.249 (slow_hot 1 V)
-     - 3.249 (slow_hot 1 V)
-     - 3.249 (slow_hot 1 V)
+     - 3.288 (slow_hot 1 V)
+     - 3.288 (slow_hot 1 V)
+     - 3.288 (slow_hot 1 V)
+     - 3.288 (slow_hot 1 V)
+     - 3.288 (slow_hot 1 V)
    * - startup
      - at most 500 us
-     - 117 (slow_cold 1 V)
-     - 117.1 (slow_cold 1 V)
-     - 117.2 (slow_cold 1 V)
-     - 116.8 (slow_cold 1 V)
-     - 116.8 (slow_cold 1 V)
+     - 82.47 (slow_cold 1 V)
+     - 82.5 (slow_cold 1 V)
+     - 83.8 (slow_cold 1 V)
+     - 83.82 (slow_cold 1 V)
+     - 83.68 (slow_cold 1 V)
    * - bias_startup
      - at most 100 us
-     - 14.78 (slow_hot 1 V)
-     - 15.01 (slow_hot 1 V)
-     - 15.07 (slow_hot 1 V)
-     - 14.71 (slow_hot 1 V)
+     - 15 (slow_hot 1 V)
+     - 14.85 (slow_hot 1 V)
      - 15.06 (slow_hot 1 V)
+     - 15.31 (slow_hot 1 V)
+     - 15.23 (slow_hot 1 V)
    * - iq
      - at most 2.5 uA
-     - 0.6253 (tt 1.2 V)
-     - 0.6253 (tt 1.2 V)
-     - 0.6253 (tt 1.2 V)
-     - 0.6253 (tt 1.2 V)
-     - 0.6253 (tt 1.2 V)
+     - 0.7499 (tt 1.2 V)
+     - 0.7499 (tt 1.2 V)
+     - 0.7499 (tt 1.2 V)
+     - 0.7499 (tt 1.2 V)
+     - 0.7499 (tt 1.2 V)
    * - dropout
      - at most 16 mV
-     - 2.841 (slow_hot 1 V)
-     - 2.841 (slow_hot 1 V)
-     - 2.841 (slow_hot 1 V)
-     - 2.841 (slow_hot 1 V)
-     - 2.841 (slow_hot 1 V)
+     - 2.895 (slow_hot 1 V)
+     - 2.895 (slow_hot 1 V)
+     - 2.895 (slow_hot 1 V)
+     - 2.895 (slow_hot 1 V)
+     - 2.895 (slow_hot 1 V)
    * - ea_pole
      - at least 3 x
-     - 3.569 (tt 1.2 V)
-     - 3.567 (tt 1.2 V)
-     - 3.213 (tt 1.2 V)
-     - 3.21 (tt 1.2 V)
-     - 3.202 (tt 1.2 V)
+     - 4.839 (slow_cold 1.32 V)
+     - 4.834 (slow_cold 1.32 V)
+     - 3.976 (slow_cold 1.32 V)
+     - 3.972 (slow_cold 1.32 V)
+     - 3.958 (slow_cold 1.32 V)
    * - pm_slow_high_input
      - at least 45 deg
-     - 56.33 (slow_cold 1.32 V)
-     - 56.47 (slow_cold 1.32 V)
-     - 51.68 (slow_cold 1.32 V)
-     - 51.81 (slow_cold 1.32 V)
-     - 52.11 (slow_cold 1.32 V)
+     - 78.55 (slow_cold 1.32 V)
+     - 78.71 (slow_cold 1.32 V)
+     - 74.9 (slow_cold 1.32 V)
+     - 75.05 (slow_cold 1.32 V)
+     - 75.39 (slow_cold 1.32 V)
 
-The buffer's own rows at each corner, with the estimates and in the case both:
+The buffer's own rows at each corner, with the estimates and in the case both (the worst buffer_peaking over the inputs):
 
 .. list-table::
    :header-rows: 1
@@ -186,24 +186,24 @@ The buffer's own rows at each corner, with the estimates and in the case both:
      - inner_pm (deg)
      - ring_down (%)
    * - tt
-     - 0.004, 0.30
+     - 0.004, 0.36
      - 73.2, 75.6
-     - 1.3, 2.5
+     - 0.002, 0.001
    * - slow_cold
-     - 0.031, 0.67
+     - 0.004, 0.73
      - 66.3, 67.4
-     - 0.51, 1.2
+     - 0.14, 0.18
    * - slow_hot
-     - 0.040, 0.10
+     - 0.048, 0.22
      - 71.4, 76.6
-     - 0.0004, 0.0007
+     - 0.0004, 0.0006
    * - fast_hot
-     - 0.042, 0.042
+     - 0.043, 0.14
      - 85.3, 87.3
-     - 0.0006, 0.0016
+     - 0.001, 0.001
 
-Every row is met in every case at every corner. The buffer's rows barely move in the four cases asked for, so node A now takes +30 fF and the core three times its estimates together. The fifth case finds the edge: with every node at three times its estimate, node A takes about +100 fF, where buffer_peaking reads 2.21 dB and inner_pm 53.6 degrees at slow_cold. In the four cases the least margins are elsewhere. The amplifier's output pole falls from 3.57 to 3.21 times the loop's unity-gain frequency at tt, and pm_slow_high_input from 56.3 to 51.7 degrees, both from the extra load on vea and the amplifier's first-stage nodes. PSR, regulation, dropout, the quiescent current and start-up do not depend on the wire loads.
+Every row is met in every case at every corner. Node A takes +30 fF and the core three times its estimates together. The fifth case finds the edge of node A: with every node at three times its estimate and +100 fF at node A, buffer_peaking reads 2.22 dB against 2.3 and inner_pm 53.6 degrees at slow_cold. Elsewhere the least margin is the amplifier pole, which falls from 4.8 to 4.0 times the loop's unity-gain frequency at slow_cold and 1.32 V with three times the wire loads. PSR, regulation, dropout, the quiescent current and start-up do not depend on the wire loads.
 
-The buffer as it stood before this rework (commit a2d6957), put into the case both, read buffer_peaking 4.86 dB and inner_pm 36.8 degrees at slow_cold, and 3.88 dB and 44.6 degrees at tt. The inner loop's dominant pole then sat at node X on a bare 3.7 pF capacitor, and node A's parasitic pole came down into its crossing. X now carries 7.3 pF through a 20 kOhm resistor (``cells/ldo_buffer.spice``). The capacitor keeps X dominant at light load, where the inner loop crosses below 1 MHz, and above about 1 MHz the node sees only the resistor, which gives the inner loop its lead and keeps the capacitor out of the main loop at 5 mA.
+The buffer as it stood before its rework, put into the case both, read buffer_peaking 4.86 dB and inner_pm 36.8 degrees at slow_cold (a run of the same script on that buffer). The inner loop's dominant pole then sat at node X on a bare 3.7 pF capacitor, and node A's parasitic pole came down into its crossing. X now carries 7.3 pF through a 20 kOhm resistor (``cells/ldo_buffer.spice``). The capacitor keeps X dominant at light load, where the inner loop crosses below 1 MHz, and above about 1 MHz the node sees only the resistor, which gives the inner loop its lead and keeps the capacitor out of the main loop at 5 mA.
 
-The offset row (30 samples), the limit, fbb and ripple benches are not part of this run.
+The offset row (30 samples), the limit, onset, fbb, ripple and refopen benches are not part of this run.

@@ -29,7 +29,7 @@ XM30  p  itail   pl       d29    vin  500    1    1
 XM31  p  nl      vea      vin    vwell  1    1    0.13
 XM32  n  nc      nl       vss    vss    1    1    4
 XM33  p  nc      pl       vin    vin    1    1    1
-XM38  p  vea     nc       vin    vin    1    1    0.5
+XM38  p  vea     nc       vin    vin    4    1    0.5
 XM11  p  nrep    vea      vin    vwell  1    1    0.13
 XM12  n  nrep    nrep     vss    vss    3    1    1
 XM13  n  na      nrep     vss    vss    1    1    1
@@ -47,7 +47,7 @@ XMREF n  vref    nr2      vss    vss    1    0.3  60
 """
 
 # rhigh: ends, width, length and segments; cap_cmim: top and bottom plate, width, length (um)
-RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10), "XRL": ("nl", "vss", 1, 2.6, 1),
+RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10), "XRL": ("nl", "vss", 1, 2.0, 1),
              "XRX": ("nx", "vwell", 2, 29.4, 1)}
 CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "XCC": ("vea", "nc", 2, 2),
               "XCR": ("vref", "vss", 50, 50)}
