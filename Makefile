@@ -4,8 +4,7 @@ CORNER ?= tt
 
 .PHONY: all install tables plots sizing layout sim test blocks margins crossings results clean
 
-all: install sim
-	@$(PYTHON) doc/results.py build/sim/*/spec/values.csv
+all: install layout sim
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -55,7 +54,7 @@ crossings:
 
 # the README's results table, from the last whole sign-off run
 results:
-	$(PYTHON) doc/results.py build/signoff/ldo/spec/values.csv
+	$(PYTHON) doc/results.py build/signoff
 
 clean:
 	rm -rf build

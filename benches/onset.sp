@@ -7,7 +7,7 @@ RREF vref_src vref {rref}
 XLDO vin 0 vout vref ldo
 RESR vout cout_top {esr}
 CL cout_top 0 {cout}
-IL vout load dc 1m pwl(0 1m 10m 30m)
+IL vout load dc 1m pwl(0 1m 5m 30m)
 VLOAD load 0 0
 
 * An ideal sink also has a solution with the regulator off and VOUT below
@@ -26,7 +26,7 @@ let vbias = v(vin) - v(xldo.xbody.xbias.rs)
 wrdata op_1m vout vref vea vin vbias
 
 * load ramped from 1 mA past the limit, slowly against the loop
-tran 2u 10m 0 2u
+tran 10u 5m 0 10u
 let iload = i(VLOAD)
 let vea = v(xldo.xbody.xcore.vea)
 wrdata onset iload vout vea

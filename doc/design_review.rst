@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding below names the case that fails, how bad it is, what we changed, and the bench or run that now shows the case. A finding counts as closed only where that run exists and passes. Findings F1 to F6 were met while building the first cut. Figures quoted here are from the schematic, from the whole sign-off run behind the README's results table; nothing here comes from a model or an extracted layout.
+The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and the specification. Each finding below names the case that fails, how bad it is, what we changed, and the bench or run that now shows the case. A finding counts as closed only where that run exists and passes. Findings F1 to F6 were met while building the first cut. Figures in the rows R1 to F6 are from the schematic of the first cut. The first cut itself was then reviewed (D1 to D7), and a later reading of that work added V1 to V5; the second table covers both, with figures from the design as it now stands, the core drawn and extracted, from the whole sign-off run behind the README's results table unless the row names another run. The repairs that changed the architecture (the buffer's series RC, the limit that trips at V_GS over a resistor, the reference filter and the open-reference sink) were read by one reviewer who had no part in them, given the specification and the changed plan; the third table holds that reviewer's findings E1 to E4.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,105 @@ The plan was reviewed before any circuit was drawn, and again by a second readin
      - medium
      - The regulation bench reports the error of a point outside the window, which fails the row; it refuses a figure only for a point that sits inside the window with a dead bias or a railed amplifier.
      - the faults check of ``signoff run``; ``tests/test_measure.py``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench or run that shows it
+   * - D1
+     - slow_cold, buffer node A at +10 fF over its 2 fF estimate: buffer_peaking 2.79 dB, inner_pm 46.5 degrees. No drawn buffer keeps node A that light.
+     - high
+     - 7.3 pF in series with 20 kOhm across the well in place of the bare 3.7 pF, and no capacitor at node A (``cells/ldo_buffer.spice``).
+     - ``make margins`` (doc/margins.rst): node A at +30 fF with every core node at three times its estimate gives 0.73 dB and 67.4 degrees at slow_cold. buffer_peaking on the extracted core, and inner_pm on the buffer's schematic loaded with the extracted wiring of its nodes (``benches/inner.py``).
+   * - D2
+     - slow_cold, load past 5 mA: the limit acted near 6.5 mA, because the threshold device was not the ratio drawn (finger widths) and the 0.3 um replica had 10% sigma.
+     - high
+     - The limit trips at V_GS of a small NMOS over an rhigh resistor; the replica is one 1 um finger of MP; the shaper's mirrors are whole fingers of one width.
+     - limit_onset (onset bench, every corner) and limit_onset_mismatch (30 samples at slow_cold, least 11.5 mA against 6.5); current_limit.
+   * - D3
+     - tt, 1 mA: the buffer replica carried 1.21 times its share, because replicas and MP had different finger widths.
+     - medium
+     - MP is 300 fingers of 1 um; every replica is whole 1 um fingers at 0.13 um, drawn with vertical gates as MP will be.
+     - the onset, regulation and psr rows; ``layout/ldo_core.py`` draws the replicas in one row with MP's finger.
+   * - D4
+     - slow_cold, 1.32 V: the amplifier pole at 1.76 times the loop's unity-gain frequency; the row was judged only at each corner's own input.
+     - medium
+     - The row ea_pole now spans 1.0, 1.1 and 1.32 V. The limiting pole was the inverting input, which follows the tail through the pair's gate capacitance into the 100 kOhm source: a 3.7 pF reference filter in the core, the pair at 0.35 um and the tail at 2.5 times its reference. C_EA is listed part by part in ``cells/ldo_ea.spice`` (57 fF with 22 fF of extracted wire). The plan's 48 dB amplifier gain is not met and is recorded in three attempts.
+     - ea_pole on the extracted core at every corner; ``make margins`` (4.0 at three times the wire loads); ea_gain_5ma with its records under ``doc/attempts/``.
+   * - D5
+     - tt and fast_hot, reference pin open: the amplifier's gate leakage lifts the pin and VOUT to 0.91 and 1.07 V.
+     - medium
+     - A two-step divider from the ib_ea line sinks 20 to 400 pA from the pin (``cells/ldo_core.spice``).
+     - reference_open (VOUT at most 0.82 V with the pin open) and reference_load (drop across the 100 kOhm source at most 100 uV), refopen bench, every corner.
+   * - D6
+     - Offset shares: 0.5 to 0.6 mV sigma from each of the input pair and the load quad.
+     - for the layout
+     - Input pair and load quad in ABBA order with the odd fingers at the ends, output mirrors interdigitated, dummies at the row ends.
+     - vout_error (tt) and vout_error_corners (the other three corners), 30 samples on the extracted core. The mismatch model draws per device and does not see placement, so the common centroid itself is shown by the layout script, not by a run.
+   * - D7
+     - 1.0 V input, 5 mA: PSR to 50 kHz of 27 to 38 dB; the pair leaves saturation.
+     - product
+     - Stretch row psr_low_input; one recorded attempt (the shorter pair and the reference filter lift slow_hot from 26.7 to 30.9 dB, ``doc/attempts/psr_low_input.rst``). The datasheet will state PSR against input.
+     - psr_low_input (stretch), psr bench at 1.0 V.
+   * - V1
+     - Once the core has its layout key, a fault that patches only a core schematic changes nothing.
+     - high
+     - Both circuit faults patch the layout script as well and rebuild the layout (``build = "make layout"``).
+     - the faults check of ``signoff run``: swapped_inputs fails function_tt, output_branch_floor fails function.
+   * - V2
+     - Every replica at 5 um fingers would add about 9 fF to vea, and a 1:1000 replica cannot be a whole finger.
+     - high
+     - MP's finger is 1 um, so the replicas add 1.2 fF a finger; the limit replica is 1:300.
+     - the C_EA list in ``cells/ldo_ea.spice``; ea_pole on the extracted core.
+   * - V3
+     - Onset at least 6.5 mA at slow_cold and short at most 25 mA at fast_hot cannot both hold with a PTAT threshold that spreads 5.4 times.
+     - medium-high
+     - Threshold V_GS over an rhigh resistor, whose corners cancel at the four corners of the specification (short 18 to 21 mA, onset 12 to 16 mA). At the crossings they need not cancel (E1, E2).
+     - current_limit and limit_onset at every corner; ``make crossings`` (doc/crossings.rst).
+   * - V5
+     - A layout fault on an unlabelled net cannot be probed, one without a rebuild keeps the old GDS, and a slip smaller than the margin moves no row.
+     - medium-high
+     - Every probed net is labelled in the core's top cell. The layout fault vea_long_way patches the layout script and rebuilds it; it draws vea like a supply, which takes its wiring from 22 to 86 fF and the amplifier pole at slow_cold and 1.32 V from 4.4 to 2.8.
+     - the faults check of ``signoff run`` (vea_long_way fails ea_pole).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench or run that shows it
+   * - E1
+     - ff, 85 C, wcs resistors (a crossing): V_GS over R does not cancel, and the onset fell to 5.7 mA at 1.32 V and about 5 mA at 1.0 V, inside the rated load.
+     - high
+     - A shorter sense resistor raises the trip by 1.28 times: the onset there is 7.2 mA and the PSR 45.7 dB.
+     - ``make crossings`` (onset, psr and regulation at fast_hot_wcs).
+   * - E2
+     - ss, -20 C, bcs resistors (a crossing): the current into a short reaches 25 to 29 mA, above 25.
+     - high
+     - None that keeps E1 closed. V_GS over R spreads about 3.5 times over the crossings, while the onset and short rows together allow about 1.8 times (the reviewer's figure, with the onset-to-short ratio and the replica's change with input taken out). The short is 28.4 mA there after E1's fix, and the case stays open in the pending list.
+     - ``make crossings`` (limit at slow_cold_bcs).
+   * - E3
+     - ff, 85 C, 1.0 V (a crossing): the limit's 1 um pull-up gives at most 35 to 38 uA, against an amplifier sink of up to 51 uA, so the limit loses and the short reaches 51 mA.
+     - high
+     - Pull-up in four 1 um fingers: 22.6 mA into a short there.
+     - ``make crossings`` (limit at fast_hot_low).
+   * - E4
+     - Light load, node A: the reviewer's own stand-in bench read 42 to 49 degrees at +40 to +100 fF, against a claim of +100 fF.
+     - medium
+     - None needed for the required +30 fF. The project's inner bench on the buffer's own schematic reads 67.4 degrees and 0.73 dB at slow_cold with node A at +30 fF and every node at three times its estimate, and 53.6 degrees and 2.22 dB with +100 fF, which is the edge. The claim is stated that way in doc/margins.rst.
+     - ``make margins`` (cases both and na_100f_x3).
+

@@ -1,16 +1,19 @@
-"""Print the README's results table from the values.csv files of sign-off runs."""
+"""Print the README's results table from a whole sign-off run: values.csv for the figures, report.json for the verdicts."""
 
 import csv
+import json
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("ldo", "ldo_core")
 
 
 def rows():
     spec = []
-    for name in ("signoff/ldo.limits.toml", "signoff/ldo.toml"):
+    for name in ("signoff/ldo.limits.toml", "signoff/ldo.toml", "signoff/ldo_core.toml"):
         spec += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return spec
 
@@ -24,26 +27,52 @@ def limit_text(row):
     return " and ".join(parts) or "reported"
 
 
-def is_met(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+def source(row):
+    """What the row's bench simulates."""
+    bench = row["figure"].split(".")[0]
+    if bench == "inner":
+        return "buffer schematic, extracted wiring"
+    config = tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
+    drawn = any(cell["name"] == "ldo_core" and cell.get("layout") for cell in config["cell"])
+    return "extracted core" if drawn else "schematic"
 
 
-def main(paths):
-    values = {}
-    for path in paths:
-        with open(path) as handle:
+def verdicts(report):
+    """signoff's own word on each row: pass or fail items, and the stretch notes."""
+    spec = report["checks"]["spec"]
+    words = {}
+    for item in spec["items"]:
+        word = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+        if "[open:" in item.get("text", ""):
+            word += ", pending"
+        words[item["name"]] = word
+    for note in spec["notes"]:
+        match = re.match(r"stretch row (\S+), (met|missed|measured)", note)
+        if match:
+            words[match.group(1)] = f"{match.group(2)} (stretch)"
+    return words
+
+
+def main(folder):
+    values, words = {}, {}
+    for config in CONFIGS:
+        run = Path(folder) / config
+        report = run / "report.json"
+        table = run / "spec" / "values.csv"
+        if not report.is_file() or not table.is_file():
+            sys.exit(f"results: {run} holds no whole sign-off run")
+        words.update(verdicts(json.loads(report.read_text())))
+        with open(table) as handle:
             for record in csv.DictReader(handle):
                 values.setdefault(record["row"], []).append(record)
-    pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
-               if line.strip() and not line.startswith("#")}
 
     print("| Row | Limit | Unit | tt | Worst | Where | Status | Source |")
     print("|---|---|---|---|---|---|---|---|")
     for row in rows():
         records = values.get(row["name"], [])
         unit = row.get("unit", "")
+        status = words.get(row["name"], "no verdict")
         if not records:
-            status = "pending" if f"ldo:spec:{row['name']}" in pending else "not measured"
             print(f"| {row['name']} | {limit_text(row)} | {unit} | | | | {status} | |")
             continue
         numbers = [float(record["value"]) for record in records]
@@ -54,20 +83,12 @@ def main(paths):
             worst_index = numbers.index(max(numbers))
         else:
             worst_index = max(range(len(numbers)), key=lambda i: abs(numbers[i]))
-        worst = numbers[worst_index]
-        where = records[worst_index]["where"]
-        if "min" not in row and "max" not in row:
-            status = "reported"
-        else:
-            status = "met" if all(is_met(row, number) for number in numbers) else "missed"
-        if row.get("stretch"):
-            status += " (stretch)"
         tt_text = f"{typical[0]:.4g}" if len(typical) == 1 else ""
-        print(f"| {row['name']} | {limit_text(row)} | {unit} | {tt_text} | {worst:.4g} | {where} "
-              f"| {status} | {records[worst_index]['netlist']} |")
+        print(f"| {row['name']} | {limit_text(row)} | {unit} | {tt_text} | {numbers[worst_index]:.4g} "
+              f"| {records[worst_index]['where']} | {status} | {source(row)} |")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        sys.exit("usage: results.py VALUES.csv [VALUES.csv ...]")
-    main(sys.argv[1:])
+    if len(sys.argv) != 2:
+        sys.exit("usage: results.py SIGNOFF_FOLDER (build/signoff)")
+    main(sys.argv[1])

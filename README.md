@@ -34,17 +34,23 @@ Each block is one hand-written SPICE subcircuit under `cells/`, with the reason 
 | Cell | File | What it is |
 |---|---|---|
 | ldo_bias | `cells/ldo_bias.spice` | weak-inversion beta multiplier on an rhigh resistor, cascoded NMOS mirror, start-up, three PMOS outputs of about 50 nA |
-| ldo_core | `cells/ldo_core.spice` | the amplifier, the shaper and the buffer; the cell that will be drawn |
+| ldo_core | `cells/ldo_core.spice` | the amplifier, the shaper and the buffer, the reference filter and the open-reference sink; drawn as one cell by `layout/ldo_core.py` |
 | ldo_ea | `cells/ldo_ea.spice` | current-mirror amplifier with cross-coupled PMOS loads and a filtered tail mirror |
-| ldo_shaper | `cells/ldo_shaper.spice` | replica of MP that adds a share of the load to the amplifier tail, capped, and the current limit |
-| ldo_buffer | `cells/ldo_buffer.spice` | the flipped-voltage-follower buffer with its replica, driving the gate and the well of MP |
-| ldo_pass | `cells/ldo_pass.spice` | the pass device, sg13_lv_pmos 300 um by 0.13 um, n-well on vwell |
+| ldo_shaper | `cells/ldo_shaper.spice` | replica of MP that adds a share of the load to the amplifier tail, capped, and the current limit, which trips at V_GS of a small NMOS over an rhigh resistor |
+| ldo_buffer | `cells/ldo_buffer.spice` | the flipped-voltage-follower buffer with its replica, driving the gate and the well of MP; a series RC across the well compensates its inner loop |
+| ldo_pass | `cells/ldo_pass.spice` | the pass device, sg13_lv_pmos 300 um by 0.13 um in 1 um fingers, n-well on vwell |
 | ldo_mlg | `cells/ldo_mlg.spice` | minimum-load generator: a replica of the buffer at its zero-load ceiling and of MP, sinking I_LOW from VOUT |
-| ldo | `cells/ldo.spice` | the top level with estimated wire loads (the kit's Rparasitic and cparasitic) between the cells |
+| ldo | `cells/ldo.spice` | the top level with estimated wire loads (the kit's Rparasitic and cparasitic) between the cells, and the core's n-well estimate, which extraction does not give |
 
 The sizes come from the gm/ID tables that `make tables` builds from the kit's models (`design/`); `make sizing` prints the pass device's current at the dropout corner, its g_m/g_ds at 1.1 V and 5 mA, and the gate pole over the loop's unity-gain frequency from those tables. The plot below shows the pass device's gm/ID against its current density at three source-to-well voltages, from the kit's models at tt and 27 C, made by `python3 design/tables.py plot`.
 
 ![pass device gm/ID](doc/img/pass_gmid.png)
+
+## Layout
+
+The core (ldo_ea, ldo_shaper and ldo_buffer with the reference filter and the sink) is drawn as one cell, ldo_core, by `layout/ldo_core.py`, a short gdstk script with a device table at its top; `make layout` writes `build/layout/ldo_core.gds`, which is never committed. It is 226.1 by 174.6 um (39,470 um2). Devices sit in rows with their ties, nets run on Metal2 tracks beside each row and on Metal3 trunks between rows, and the three MIM capacitors stand in a column on the right. The input pair and the load quad are in ABBA order with the odd fingers at the row ends, the output mirrors are interdigitated, every replica of MP is whole 1 um fingers at 0.13 um with vertical gates, and the matched rows end in dummies tied to their rail. Every port and probed net is labelled in the top cell. `signoff run signoff/ldo_core.toml` checks it with the kit's DRC deck, LVS and capacitance extraction, and judges one row of its own (the buffer's follower offset) on the extraction; `signoff/ldo.toml` gives ldo_core its layout, so every row of the regulator simulates the extracted core. The picture is drawn from the GDS by `layout/picture.py`; `layout/wiring.py` lists the extracted wiring of each net.
+
+![ldo_core layout](doc/img/ldo_core.png)
 
 ## Results
 
@@ -87,11 +93,12 @@ The project needs `signoff`, the sign-off command that is installed on this mach
 On a fresh machine:
 
 ```
-make        # installs the Python requirements, then simulates every bench at tt
-make test   # what CI runs: pytest, the gm/ID tables from the kit, and signoff run on signoff/ldo.toml
+make        # installs the Python requirements, draws the core, then simulates every bench at tt
+make test   # what CI runs: the gm/ID tables from the kit, pytest, the core's layout, then signoff run
+            # on signoff/ldo_core.toml (drc, lvs, pex and its own row) and on signoff/ldo.toml
 ```
 
-`make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. A whole `.ci/run` took 51 s of wall time on 8 cores, in a fresh clone with an empty HOME.
+`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (about 11 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. CI_TIME_PLACEHOLDER
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
@@ -100,9 +107,10 @@ The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, 
 | Folder | Contents |
 |---|---|
 | `cells/` | the subcircuits |
-| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures |
+| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the buffer's schematic with the core's extracted wiring |
 | `benches/blocks/` | block benches run outside signoff |
-| `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`) |
-| `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
+| `layout/` | the core's layout script, its picture and a wiring report |
+| `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`), the margins and crossings runs |
+| `signoff/` | `ldo.toml`, the core's `ldo_core.toml`, the locked `ldo.limits.toml` and `pending` |
 | `tests/` | pytest cases, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
-| `doc/` | the design review table, the failure notes and the plots |
+| `doc/` | the design review table, the failure notes, the margins and crossings records, the attempts at missed rows under `doc/attempts/`, and the plots |
