@@ -65,7 +65,7 @@ Cases
 Results
 -------
 
-Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, and over the inputs at which the row is judged, with the corner and input where it occurs. Every figure comes from the schematic. The run was made with ``python3 design/margins.py --jobs 3`` (``make margins`` runs it two at a time) on the design as committed with this page, and took 4.6 minutes.
+Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, and over the inputs at which the row is judged, with the corner and input where it occurs. Every figure comes from the schematic. The run was made with ``python3 design/margins.py --jobs 3`` (``make margins`` runs it two at a time) on the design as committed with this page, and took 4.1 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +80,17 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
    * - buffer_peaking
      - at most 2.3 dB
      - 0.04254 (fast_hot 1.32 V)
-     - 0.7426 (slow_cold 1 V)
-     - 0.1126 (slow_cold 1 V)
-     - 0.726 (slow_cold 1 V)
+     - 0.7423 (slow_cold 1 V)
+     - 0.1123 (slow_cold 1 V)
+     - 0.7258 (slow_cold 1 V)
      - 2.222 (slow_cold 1 V)
    * - pm
      - at least 45 deg
-     - 84.43 (slow_cold 1 V)
-     - 84.5 (slow_cold 1 V)
-     - 82.43 (slow_cold 1 V)
-     - 82.5 (slow_cold 1 V)
-     - 82.66 (slow_cold 1 V)
+     - 84.32 (slow_cold 1 V)
+     - 84.39 (slow_cold 1 V)
+     - 82.32 (slow_cold 1 V)
+     - 82.39 (slow_cold 1 V)
+     - 82.56 (slow_cold 1 V)
    * - inner_pm
      - at least 45 deg
      - 66.32 (slow_cold 1 V)
@@ -100,11 +100,11 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 53.63 (slow_cold 1 V)
    * - ring_down
      - at most 25 %
-     - 0.1363 (slow_cold 1 V)
-     - 0.1334 (slow_cold 1 V)
-     - 0.1786 (slow_cold 1 V)
-     - 0.1752 (slow_cold 1 V)
-     - 0.1674 (slow_cold 1 V)
+     - 0.1394 (slow_cold 1 V)
+     - 0.1365 (slow_cold 1 V)
+     - 0.1827 (slow_cold 1 V)
+     - 0.1791 (slow_cold 1 V)
+     - 0.1713 (slow_cold 1 V)
    * - psr
      - at least 40 dB
      - 42.71 (slow_hot 1.1 V)
@@ -114,18 +114,18 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 42.71 (slow_hot 1.1 V)
    * - function
      - at most 20 mV
-     - 4.178 (fast_hot 1.32 V)
-     - 4.178 (fast_hot 1.32 V)
-     - 4.178 (fast_hot 1.32 V)
-     - 4.178 (fast_hot 1.32 V)
-     - 4.178 (fast_hot 1.32 V)
+     - 4.167 (fast_hot 1.32 V)
+     - 4.167 (fast_hot 1.32 V)
+     - 4.167 (fast_hot 1.32 V)
+     - 4.167 (fast_hot 1.32 V)
+     - 4.167 (fast_hot 1.32 V)
    * - function_tt
      - at least -10 and at most 10 mV
-     - 0.6974 (tt 1.2 V)
-     - 0.6974 (tt 1.2 V)
-     - 0.6974 (tt 1.2 V)
-     - 0.6974 (tt 1.2 V)
-     - 0.6974 (tt 1.2 V)
+     - 0.6973 (tt 1.2 V)
+     - 0.6973 (tt 1.2 V)
+     - 0.6973 (tt 1.2 V)
+     - 0.6973 (tt 1.2 V)
+     - 0.6973 (tt 1.2 V)
    * - undershoot
      - at most 60 mV
      - 3.288 (slow_hot 1 V)
@@ -135,18 +135,18 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 3.288 (slow_hot 1 V)
    * - startup
      - at most 500 us
-     - 82.47 (slow_cold 1 V)
-     - 82.5 (slow_cold 1 V)
-     - 83.8 (slow_cold 1 V)
-     - 83.82 (slow_cold 1 V)
-     - 83.68 (slow_cold 1 V)
+     - 70.6 (slow_cold 1 V)
+     - 70.43 (slow_cold 1 V)
+     - 71.34 (slow_cold 1 V)
+     - 71.3 (slow_cold 1 V)
+     - 71.29 (slow_cold 1 V)
    * - bias_startup
      - at most 100 us
-     - 15 (slow_hot 1 V)
-     - 14.85 (slow_hot 1 V)
-     - 15.06 (slow_hot 1 V)
-     - 15.31 (slow_hot 1 V)
-     - 15.23 (slow_hot 1 V)
+     - 14.68 (slow_hot 1 V)
+     - 14.68 (slow_hot 1 V)
+     - 15.17 (slow_hot 1 V)
+     - 14.87 (slow_hot 1 V)
+     - 15.11 (slow_hot 1 V)
    * - iq
      - at most 2.5 uA
      - 0.7499 (tt 1.2 V)
@@ -163,18 +163,18 @@ Each figure is the worst over the corners tt, slow_cold, slow_hot and fast_hot, 
      - 2.895 (slow_hot 1 V)
    * - ea_pole
      - at least 3 x
-     - 4.839 (slow_cold 1.32 V)
-     - 4.834 (slow_cold 1.32 V)
-     - 3.976 (slow_cold 1.32 V)
-     - 3.972 (slow_cold 1.32 V)
-     - 3.958 (slow_cold 1.32 V)
+     - 4.811 (slow_cold 1.32 V)
+     - 4.806 (slow_cold 1.32 V)
+     - 3.95 (slow_cold 1.32 V)
+     - 3.946 (slow_cold 1.32 V)
+     - 3.932 (slow_cold 1.32 V)
    * - pm_slow_high_input
      - at least 45 deg
-     - 78.55 (slow_cold 1.32 V)
-     - 78.71 (slow_cold 1.32 V)
+     - 78.38 (slow_cold 1.32 V)
+     - 78.54 (slow_cold 1.32 V)
+     - 74.74 (slow_cold 1.32 V)
      - 74.9 (slow_cold 1.32 V)
-     - 75.05 (slow_cold 1.32 V)
-     - 75.39 (slow_cold 1.32 V)
+     - 75.24 (slow_cold 1.32 V)
 
 The buffer's own rows at each corner, with the estimates and in the case both (the worst buffer_peaking over the inputs):
 
@@ -188,21 +188,21 @@ The buffer's own rows at each corner, with the estimates and in the case both (t
    * - tt
      - 0.004, 0.36
      - 73.2, 75.6
-     - 0.002, 0.001
+     - 0.001, 0.002
    * - slow_cold
-     - 0.004, 0.73
+     - 0.003, 0.73
      - 66.3, 67.4
      - 0.14, 0.18
    * - slow_hot
      - 0.048, 0.22
      - 71.4, 76.6
-     - 0.0004, 0.0006
+     - 0.0006, 0.0004
    * - fast_hot
      - 0.043, 0.14
      - 85.3, 87.3
-     - 0.001, 0.001
+     - 0.002, 0.001
 
-Every row is met in every case at every corner. Node A takes +30 fF and the core three times its estimates together. The fifth case finds the edge of node A: with every node at three times its estimate and +100 fF at node A, buffer_peaking reads 2.22 dB against 2.3 and inner_pm 53.6 degrees at slow_cold. Elsewhere the least margin is the amplifier pole, which falls from 4.8 to 4.0 times the loop's unity-gain frequency at slow_cold and 1.32 V with three times the wire loads. PSR, regulation, dropout, the quiescent current and start-up do not depend on the wire loads.
+Every row is met in every case at every corner. Node A takes +30 fF and the core three times its estimates together. The fifth case finds the edge of node A: with every node at three times its estimate and +100 fF at node A, buffer_peaking reads 2.22 dB against 2.3 and inner_pm 53.6 degrees at slow_cold. Elsewhere the least margin is the amplifier pole, which falls from 4.8 to 3.95 times the loop's unity-gain frequency at slow_cold and 1.32 V with three times the wire loads. PSR, regulation, dropout, the quiescent current and start-up do not depend on the wire loads.
 
 The buffer as it stood before its rework, put into the case both, read buffer_peaking 4.86 dB and inner_pm 36.8 degrees at slow_cold (a run of the same script on that buffer). The inner loop's dominant pole then sat at node X on a bare 3.7 pF capacitor, and node A's parasitic pole came down into its crossing. X now carries 7.3 pF through a 20 kOhm resistor (``cells/ldo_buffer.spice``). The capacitor keeps X dominant at light load, where the inner loop crosses below 1 MHz, and above about 1 MHz the node sees only the resistor, which gives the inner loop its lead and keeps the capacitor out of the main loop at 5 mA.
 
