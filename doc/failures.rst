@@ -102,6 +102,15 @@ itail_f carried 41 fF (ldo_core pex).
 The limit's Miller capacitor put 38 fF on vea (ldo_core pex).
    It sat in the capacitor column and its leads ran across the core on Metal4. Placed beside the pair, close to the vea trunk, vea carries 22 fF.
 
+The limit lost to the amplifier at ff, 85 C and 1.0 V, 51 mA into a short (crossings run, limit bench).
+   One 1 um pull-up gives 35 to 38 uA with its gate at ground there, and the amplifier's sink reaches 51 uA at that corner. The pull-up has four fingers now (22.6 mA into a short there).
+
+The onset fell to 5.9 mA at ff, 85 C with wcs resistors, and PSR at 1.1 V to 29 dB there (crossings run).
+   At 5 mA the limit was already pulling on vea, so the amplifier's gain went into the fight with it. A shorter sense resistor (2.0 um for 2.6 um) raised the trip by 1.28 times: onset 7.2 mA and PSR 45.7 dB there, at the cost of 28.4 mA into a short at ss, -20 C with bcs resistors, which stays open.
+
+A mismatch sample of the onset bench started with VOUT at -0.78 V (onset bench, slow_cold, sample 1).
+   With an ideal current sink the regulator also has a DC solution with MP off and VOUT below ground, and the solver found it. The bench now sets VOUT at VREF as the solver's starting point and ramps the load in a transient from that operating point; start-up itself is the startup bench's, on a resistive load.
+
 Two layout slips shorted nets (ldo_core lvs).
    The sense resistor's Metal4 lead ran on the same line as the filter resistor's and shorted nl to itail; it was raised 3 um. The well capacitor's resistor was joined to the reference capacitor's tab because a variable in the script was reused; it now joins the well capacitor.
 
