@@ -20,10 +20,13 @@ NETS = {"na": "xbuf_na", "nrep": "xbuf_xopen_nrep", "nx": "xbuf_xopen_nx",
 
 def core_netlist(path):
     """The ldo_core subcircuit of the netlist that signoff simulates, or an error."""
-    text = Path(path).read_text()
+    return core_netlist_text(Path(path).read_text(), path)
+
+
+def core_netlist_text(text, where="netlist"):
     match = re.search(r"^\.subckt ldo_core .*?^\.ends", text, flags=re.M | re.S | re.I)
     if not match:
-        raise measure.MeasureError(f"{path}: no ldo_core subcircuit")
+        raise measure.MeasureError(f"{where}: no ldo_core subcircuit")
     return match.group(0)
 
 
