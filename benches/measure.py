@@ -284,10 +284,12 @@ def psr_figures(folder):
 def regulation_figures(folder):
     points = {load: read_point(folder, load) for load in LOADS}
     errors = {load: (point["vout"] - point["vref"]) * 1e3 for load, point in points.items()}
-    # A point off its window fails the rows through its own error; a point in the
-    # window with a dead bias or a railed amplifier must not pass, so it stops here.
+    # A point off its window fails the rows through its own error. A point in the
+    # window with a dead bias or a railed amplifier must not let the rows pass, so
+    # it stops the figures, unless another point already fails them.
+    outside = [load for load, point in points.items() if abs(point["vout"] - point["vref"]) > VOUT_WINDOW]
     for load, point in points.items():
-        if abs(point["vout"] - point["vref"]) <= VOUT_WINDOW and guard(point):
+        if not outside and guard(point):
             raise MeasureError(f"no regulation at {load}: {'; '.join(guard(point))}")
     return {"ibias_na": least_bias_na(points), "err_1ma_mv": errors["1m"],
             "err_max_mv": worst([abs(error) for error in errors.values()], "max")}

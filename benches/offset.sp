@@ -9,6 +9,10 @@ RESR vout cout_top {esr}
 CL cout_top 0 {cout}
 IL vout 0 dc 1m
 
+* An ideal sink also has a solution with the regulator off and VOUT below
+* ground; start-up is the startup bench's, so the solver starts here at VREF.
+.nodeset v(vout)=0.8
+
 .control
 set num_threads=1
 set wr_singlescale

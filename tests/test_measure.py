@@ -394,3 +394,24 @@ def test_onset_bench_with_a_garbled_sweep_prints_nothing(tmp_path, capsys, monke
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "onset"]) == 1
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_regulation_reports_a_miss_beside_a_railed_point(tmp_path, order):
+    railed, high = [measure.LOADS[index] for index in order]
+    for load in measure.LOADS:
+        point = GOOD
+        if load == railed:
+            point = {**GOOD, "vea": 1.199}
+        if load == high:
+            point = {**GOOD, "vout": 1.0}
+        write_point(tmp_path, load, point)
+    figures = measure.regulation_figures(str(tmp_path))
+    assert figures["err_max_mv"] == pytest.approx(200)
+
+
+def test_regulation_refuses_a_railed_point_when_all_else_passes(tmp_path):
+    for load in measure.LOADS:
+        write_point(tmp_path, load, {**GOOD, "vea": 1.199} if load == "1u" else GOOD)
+    with pytest.raises(MeasureError, match="1u"):
+        measure.regulation_figures(str(tmp_path))
