@@ -401,12 +401,16 @@ def limit_figures(folder, short_at=20e-6):
 def onset_load(load, vout, reference, drop=ONSET_DROP):
     """First load at which VOUT lies a drop below its reference, interpolated."""
     load, vout = np.asarray(load, float), np.asarray(vout, float)
-    if len(load) < 2 or np.any(np.diff(load) <= 0):
-        raise MeasureError("load sweep is not rising")
+    if len(load) < 2:
+        raise MeasureError("load sweep is too short")
     below = np.flatnonzero(vout < reference - drop)
     if len(below) == 0:
         raise MeasureError(f"VOUT stays within {drop * 1e3:.0f} mV up to {load[-1] * 1e3:.2f} mA")
     index = below[0]
+    # past the onset a resistive share of the load falls with VOUT, so only the
+    # sweep up to the crossing has to rise
+    if np.any(np.diff(load[:max(index, 1) + 1]) <= 0):
+        raise MeasureError("load sweep is not rising")
     if index == 0:
         raise MeasureError("VOUT is already low at the first load")
     level = reference - drop

@@ -7,11 +7,8 @@ RREF vref_src vref {rref}
 XLDO vin 0 vout vref ldo
 RESR vout cout_top {esr}
 CL cout_top 0 {cout}
-IL vout 0 dc 1m
-
-* An ideal sink also has a solution with the regulator off and VOUT below
-* ground; start-up is the startup bench's, so the solver starts here at VREF.
-.nodeset v(vout)=0.8
+* 1 mA at 0.8 V; an ideal sink would also allow a solution with MP off and VOUT below ground
+RL vout 0 800
 
 .control
 set num_threads=1

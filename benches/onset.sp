@@ -7,13 +7,11 @@ RREF vref_src vref {rref}
 XLDO vin 0 vout vref ldo
 RESR vout cout_top {esr}
 CL cout_top 0 {cout}
-IL vout load dc 1m pwl(0 1m 5m 30m)
+* 1 mA at 0.8 V in a resistor, so that the operating point has no solution with
+* MP off, then a current ramped to 30 mA in all; both return through VLOAD
+RL vout load 800
+IL vout load dc 0 pwl(0 0 5m 29m)
 VLOAD load 0 0
-
-* An ideal sink also has a solution with the regulator off and VOUT below
-* ground; start-up is the startup bench's, so the solver starts here at VREF,
-* and the load then ramps from that operating point.
-.nodeset v(vout)=0.8
 
 .control
 set num_threads=1

@@ -415,3 +415,10 @@ def test_regulation_refuses_a_railed_point_when_all_else_passes(tmp_path):
         write_point(tmp_path, load, {**GOOD, "vea": 1.199} if load == "1u" else GOOD)
     with pytest.raises(MeasureError, match="1u"):
         measure.regulation_figures(str(tmp_path))
+
+
+def test_onset_allows_a_falling_load_past_the_crossing():
+    load, vout = onset_sweep(8e-3)
+    after = load > 12e-3
+    load = np.where(after, 12e-3 - (load - 12e-3), load)
+    assert measure.onset_load(load, vout, 0.8) == pytest.approx(10e-3, rel=1e-6)
