@@ -108,14 +108,18 @@ The limit lost to the amplifier at ff, 85 C and 1.0 V, 51 mA into a short (cross
 The onset fell to 5.9 mA at ff, 85 C with wcs resistors, and PSR at 1.1 V to 29 dB there (crossings run).
    At 5 mA the limit was already pulling on vea, so the amplifier's gain went into the fight with it. A shorter sense resistor (2.0 um for 2.6 um) raised the trip by 1.28 times: onset 7.2 mA and PSR 45.7 dB there, at the cost of 28.4 mA into a short at ss, -20 C with bcs resistors, which stays open.
 
-A mismatch sample of the onset bench started with VOUT at -0.78 V (onset bench, slow_cold, sample 1).
-   With an ideal current sink the regulator also has a DC solution with MP off and VOUT below ground, and the solver found it. The bench now sets VOUT at VREF as the solver's starting point and ramps the load in a transient from that operating point; start-up itself is the startup bench's, on a resistive load.
+A mismatch sample of the onset and offset benches started with VOUT at -0.78 V (slow_cold, sample 1).
+   With an ideal 1 mA sink the regulator also has a DC solution with MP off and VOUT below ground, and the solver found it; a starting guess at VREF did not help in the offset bench. Both benches now carry their 1 mA in an 800 Ohm resistor, which leaves no such solution, and the onset bench ramps a current on top of it in a transient from that operating point. Start-up itself is the startup bench's, on a resistive load.
 
 Two layout slips shorted nets (ldo_core lvs).
    The sense resistor's Metal4 lead ran on the same line as the filter resistor's and shorted nl to itail; it was raised 3 um. The well capacitor's resistor was joined to the reference capacitor's tab because a variable in the script was reused; it now joins the well capacitor.
 
 Benches and tools
 -----------------
+
+The ripple bench took 12 minutes at slow_cold on the extracted core (CI run).
+   The extracted core brings every finger as its own device and many small wiring capacitors, and ngspice's default sparse solver spent 0.1 s on each matrix factor there; the operating point alone took 1,600 iterations. KLU (``klu`` in the configurations' options) factors the same matrix about 20 times faster with the same figures to the last digit printed. KLU breaks .noise, so a noise bench must set its own solver.
+
 
 A reason beside a device broke the netlist.
    ngspice reads ``*`` as a comment only at the start of a line, and signoff's netlist reader does not take ``$`` or ``;`` comments either, so the last word of the reason was read as the subcircuit's name. Each reason now has a line of its own under the device.
