@@ -118,7 +118,7 @@ Benches and tools
 -----------------
 
 The ripple bench took 12 minutes at slow_cold on the extracted core (CI run).
-   The extracted core brings every finger as its own device and many small wiring capacitors, and ngspice's default sparse solver spent 0.1 s on each matrix factor there; the operating point alone took 1,600 iterations. KLU (``klu`` in the configurations' options) factors the same matrix about 20 times faster with the same figures to the last digit printed. KLU breaks .noise, so a noise bench must set its own solver.
+   The extracted core brings every finger as its own device and many small wiring capacitors, and ngspice's default sparse solver spent 0.1 s on each matrix factor there; the operating point alone took 1,600 iterations. KLU (``klu`` in the configurations' options) factors the same matrix about 20 times faster, and the psr, loop and ripple figures agree to four digits. KLU breaks .noise, so a noise bench must set its own solver.
 
 
 A reason beside a device broke the netlist.
