@@ -23,7 +23,9 @@ let vea = v(xldo.xbody.xcore.vea)
 let vbias = v(vin) - v(xldo.xbody.xbias.rs)
 wrdata op_1m vout vref vea vin vbias
 
-* load ramped from 1 mA past the limit, slowly against the loop
+* load ramped from 1 mA past the limit, slowly against the loop; the run stops
+* once VOUT is well past the onset, before the sink drags it below ground
+stop when v(vout) < 0.6
 tran 10u 5m 0 10u
 let iload = i(VLOAD)
 let vea = v(xldo.xbody.xcore.vea)

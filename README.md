@@ -54,7 +54,7 @@ The core (ldo_ea, ldo_shaper and ldo_buffer with the reference filter and the si
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one whole run of `signoff run signoff/ldo.toml` (`make test`) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner. The offset row is a 30-sample fixed-seed mismatch run at tt. No figure comes from a model or an extracted layout yet. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv`.
+Every figure below comes from one whole CI run (`.ci/run` on a fresh clone, CI_RUN_NOTE) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. "Extracted core" means that the core ldo_core was simulated from its extracted layout (capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The specification asks for iq and vout_error on the schematic; we judge them with the extracted core in place, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset is the row of the core's own configuration. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json`, with signoff's own verdicts; the model row is pending because the model is not built.
 
 | Row | Limit | Unit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Every figure below is from the schematic with estimated wire loads, from one who
 | current_limit_settling | ≤ 50 | us | 5.328 | 5.328 | tt | met | schematic |
 | ring_down | ≤ 25 | % | 1.249 | 1.249 | tt | met | schematic |
 
-The rows from psr to bias_startup and model_agreement are the specification's. The specification asks for PSR, dropout, phase margin, undershoot and start-up on the extracted core; the core is not drawn yet, so these stand on the schematic only. The rows below model_agreement up to fbb_diode are stretch or reported rows. The last eight are the project's own, with bounds from the plan: pm_slow_high_input runs slow silicon at 1.32 V, inner_pm opens the buffer's inner loop at the feedback device's gate, and the others read the amplifier's gain, output pole and alpha inside the loop, the current into a short, and the ring-down of the gate and the well after a small load step. What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
+The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, and the error and PSR at the corners that the specification does not name. ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
 
 ## Use
 
