@@ -111,6 +111,9 @@ The onset fell to 5.9 mA at ff, 85 C with wcs resistors, and PSR at 1.1 V to 29 
 A mismatch sample of the onset and offset benches started with VOUT at -0.78 V (slow_cold, sample 1).
    With an ideal 1 mA sink the regulator also has a DC solution with MP off and VOUT below ground, and the solver found it; a starting guess at VREF did not help in the offset bench. Both benches now carry their 1 mA in an 800 Ohm resistor, which leaves no such solution, and the onset bench ramps a current on top of it in a transient from that operating point. Start-up itself is the startup bench's, on a resistive load.
 
+The filter and sense resistors sat partly over the cap device's n-well (extracted netlist).
+   The n-well of the cap rows and the line row spans the width of the widest row, and the resistors stood beside the narrower rows inside that span, so their extracted bulk was VIN. lvs does not compare a resistor's bulk. They now start above the line row, and every rhigh in the extraction has its bulk on VSS.
+
 Two layout slips shorted nets (ldo_core lvs).
    The sense resistor's Metal4 lead ran on the same line as the filter resistor's and shorted nl to itail; it was raised 3 um. The well capacitor's resistor was joined to the reference capacitor's tab because a variable in the script was reused; it now joins the well capacitor.
 
@@ -118,7 +121,7 @@ Benches and tools
 -----------------
 
 The ripple bench took 12 minutes at slow_cold on the extracted core (CI run).
-   The extracted core brings every finger as its own device and many small wiring capacitors, and ngspice's default sparse solver spent 0.1 s on each matrix factor there; the operating point alone took 1,600 iterations. KLU (``klu`` in the configurations' options) factors the same matrix about 20 times faster, and the psr, loop and ripple figures agree to four digits. KLU breaks .noise, so a noise bench must set its own solver.
+   The extracted core brings every finger as its own device and many small wiring capacitors, and ngspice's default sparse solver spent 0.1 s on each matrix factor there; the operating point alone took 1,600 iterations. KLU (``klu`` in the configurations' options) factors the same matrix about 20 times faster, and the psr, loop and ripple figures agree to four digits. KLU, unlike the default solver, gave up on the operating point where a node between two rhigh segments looked singular (loop bench at ss, -20 C, bcs, 1.0 V input and zero load, VOUT left at 0.27 V). A shunt of 1e14 Ohm on every node (``rshunt``) makes those nodes regular and costs 10 fA a volt, far below the smallest current of the design (the 20 pA reference sink); with it KLU finds the same operating points as the default solver. KLU breaks .noise, so a noise bench must set its own solver.
 
 
 A reason beside a device broke the netlist.

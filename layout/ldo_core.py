@@ -510,7 +510,9 @@ def build(path):
 
     # filter resistor beside the narrow rows, capacitors right of the array
     remote = []
-    line_box = row_boxes[folds - 1]
+    # above the cap device's n-well, which also holds the line row: an rhigh over
+    # the well takes VIN as its bulk
+    line_box = [box for box in row_boxes if box[0] == "line"][0]
     res_x = max(box[3] for box in row_boxes[folds:]) + 6.0
     res_y = line_box[4] + 4.0
     res_a, res_b, width, length, segments = RESISTORS["XRT"]
