@@ -47,6 +47,6 @@ XM8 vea dn vss vss sg13_lv_nmos w=9u l=1u ng=3
 *   limit replica M31, 1/0.13     1.2 fF
 *   limit pull-up M38 drain    0.5 fF
 *   limit Miller cap XCC       6 fF
-*   wire, extracted core       22 fF, with XCC's plate and leads
-*   sum 57 fF; the margins run puts 30 fF of wire here, three times the estimate
+*   wire, extracted core       24 fF, with XCC's plate and leads
+*   sum 59 fF; the margins run puts 30 fF of wire here, three times the estimate
 .ends ldo_ea

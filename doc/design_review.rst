@@ -118,7 +118,7 @@ Review of the first cut
    * - D4
      - slow_cold, 1.32 V: the amplifier pole at 1.76 times the loop's unity-gain frequency; the row was judged only at each corner's own input.
      - medium
-     - The row ea_pole now spans 1.0, 1.1 and 1.32 V. The limiting pole was the inverting input, which follows the tail through the pair's gate capacitance into the 100 kOhm source: a 3.7 pF reference filter in the core, the pair at 0.35 um and the tail at 2.5 times its reference. C_EA is listed part by part in ``cells/ldo_ea.spice`` (57 fF with 22 fF of extracted wire). The plan's 48 dB amplifier gain is not met and is recorded in three attempts.
+     - The row ea_pole now spans 1.0, 1.1 and 1.32 V. The limiting pole was the inverting input, which follows the tail through the pair's gate capacitance into the 100 kOhm source: a 3.7 pF reference filter in the core, the pair at 0.35 um and the tail at 2.5 times its reference. C_EA is listed part by part in ``cells/ldo_ea.spice`` (59 fF with 24 fF of extracted wire). The plan's 48 dB amplifier gain is not met and is recorded in three attempts.
      - ea_pole on the extracted core at every corner; ``make margins`` (4.0 at three times the wire loads); ea_gain_5ma with its records under ``doc/attempts/``.
    * - D5
      - tt and fast_hot, reference pin open: the amplifier's gate leakage lifts the pin and VOUT to 0.91 and 1.07 V.
@@ -153,7 +153,7 @@ Review of the first cut
    * - V5
      - A layout fault on an unlabelled net cannot be probed, one without a rebuild keeps the old GDS, and a slip smaller than the margin moves no row.
      - medium-high
-     - Every probed net is labelled in the core's top cell. The layout fault vea_long_way patches the layout script and rebuilds it; it draws vea like a supply, which takes its wiring from 22 to 86 fF and the amplifier pole at slow_cold and 1.32 V from 4.4 to 2.8.
+     - Every probed net is labelled in the core's top cell. The layout fault vea_long_way patches the layout script and rebuilds it; it draws vea like a supply, which takes its wiring from 24 to 86 fF and the amplifier pole at slow_cold and 1.32 V from 4.3 to 2.8.
      - the faults check of ``signoff run`` (vea_long_way fails ea_pole).
 
 Review of the revised plan

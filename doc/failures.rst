@@ -97,10 +97,10 @@ da and db carried 59 and 52 fF of wiring (ldo_core pex).
    The tracks were 0.26 um apart and the Metal1 of the 54 one-micron load fingers adds about 12 fF each. A 0.8 um track pitch brought them to 38 and 40 fF.
 
 itail_f carried 41 fF (ldo_core pex).
-   The filter resistor's leads ran under the filter capacitor's bottom plate. The resistor was moved clear of the capacitors; 27 fF remained, then 44 fF once the larger well capacitor and its resistor came in.
+   The filter resistor's leads ran under the filter capacitor's bottom plate. The resistor was moved clear of the capacitors; 27 fF remained, then 44 fF once the larger well capacitor and its resistor came in, and 37 fF with the resistors moved above the n-well.
 
 The limit's Miller capacitor put 38 fF on vea (ldo_core pex).
-   It sat in the capacitor column and its leads ran across the core on Metal4. Placed beside the pair, close to the vea trunk, vea carries 22 fF.
+   It sat in the capacitor column and its leads ran across the core on Metal4. Placed beside the pair, close to the vea trunk, vea carries 22 fF (24 fF in the final layout).
 
 The limit lost to the amplifier at ff, 85 C and 1.0 V, 51 mA into a short (crossings run, limit bench).
    One 1 um pull-up gives 35 to 38 uA with its gate at ground there, and the amplifier's sink reaches 51 uA at that corner. The pull-up has four fingers now (22.6 mA into a short there).

@@ -8,7 +8,7 @@ The core is drawn and every row of CI now simulates its extraction. Before the d
 Estimates
 ---------
 
-The estimates are the cparasitic values that the cells carried before they were drawn, with 2 fF for itail_f (its 2 pF filter swamps any wire) and for the limit's node nc, which came later. The extraction of the drawn core is larger on most nodes (vea 22 fF, da 38 fF, itail_f 44 fF), which the case wires_x3 covers for vea and node A but not for da, db and itail_f.
+The estimates are the cparasitic values that the cells carried before they were drawn, with 2 fF for itail_f (its 2 pF filter swamps any wire) and for the limit's node nc, which came later. The extraction of the drawn core is larger on most nodes (vea 24 fF, da 38 fF, itail_f 37 fF), which the case wires_x3 covers for vea and node A but not for da, db and itail_f.
 
 .. list-table::
    :header-rows: 1
