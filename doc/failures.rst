@@ -121,7 +121,7 @@ Benches and tools
 -----------------
 
 The ripple bench took 12 minutes at slow_cold on the extracted core (CI run).
-   The extracted core brings every finger as its own device and many small wiring capacitors, and ngspice's default sparse solver spent 0.1 s on each matrix factor there; the operating point alone took 1,600 iterations. KLU (``klu`` in the configurations' options) factors the same matrix about 20 times faster, and the psr, loop and ripple figures agree to four digits. KLU, unlike the default solver, gave up on the operating point where a node between two rhigh segments looked singular (loop bench at ss, -20 C, bcs, 1.0 V input and zero load, VOUT left at 0.27 V). A shunt of 1e14 Ohm on every node (``rshunt``) makes those nodes regular and costs 10 fA a volt, far below the smallest current of the design (the 20 pA reference sink); with it KLU finds the same operating points as the default solver. KLU breaks .noise, so a noise bench must set its own solver.
+   The extracted core brings every finger as its own device and many small wiring capacitors, and ngspice's default sparse solver spends about 0.1 s on each matrix factor there; the operating point alone took 1,600 iterations. KLU factors the same matrix about 20 times faster, with the psr, loop and ripple figures equal to four digits, but it gave up on some operating points that the default solver finds: the loop bench at zero load left VOUT at 0.17 to 0.27 V at ss, -20 C and 1.1 V, with wcs and with bcs resistors, even with a 1e14 Ohm shunt on every node. We keep the default solver and a CI run of about 18 minutes, which the slow_cold ripple run sets.
 
 
 A reason beside a device broke the netlist.
