@@ -21,7 +21,7 @@ foreach il 10u 5m
   let vea = v(xldo.xbody.xcore.vea)
   let vbias = v(vin) - v(xldo.xbody.xbias.rs)
   wrdata op_$il vout vref vea vin vbias
-  tran 0.2u 300u 0 0.2u
+  tran 0.2u 160u 0 0.2u
   wrdata ripple_$il vin vout
 end
 .endc
