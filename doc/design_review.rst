@@ -148,7 +148,7 @@ Review of the first cut
    * - V3
      - Onset at least 6.5 mA at slow_cold and short at most 25 mA at fast_hot cannot both hold with a PTAT threshold that spreads 5.4 times.
      - medium-high
-     - Threshold V_GS over an rhigh resistor, whose corners cancel at the four corners of the specification (short 18 to 21 mA, onset 12 to 16 mA). At the crossings they need not cancel (E1, E2).
+     - Threshold V_GS over an rhigh resistor, whose corners cancel at the four corners of the specification (short 18.4 to 20.9 mA, onset 11.7 to 16.7 mA). At the crossings they need not cancel (E1, E2).
      - current_limit and limit_onset at every corner; ``make crossings`` (doc/crossings.rst).
    * - V5
      - A layout fault on an unlabelled net cannot be probed, one without a rebuild keeps the old GDS, and a slip smaller than the margin moves no row.

@@ -43,8 +43,10 @@ def verdicts(report):
     words = {}
     for item in spec["items"]:
         word = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
-        if "[open:" in item.get("text", ""):
+        if item.get("pending"):
             word += ", pending"
+        if item.get("may_stand"):
+            word += ", out of reach"
         words[item["name"]] = word
     for note in spec["notes"]:
         match = re.match(r"stretch row (\S+), (met|missed|measured)", note)

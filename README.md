@@ -54,35 +54,43 @@ The core (ldo_ea, ldo_shaper and ldo_buffer with the reference filter and the si
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a fresh clone, CI_RUN_NOTE) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. "Extracted core" means that the core ldo_core was simulated from its extracted layout (capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The specification asks for iq and vout_error on the schematic; we judge them with the extracted core in place, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset is the row of the core's own configuration. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json`, with signoff's own verdicts; the model row is pending because the model is not built.
+Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 17eaeb6 with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. "Extracted core" means that the core ldo_core was simulated from its extracted layout (capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The specification asks for iq and vout_error on the schematic; we judge them with the extracted core in place, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset is the row of the core's own configuration. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json`, with signoff's own verdicts; the model row is pending because the model is not built.
 
 | Row | Limit | Unit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| psr | ≥ 40 | dB | 47.36 | 44.79 | slow_hot vdd=1.1 | met | schematic |
-| iq | ≤ 2.5 | uA | 0.6203 | 0.6203 | tt | met | schematic |
-| dropout | ≤ 16 | mV | 1.647 | 2.849 | slow_hot | met | schematic |
-| pm | ≥ 45 | deg | 69.29 | 69.29 | tt | met | schematic |
-| undershoot | ≤ 60 | mV | 1.067 | 3.253 | slow_hot | met | schematic |
-| vout_error | ≥ -20 and ≤ 20 | mV |  | 5.364 | tt, 3sigma of 30 samples | met | schematic |
-| startup | ≤ 500 | us | 45.22 | 115.7 | slow_cold | met | schematic |
-| function_tt | ≥ -10 and ≤ 10 | mV | 0.7589 | 0.7589 | tt | met | schematic |
-| function | ≤ 20 | mV | 2.196 | 4.912 | fast_hot | met | schematic |
-| buffer_peaking | ≤ 2.3 | dB | 0.6032 | 0.8312 | slow_cold | met | schematic |
-| bias_startup | ≤ 100 | us | 13.2 | 15.15 | slow_hot | met | schematic |
-| model_agreement | ≤ 3 | dB | | | | pending | |
-| psr_1meg | ≥ 40 | dB | 36.65 | 36.63 | slow_cold vdd=1.1 | missed (stretch) | schematic |
-| iq_1ua | ≤ 1 | uA | 0.6203 | 0.6203 | tt | met (stretch) | schematic |
-| psr_transient | ≥ 40 | dB | 47.92 | 45.24 | slow_hot vdd=1.1 | met (stretch) | schematic |
-| fbb_vsb | reported | mV |  | 527.6 | fast_hot | reported (stretch) | schematic |
-| fbb_diode | reported | nA |  | 1307 | fast_hot | reported (stretch) | schematic |
-| pm_slow_high_input | ≥ 45 | deg |  | 51.86 | slow_cold vdd=1.32 | met | schematic |
-| inner_pm | ≥ 45 | deg | 67.73 | 61.2 | slow_cold | met | schematic |
-| ea_gain_5ma | ≥ 48 | dB | 46.56 | 44.39 | fast_hot vdd=1.1 | missed | schematic |
-| ea_pole | ≥ 3 | x | 3.644 | 3.644 | tt | met | schematic |
-| alpha | reported | V/V | 0.1924 | 0.3767 | fast_hot vdd=1.1 | reported (stretch) | schematic |
-| current_limit | ≥ 6 and ≤ 25 | mA | 30.02 | 67.29 | fast_hot | missed | schematic |
-| current_limit_settling | ≤ 50 | us | 5.328 | 5.328 | tt | met | schematic |
-| ring_down | ≤ 25 | % | 1.249 | 1.249 | tt | met | schematic |
+| psr | ≥ 40 | dB | 45.2 | 42.71 | slow_hot vdd=1.1 | met | extracted core |
+| iq | ≤ 2.5 | uA | 0.749 | 0.749 | tt | met | extracted core |
+| dropout | ≤ 16 | mV | 1.975 | 2.895 | slow_hot | met | extracted core |
+| pm | ≥ 45 | deg | 83.64 | 82.94 | slow_cold | met | extracted core |
+| undershoot | ≤ 60 | mV | 1.412 | 3.288 | slow_hot | met | extracted core |
+| vout_error | ≥ -20 and ≤ 20 | mV |  | 5.579 | tt, 3sigma of 30 samples | met | extracted core |
+| startup | ≤ 500 | us | 55.21 | 73.26 | slow_cold | met | extracted core |
+| function_tt | ≥ -10 and ≤ 10 | mV | 0.6974 | 0.6974 | tt | met | extracted core |
+| function | ≤ 20 | mV | 2.442 | 4.171 | fast_hot | met | extracted core |
+| buffer_peaking | ≤ 2.3 | dB | 0.003733 | 0.3415 | slow_cold | met | extracted core |
+| bias_startup | ≤ 100 | us | 13.61 | 15.32 | slow_hot | met | extracted core |
+| model_agreement | ≤ 3 | dB | | | | missed, pending | |
+| psr_1meg | ≥ 40 | dB | 40.23 | 40.14 | slow_hot vdd=1.1 | met (stretch) | extracted core |
+| iq_1ua | ≤ 1 | uA | 0.749 | 0.749 | tt | met (stretch) | extracted core |
+| psr_transient | ≥ 40 | dB | 45.74 | 43.17 | slow_hot vdd=1.1 | met (stretch) | extracted core |
+| fbb_vsb | reported | mV |  | 322.1 | slow_hot | measured (stretch) | extracted core |
+| fbb_diode | reported | nA |  | 24.23 | slow_hot | measured (stretch) | extracted core |
+| pm_slow_high_input | ≥ 45 | deg |  | 76.73 | slow_cold vdd=1.32 | met | extracted core |
+| inner_pm | ≥ 45 | deg | 74.87 | 65.88 | slow_cold | met | buffer schematic, extracted wiring |
+| ea_gain_5ma | ≥ 48 | dB | 44.32 | 41.91 | fast_hot vdd=1.1 | missed, pending, out of reach | extracted core |
+| ea_pole | ≥ 3 | x |  | 4.325 | slow_cold vdd=1.32 | met | extracted core |
+| alpha | reported | V/V | 0.195 | 0.3921 | fast_hot vdd=1.1 | measured (stretch) | extracted core |
+| current_limit | ≥ 6 and ≤ 25 | mA | 20.86 | 20.86 | tt | met | extracted core |
+| current_limit_low_input | ≥ 6 and ≤ 25 | mA |  | 22.55 | fast_hot vdd=1.0 | met | extracted core |
+| current_limit_settling | ≤ 50 | us | 0.8198 | 2.28 | fast_hot | met | extracted core |
+| limit_onset | ≥ 6.5 | mA | 16.37 | 11.7 | slow_hot | met | extracted core |
+| limit_onset_mismatch | ≥ 6.5 | mA |  | 11.48 | slow_cold sample 23 | met | extracted core |
+| ring_down | ≤ 25 | % | 0.02659 | 0.4604 | slow_cold | met | extracted core |
+| vout_error_corners | ≥ -20 and ≤ 20 | mV |  | 6.488 | fast_hot, 3sigma of 30 samples | met | extracted core |
+| psr_low_input | ≥ 40 | dB | 37.14 | 30.86 | slow_hot vdd=1.0 | missed (stretch) | extracted core |
+| reference_open | ≤ 0.82 | V | 0.1331 | 0.3236 | slow_cold | met | extracted core |
+| reference_load | ≤ 100 | uV | 5.321 | 40.22 | fast_hot | met | extracted core |
+| follower_offset | ≥ -30 and ≤ 30 | mV | -13.48 | -18.72 | fast_hot | met | extracted core |
 
 The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, and the error and PSR at the corners that the specification does not name. ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
 
@@ -98,7 +106,7 @@ make test   # what CI runs: the gm/ID tables from the kit, pytest, the core's la
             # on signoff/ldo_core.toml (drc, lvs, pex and its own row) and on signoff/ldo.toml
 ```
 
-`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (about 11 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. CI_TIME_PLACEHOLDER
+`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (about 11 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
