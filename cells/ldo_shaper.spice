@@ -18,14 +18,14 @@ XM29 d29 vea vin vwell sg13_lv_pmos w=6u l=0.13u ng=6
 * bias cap
 XM30 itail pl d29 vin sg13_lv_pmos w=500u l=1u ng=500
 * 500 fingers of the line diode, capping the share near 11 uA at tt (tail
-* 18.5 uA at 5 mA). Its gate follows VIN, so ripple does not move it. Its
+* 30 uA at 5 mA). Its gate follows VIN, so ripple does not move it. Its
 * large gate kicks the line as d29 swings, which is why the line is a local
 * one and not the bias core's mirror line.
 
 * current limit
 * The trip point is V_GS(M32)/R(RL), not a share of the PTAT bias. V_GS falls
 * from slow cold to fast hot as the rhigh sheet does, so the short-circuit
-* current stays within 15 to 17 mA while the bias spreads 3.5 times. The low
+* current stays within 18 to 21 mA while the bias spreads 3.5 times. The low
 * trip voltage keeps the replica's drain near ground, as MP's is in a short.
 XM31 nl vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
 * one finger of MP, 1:300
