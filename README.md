@@ -106,7 +106,7 @@ make test   # what CI runs: the gm/ID tables from the kit, pytest, the core's la
             # on signoff/ldo_core.toml (drc, lvs, pex and its own row) and on signoff/ldo.toml
 ```
 
-`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (about 11 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
+`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
