@@ -17,16 +17,17 @@ IL vout 0 dc 0
 
 .control
 set num_threads=1
-let worst = 0
+set wr_singlescale
+set wr_vecnames
 foreach il 1m 2m 5m
   alter IL dc = $il
   op
-  let offset = 1000 * (v(vgate) - v(xcore.vea))
-  echo "load $il: offset $&offset mV, vout $&v(vout), vea $&v(xcore.vea), vwell $&v(vwell)"
-  if abs(offset) > abs(worst)
-    let worst = offset
-  end
+  let vref = v(vref_src)
+  let vea = v(xcore.vea)
+  let vbias = v(vin) - v(xbias.rs)
+  wrdata op_$il vout vref vea vin vbias
+  let offset = v(vgate) - v(xcore.vea)
+  wrdata follower_$il offset
 end
-echo "follower_offset_mv = $&worst"
 .endc
 .end

@@ -448,11 +448,19 @@ def refopen_figures(folder):
             "vout_open_v": worst(outputs, "max")}
 
 
+def core_figures(folder, loads=("1m", "2m", "5m")):
+    """Buffer follower offset, gate against amplifier output, largest in size with its sign."""
+    points = checked_points(folder, list(loads))
+    offsets = [scalar(read_table(os.path.join(folder, f"follower_{load}"), ["offset"]), "offset") for load in loads]
+    largest = max(offsets, key=abs)
+    return {"ibias_na": least_bias_na(points), "follower_offset_mv": largest * 1e3}
+
+
 BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures, "onset": onset_figures,
            "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
-           "fbb": fbb_figures, "refopen": refopen_figures}
+           "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures}
 
 
 def main(argv):

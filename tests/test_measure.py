@@ -422,3 +422,28 @@ def test_onset_allows_a_falling_load_past_the_crossing():
     after = load > 12e-3
     load = np.where(after, 12e-3 - (load - 12e-3), load)
     assert measure.onset_load(load, vout, 0.8) == pytest.approx(10e-3, rel=1e-6)
+
+
+# core bench
+
+@pytest.mark.parametrize("offsets", [(-0.013, 0.004, 0.009), (0.009, 0.004, -0.013)])
+def test_follower_offset_keeps_the_largest_with_its_sign(tmp_path, offsets):
+    for load, offset in zip(["1m", "2m", "5m"], offsets):
+        write_point(tmp_path, load, GOOD)
+        write_table(tmp_path / f"follower_{load}", {"vin": [1.2], "offset": [offset]})
+    assert measure.core_figures(str(tmp_path))["follower_offset_mv"] == pytest.approx(-13.0)
+
+
+def test_follower_offset_of_a_dead_core_fails(tmp_path):
+    for load in ["1m", "2m", "5m"]:
+        write_point(tmp_path, load, {**GOOD, "vout": 0.3})
+        write_table(tmp_path / f"follower_{load}", {"vin": [1.2], "offset": [0.001]})
+    with pytest.raises(MeasureError, match="no regulation"):
+        measure.core_figures(str(tmp_path))
+
+
+def test_follower_offset_without_its_table_fails(tmp_path):
+    for load in ["1m", "2m", "5m"]:
+        write_point(tmp_path, load, GOOD)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.core_figures(str(tmp_path))
