@@ -1,8 +1,8 @@
 PYTHON ?= python3
-BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown
+BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown budget
 CORNER ?= tt
 
-.PHONY: all install tables plots sizing layout sim test blocks margins crossings results clean
+.PHONY: all install tables plots sizing budget layout sim test blocks margins crossings results clean
 
 all: install layout sim
 
@@ -18,6 +18,10 @@ plots: tables
 # pass device and gate pole figures from the tables
 sizing: tables
 	$(PYTHON) design/sizing.py
+
+# offset, dropout and rejection from the tables alone, PSR at 1.1 V (doc/budget.rst)
+budget: tables
+	$(PYTHON) design/budget.py --corner $(CORNER)
 
 # the core's GDS
 layout:

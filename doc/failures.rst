@@ -144,3 +144,19 @@ The first diode figure had the wrong sign and counted charging current.
 
 ngspice gate capacitance about 3.7 times too small.
    The ``cgg`` operating-point value leaves out the overlap capacitance; the tables use ``cgg + cgsol + cgdol``, checked against an AC measurement.
+
+Error budget
+------------
+
+The tables stopped short of the budget's devices (``make budget``).
+   The input pair's source sits near 0.5 V, the shaper's cap device has its well up to 0.4 V above its source, and the shaper's replica runs in triode with 10 to 30 mV across it, all outside the first grid. The tables now reach V_SB of -0.7 V (NMOS) and -0.4 V (PMOS), V_DS of 20 mV, and L of 0.25 and 0.35 um, the lengths of the amplifier's loads and pair. At 10 mV the long devices failed the tables' own g_m check, so the budget scales the lowest row by the weak-inversion drain law below 20 mV.
+
+An ideal 1 mA sink held the budget bench in one operating point for 70 s (budget bench, tt).
+   As in the offset bench, the sink leaves the solver a second solution with MP off. The bench carries its 1 mA and 5 mA in resistors, and the budget counts the resistor's conductance at the output.
+
+The budget's sigma was 1.83 mV against 1.59 mV from the first mismatch run (budget bench, tt, 21 of 30 samples).
+   The kit draws L and W of every instance, and the extracted core has every finger as its own instance, so these absolute errors average over the fingers. The budget now divides them by the root of the finger count, which gives 1.80 mV. The rest of the gap lies within the run's standard error.
+
+The first mismatch run of the budget bench lost 9 of 30 samples.
+   The bench failed a run on any "singular matrix" line, which ngspice also prints during gmin stepping on the way to a good operating point. The bench now fails on errors, aborted analyses and failed convergence, and the regulation guard catches a wrong operating point.
+

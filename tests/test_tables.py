@@ -256,6 +256,7 @@ def test_pmos_deck(tmp_path):
     assert len(devices) == len(gmid.LENGTHS) * len(gmid.VSB[PMOS])
     assert all(" d g 0 b" in line and "w=10u" in line and "ng=2" in line for line in devices)
     # forward bias puts the n-well below the source at 0 V
-    assert "VB9 b9 0 -0.5" in deck and "VB0 b0 0 0.2" in deck
+    last = len(gmid.VSB[PMOS]) - 1
+    assert f"VB{last} b{last} 0 -0.5" in deck and "VB0 b0 0 0.4" in deck
     assert deck.count("dc VG 0 -1.35 -0.01") == len(gmid.TEMPS) * len(gmid.VDS)
     assert sum(line.startswith("wrdata t") for line in deck) == len(gmid.TEMPS) * len(gmid.VDS)

@@ -106,7 +106,7 @@ make test   # what CI runs: the gm/ID tables from the kit, pytest, the core's la
             # on signoff/ldo_core.toml (drc, lvs, pex and its own row) and on signoff/ldo.toml
 ```
 
-`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
+`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
@@ -115,10 +115,10 @@ The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, 
 | Folder | Contents |
 |---|---|
 | `cells/` | the subcircuits |
-| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the buffer's schematic with the core's extracted wiring |
+| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the buffer's schematic with the core's extracted wiring; `benches/budget.py` runs the error budget and its two decks |
 | `benches/blocks/` | block benches run outside signoff |
 | `layout/` | the core's layout script, its picture and a wiring report |
-| `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`), the margins and crossings runs |
+| `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`), the error budget (`budget.py`), the margins and crossings runs |
 | `signoff/` | `ldo.toml`, the core's `ldo_core.toml`, the locked `ldo.limits.toml` and `pending` |
 | `tests/` | pytest cases, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `doc/` | the design review table, the failure notes, the margins and crossings records, the attempts at missed rows under `doc/attempts/`, and the plots |
