@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown budget
 CORNER ?= tt
 
-.PHONY: all install tables plots sizing budget layout sim test blocks margins crossings results clean
+.PHONY: all install tables plots sizing budget layout sim test blocks margins crossings sweeps results clean
 
 all: install layout sim
 
@@ -55,6 +55,10 @@ margins:
 # block benches at the corner crossings, outside CI (doc/crossings.rst)
 crossings:
 	$(PYTHON) design/crossings.py
+
+# the behavioural model over load, temperature and corner, outside CI (doc/sweeps.rst)
+sweeps: layout
+	$(PYTHON) design/sweeps.py
 
 # the README's results table, from the last whole sign-off run
 results:

@@ -160,3 +160,18 @@ The budget's sigma was 1.83 mV against 1.59 mV from the first mismatch run (budg
 The first mismatch run of the budget bench lost 9 of 30 samples.
    The bench failed a run on any "singular matrix" line, which ngspice also prints during gmin stepping on the way to a good operating point. The bench now fails on errors, aborted analyses and failed convergence, and the regulation guard catches a wrong operating point.
 
+
+Behavioural model
+-----------------
+
+A servo on the sense input put every block operating point through gmin stepping and source stepping (model blocks, tt).
+   The first block bench held VOUT with a voltage source and set the load with a behavioural servo of 1e7 V/A on the sense input. Newton failed from the start on that gain, and the deck took 2 minutes. The block bench now opens the loop at the feedback gate as the loop bench does and holds the output with 1 F, so the operating point is the regulator's own and converges as quickly (37 s for six loads at tt).
+
+Three real zeros could not follow the ripple path at light load (model fit, 0 and 1 uA).
+   The share of the input ripple at the amplifier output swings from +0.9 to -1.1 through a notch near 400 kHz, which needs complex zeros. Each response is now fitted with a quadratic numerator over three real poles, weighted so that a notch below a hundredth of the low-frequency value does not steer the fit. The worst weighted error at 1 uA fell from 14 dB to 2.9 dB.
+
+A far pole at the end of a chain blew up the model's .ac (model deck, 1 uA).
+   The model takes a response's numerator from the derivatives of the last two nodes of its pole chain, so a pole at 3 GHz there multiplied small node differences by 2e10. The fit now sorts its poles so that the chain ends on the two lowest.
+
+The model's loop gain at 10 uA rose to 218 dB above 10 kHz with all loads in one deck (model deck, tt).
+   With the eight operating points as eight copies of the model in one matrix, ngspice's .ac lost the light loads' response, while the same copy alone matched the fitted equations. Each operating point now has a deck of its own.
