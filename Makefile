@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown
 CORNER ?= tt
 
-.PHONY: all install tables plots sizing layout sim test blocks margins crossings results clean
+.PHONY: all install tables plots sizing layout sim test blocks margins crossings results datasheet datasheet-runs clean
 
 all: install layout sim
 
@@ -55,6 +55,43 @@ crossings:
 # the README's results table, from the last whole sign-off run
 results:
 	$(PYTHON) doc/results.py build/signoff
+
+# datasheet runs two at a time, then its plots and tables
+DATASHEET := build/datasheet
+CORNERS := tt,slow_cold,slow_hot,fast_hot
+CAPACITORS := 1e-7,1.5e-7,2.2e-7,4.7e-7,1e-6,2.2e-6,4.7e-6,1e-5
+ESRS := 0.001,0.01,0.1,0.3,1
+VALUES ?= build/signoff/ldo/spec/values.csv
+RUN_psr := psr --corner $(CORNERS) --at vdd=1.0,1.1,1.32
+RUN_quiescent := quiescent --corner $(CORNERS) --at temp=-20,27,85
+RUN_regulation := regulation --corner $(CORNERS)
+RUN_loop_tt := loop --corner tt --at vdd=1.2 --at cout=$(CAPACITORS)
+RUN_loop_tt_esr := loop --corner tt --at vdd=1.2 --at esr=$(ESRS)
+RUN_loop_slow_cold := loop --corner slow_cold --at vdd=1.0 --at cout=$(CAPACITORS)
+RUN_loop_slow_cold_esr := loop --corner slow_cold --at vdd=1.0 --at esr=$(ESRS)
+RUN_transients := loadstep startup ripple --corner tt
+RUN_fbb := fbb --corner slow_hot,fast_hot
+RUN_limit := limit onset --corner $(CORNERS) --samples 0
+RUN_noise := noise --corner $(CORNERS)
+DATASHEET_RUNS := loop_tt loop_slow_cold loop_tt_esr loop_slow_cold_esr limit psr quiescent regulation transients fbb noise
+
+datasheet:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 datasheet-runs && \
+	$(PYTHON) doc/plots.py $(DATASHEET) && \
+	$(PYTHON) doc/datasheet_figures.py $(DATASHEET) $(VALUES) && \
+	echo "datasheet: $$(( $$(date +%s) - start )) s"
+
+datasheet-runs: $(addprefix datasheet-run-,$(DATASHEET_RUNS))
+
+# signoff sim exits 1 when a row misses (ea_gain_5ma in every loop run); a run
+# that fails leaves no table, which the figure scripts refuse
+datasheet-run-%:
+	@mkdir -p $(DATASHEET)
+	@echo "signoff sim signoff/ldo.toml $(RUN_$*) -j 1" > $(DATASHEET)/$*.cmd
+	@echo "== $*"
+	@signoff sim signoff/ldo.toml $(RUN_$*) -j 1 --out $(DATASHEET)/$* > $(DATASHEET)/$*.log 2>&1; \
+	  test $$? -le 1 || { echo "datasheet: $* failed, see $(DATASHEET)/$*.log"; exit 1; }
 
 clean:
 	rm -rf build

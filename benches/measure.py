@@ -19,6 +19,10 @@ ONSET_DROP = 0.020
 RIPPLE_HZ = 50e3
 SETTLE_BAND = 0.01
 
+# output noise
+NOISE_SPOT_HZ = 10e3
+NOISE_BAND_HZ = (10.0, 100e3)
+
 
 class MeasureError(Exception):
     """Raised when a table is missing, garbled or cannot give the figure."""
@@ -242,6 +246,118 @@ def window_average(time, value, start, stop):
     return float(np.trapezoid(value[keep], time[keep]) / span)
 
 
+# noise
+
+def read_raw(path):
+    """Vectors of a real binary rawfile written by ngspice's write, by name in file order."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, "rb") as handle:
+        content = handle.read()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary rawfile")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no vector or point count") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise MeasureError(f"{path}: not real data")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    if start is None or len(header) < start + count:
+        raise MeasureError(f"{path}: vector list is short")
+    names = [line.split("\t")[2] for line in header[start:start + count]]
+    body = content[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of data for {count} vectors of {points} points")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return names, data
+
+
+def noise_group(device):
+    """Which part of the circuit a noise generator belongs to, from its ngspice name."""
+    if device == "rref":
+        return "reference"
+    if device.endswith(".nr1"):
+        return "rhigh"
+    if ".nsg13_lv_" in device:
+        return "mos"
+    if device.startswith("r"):
+        return "resistor"
+    raise MeasureError(f"noise from an unknown device {device}")
+
+
+def noise_block(device):
+    """Which block of the regulator a noise generator sits in; the bench's own parts are 'bench'."""
+    for block in ("core", "bias", "pass", "mlg"):
+        if f".x{block}." in device:
+            return block
+    noise_group(device)
+    return "bench"
+
+
+def noise_contributions(names, data, group_of=noise_group):
+    """Output noise density of each device, summed in power over its sources, by group.
+
+    ngspice lists a device's total as onoise_DEVICE and its sources as
+    onoise_DEVICE_SOURCE, so a name that extends another by an underscore is a
+    source and is skipped.
+    """
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise MeasureError("no frequency or onoise_spectrum vector")
+    known = set(names)
+    groups = {}
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        parts = name.split("_")
+        if any("_".join(parts[:cut]) in known for cut in range(2, len(parts))):
+            continue
+        group = group_of(name[len("onoise_"):])
+        groups[group] = groups.get(group, 0.0) + data[:, index] ** 2
+    total = data[:, names.index("onoise_spectrum")]
+    summed = sum(groups.values())
+    if not groups or not np.allclose(summed, total ** 2, rtol=0.01, atol=0):
+        raise MeasureError("the devices' contributions do not add up to the output noise")
+    return data[:, names.index("frequency")], {group: np.sqrt(power) for group, power in groups.items()}
+
+
+def density_at(freq, density, at):
+    """Noise density at a frequency inside the sweep, interpolated on log scales."""
+    order = np.argsort(freq)
+    freq, density = freq[order], density[order]
+    if at < freq[0] * (1 - 1e-9) or at > freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"{at:g} Hz is outside the sweep")
+    return float(np.exp(np.interp(math.log(at), np.log(freq), np.log(density))))
+
+
+def integrated_noise(freq, density, band):
+    """RMS noise over a band, taking the density as a power law between points."""
+    order = np.argsort(freq)
+    freq, power = freq[order], density[order] ** 2
+    low, high = band
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the sweep does not cover {low:g} to {high:g} Hz")
+    if np.any(power <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("noise density is not positive on a rising sweep")
+    keep = (freq > low) & (freq < high)
+    grid = np.concatenate([[low], freq[keep], [high]])
+    level = np.exp(np.interp(np.log(grid), np.log(freq), np.log(power)))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], level[:-1], level[1:]):
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(total)
+
+
 # benches
 
 LOADS = ["0", "1u", "10u", "100u", "1m", "5m"]
@@ -448,6 +564,31 @@ def refopen_figures(folder):
             "vout_open_v": worst(outputs, "max")}
 
 
+def noise_figures(folder):
+    points = checked_points(folder, ["1m"])
+    spectrum = read_table(os.path.join(folder, "noise"), ["frequency", "onoise_spectrum"])
+    freq, density = spectrum["frequency"], spectrum["onoise_spectrum"]
+    figures = {"ibias_na": least_bias_na(points),
+               "noise_10k_nv": density_at(freq, density, NOISE_SPOT_HZ) * 1e9,
+               "noise_int_uv": integrated_noise(freq, density, NOISE_BAND_HZ) * 1e6}
+
+    # ngspice's own integral over the same sweep
+    total = scalar(read_table(os.path.join(folder, "noise_total"), ["onoise_total"]), "onoise_total")
+    if abs(total * 1e6 / figures["noise_int_uv"] - 1) > 0.02:
+        raise MeasureError(f"integrated noise {figures['noise_int_uv']:.4g} uV against ngspice's {total * 1e6:.4g} uV")
+
+    raw_freq, groups = noise_contributions(*read_raw(os.path.join(folder, "contributions.raw")))
+    if len(raw_freq) != len(freq) or not np.allclose(raw_freq, freq, rtol=1e-6):
+        raise MeasureError("the contributions and the spectrum have different sweeps")
+    for group in ("reference", "rhigh", "mos", "resistor"):
+        part = groups.get(group)
+        if part is None:
+            raise MeasureError(f"no noise from any {group} device")
+        figures[f"noise_{group}_10k_nv"] = density_at(freq, part, NOISE_SPOT_HZ) * 1e9
+        figures[f"noise_{group}_int_uv"] = integrated_noise(freq, part, NOISE_BAND_HZ) * 1e6
+    return figures
+
+
 def core_figures(folder, loads=("1m", "2m", "5m")):
     """Buffer follower offset, gate against amplifier output, largest in size with its sign."""
     points = checked_points(folder, list(loads))
@@ -460,7 +601,8 @@ BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures,
            "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
-           "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures}
+           "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures,
+           "noise": noise_figures}
 
 
 def main(argv):

@@ -142,5 +142,8 @@ Vectors vanished between analyses.
 The first diode figure had the wrong sign and counted charging current.
    The bench read the bulk current of a copy of the pass device whose well followed MP's, so in the transients it measured the copy's junction capacitance charging, and it took the reverse direction as positive. The diode current now comes from the copy's static curve against V_SB, read at the largest V_SB of the run, with forward current positive.
 
+The first noise deck printed noise figures that no row asked for (noise bench).
+   The deck printed ngspice's noise totals with ``print``, and signoff judged every ``name = value`` line on the run's output as a figure. The deck now writes the spectrum and ngspice's own integral with ``wrdata`` and every device's contribution to a binary rawfile, and only the bench's script prints figures.
+
 ngspice gate capacitance about 3.7 times too small.
    The ``cgg`` operating-point value leaves out the overlap capacitance; the tables use ``cgg + cgsol + cgdol``, checked against an AC measurement.

@@ -447,3 +447,172 @@ def test_follower_offset_without_its_table_fails(tmp_path):
         write_point(tmp_path, load, GOOD)
     with pytest.raises(MeasureError, match="missing"):
         measure.core_figures(str(tmp_path))
+
+
+# noise
+
+def write_raw(path, vectors, flags="real"):
+    names = list(vectors)
+    points = len(np.atleast_1d(vectors[names[0]]))
+    lines = ["Title: noise case", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    data = np.column_stack([np.atleast_1d(vectors[name]) for name in names]).astype("<f8")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(data.tobytes())
+
+
+NOISE_FREQ = np.logspace(1, 5, 81)
+
+
+def noise_case(reference=40e-9, flicker=300e-9, rhigh=1e-9, resistor=0.5e-9):
+    """Four groups of generators: a white reference, MOS flicker in 1/sqrt(f) and two white resistors."""
+    mos = flicker * np.sqrt(10 / NOISE_FREQ)
+    vectors = {"frequency": NOISE_FREQ, "inoise_spectrum": np.ones(81),
+               "onoise_rref": np.full(81, reference), "onoise_rref_thermal": np.full(81, reference),
+               "onoise_n.xcore.x1.nsg13_lv_nmos": mos / math.sqrt(2),
+               "onoise_n.xcore.x1.nsg13_lv_nmos_flicker": np.full(81, 1.0),
+               "onoise_n.xcore.x2.nsg13_lv_pmos": mos / math.sqrt(2),
+               "onoise_n.xbias.xr.nr1": np.full(81, rhigh),
+               "onoise_n.xbias.xr.nr1_body thermal noise": np.full(81, 1.0),
+               "onoise_r.xrs.r1": np.full(81, resistor)}
+    total = np.sqrt(reference ** 2 + mos ** 2 + rhigh ** 2 + resistor ** 2)
+    vectors["onoise_spectrum"] = total
+    return vectors, total
+
+
+def white_and_flicker_rms(white, flicker, low=10.0, high=1e5):
+    return math.sqrt(white ** 2 * (high - low) + flicker ** 2 * 10 * math.log(high / low))
+
+
+def test_integrated_white_noise():
+    density = np.full(81, 100e-9)
+    expected = 100e-9 * math.sqrt(1e5 - 10)
+    assert measure.integrated_noise(NOISE_FREQ, density, (10, 1e5)) == pytest.approx(expected, rel=1e-6)
+    assert measure.integrated_noise(NOISE_FREQ[::-1], density, (10, 1e5)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_integrated_flicker_noise():
+    density = 300e-9 * np.sqrt(10 / NOISE_FREQ)
+    expected = 300e-9 * math.sqrt(10 * math.log(1e4))
+    assert measure.integrated_noise(NOISE_FREQ, density, (10, 1e5)) == pytest.approx(expected, rel=1e-6)
+    # a part of the band, between grid points
+    part = 300e-9 * math.sqrt(10 * math.log(5e4 / 33))
+    assert measure.integrated_noise(NOISE_FREQ, density, (33, 5e4)) == pytest.approx(part, rel=1e-6)
+
+
+def test_integrated_noise_needs_the_band():
+    with pytest.raises(MeasureError, match="cover"):
+        measure.integrated_noise(NOISE_FREQ, np.full(81, 1e-8), (1, 1e5))
+    with pytest.raises(MeasureError, match="cover"):
+        measure.integrated_noise(NOISE_FREQ, np.full(81, 1e-8), (10, 1e6))
+    with pytest.raises(MeasureError, match="positive"):
+        measure.integrated_noise(NOISE_FREQ, np.zeros(81), (10, 1e5))
+
+
+def test_density_between_points():
+    density = 300e-9 * np.sqrt(10 / NOISE_FREQ)
+    assert measure.density_at(NOISE_FREQ, density, 12345.0) == pytest.approx(300e-9 * math.sqrt(10 / 12345), rel=1e-6)
+    assert measure.density_at(NOISE_FREQ[::-1], density[::-1], 1e4) == pytest.approx(300e-9 * math.sqrt(1e-3), rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.density_at(NOISE_FREQ, density, 2e5)
+
+
+def test_raw_file_reads_names_and_values(tmp_path):
+    vectors, total = noise_case()
+    write_raw(tmp_path / "case.raw", vectors)
+    names, data = measure.read_raw(str(tmp_path / "case.raw"))
+    assert names == list(vectors)
+    assert data[:, names.index("onoise_spectrum")] == pytest.approx(total)
+    assert data[:, names.index("onoise_n.xbias.xr.nr1_body thermal noise")] == pytest.approx(np.ones(81))
+
+
+@pytest.mark.parametrize("name", ["noise_truncated.raw", "noise_ascii.raw", "noise_complex.raw"])
+def test_broken_raw_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_raw(os.path.join(CASES, name))
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_raw(str(tmp_path / "nothing.raw"))
+
+
+def test_contributions_by_group():
+    vectors, total = noise_case()
+    freq, groups = measure.noise_contributions(list(vectors), np.column_stack(list(vectors.values())))
+    assert set(groups) == {"reference", "rhigh", "mos", "resistor"}
+    assert groups["reference"] == pytest.approx(np.full(81, 40e-9))
+    assert groups["rhigh"] == pytest.approx(np.full(81, 1e-9))
+    assert groups["mos"] == pytest.approx(300e-9 * np.sqrt(10 / NOISE_FREQ))
+
+
+def test_contributions_by_block():
+    vectors, total = noise_case()
+    freq, blocks = measure.noise_contributions(list(vectors), np.column_stack(list(vectors.values())),
+                                               measure.noise_block)
+    assert set(blocks) == {"core", "bias", "bench"}
+    assert blocks["core"] == pytest.approx(300e-9 * np.sqrt(10 / NOISE_FREQ))
+    assert blocks["bias"] == pytest.approx(np.full(81, 1e-9))
+    assert blocks["bench"] == pytest.approx(np.full(81, math.hypot(40e-9, 0.5e-9)))
+
+
+def test_contributions_must_add_up():
+    vectors, total = noise_case()
+    vectors["onoise_spectrum"] = 2 * total
+    with pytest.raises(MeasureError, match="add up"):
+        measure.noise_contributions(list(vectors), np.column_stack(list(vectors.values())))
+
+
+def test_contributions_refuse_an_unknown_device():
+    vectors, total = noise_case()
+    vectors["onoise_q.xbias.q1"] = np.zeros(81)
+    with pytest.raises(MeasureError, match="unknown"):
+        measure.noise_contributions(list(vectors), np.column_stack(list(vectors.values())))
+
+
+def write_noise_bench(folder, vectors, total, ngspice_total=None):
+    write_point(folder, "1m", GOOD)
+    write_table(os.path.join(folder, "noise"), {"frequency": NOISE_FREQ, "onoise_spectrum": total})
+    if ngspice_total is None:
+        ngspice_total = measure.integrated_noise(NOISE_FREQ, total, (10, 1e5))
+    write_table(os.path.join(folder, "noise_total"), {"onoise_total_rl_thermal": [1e-10], "onoise_total": [ngspice_total]})
+    write_raw(os.path.join(folder, "contributions.raw"), vectors)
+
+
+def test_noise_bench_figures(tmp_path):
+    vectors, total = noise_case()
+    write_noise_bench(tmp_path, vectors, total)
+    figures = measure.noise_figures(str(tmp_path))
+    spot = math.sqrt(40e-9 ** 2 + 9e-17 + 1e-18 + 0.25e-18)
+    assert figures["noise_10k_nv"] == pytest.approx(spot * 1e9, rel=1e-4)
+    white = math.sqrt(40e-9 ** 2 + 1e-18 + 0.25e-18)
+    assert figures["noise_int_uv"] == pytest.approx(white_and_flicker_rms(white, 300e-9) * 1e6, rel=1e-4)
+    assert figures["noise_rhigh_10k_nv"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["noise_reference_int_uv"] == pytest.approx(40e-9 * math.sqrt(1e5 - 10) * 1e6, rel=1e-6)
+    assert figures["noise_mos_int_uv"] == pytest.approx(white_and_flicker_rms(0, 300e-9) * 1e6, rel=1e-6)
+
+
+def test_noise_bench_against_ngspice_integral(tmp_path):
+    vectors, total = noise_case()
+    write_noise_bench(tmp_path, vectors, total, ngspice_total=1.1 * measure.integrated_noise(NOISE_FREQ, total, (10, 1e5)))
+    with pytest.raises(MeasureError, match="ngspice"):
+        measure.noise_figures(str(tmp_path))
+
+
+def test_noise_bench_needs_every_group(tmp_path):
+    vectors, total = noise_case(rhigh=0.0)
+    del vectors["onoise_n.xbias.xr.nr1"], vectors["onoise_n.xbias.xr.nr1_body thermal noise"]
+    write_noise_bench(tmp_path, vectors, total)
+    with pytest.raises(MeasureError, match="rhigh"):
+        measure.noise_figures(str(tmp_path))
+
+
+def test_noise_bench_without_contributions_prints_nothing(tmp_path, capsys, monkeypatch):
+    vectors, total = noise_case()
+    write_noise_bench(tmp_path, vectors, total)
+    os.remove(tmp_path / "contributions.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "noise"]) == 1
+    assert capsys.readouterr().out == ""

@@ -1,0 +1,258 @@
+nostrum-rail datasheet
+======================
+
+nostrum-rail is an always-on low-dropout regulator on IHP SG13G2, built from lv devices only. It makes 0.8 V from a 1.0 to 1.32 V input for loads from zero to 5 mA, over -20 to 85 C, into an off-chip 1 uF capacitor with 10 mOhm ESR. It is meant for the retention and wake-up domain of an edge inference accelerator, where it sits next to switching logic, so its main figure is supply rejection of at least 40 dB from DC to 50 kHz.
+
+The loop has unity feedback, so no divider draws current at light load. Every block is biased from the load. A replica of the pass device, driven from the error amplifier's output, scales the amplifier and buffer currents with the load, so the quiescent current stays below a microampere at the typical corner while the loop is fast at 5 mA. The buffer is an adaptively biased differential flipped-voltage follower. Its second output is the n-well of the pass device, which it forward-biases at heavy load without a further amplifier (Adorni, Stanzione and Boni, "A 10-mA LDO With 16-nA IQ and Operating From 800-mV Supply", Sections II and III).
+
+Block diagram
+-------------
+
+::
+
+               ib_ea                vea                 vgate, vwell
+    ldo_bias ─────────> ldo_ea ──────────> ldo_buffer ───────────────> ldo_pass (MP) ──┬──> VOUT
+       │                ^ ^ ^  inp                ^                                    │
+       │   ldo_shaper ──┘ │ └───────────────────────────────────────────────────────────┤
+       │   tail share     └── VREF (inn)          │ ib_buf                             │
+       │   and limit                              │                                    │
+       ├──────────────────────────────────────────┘                                    │
+       │ ib_mlg                                                                        │
+       └──────────> ldo_mlg (replica of MP at its zero-load ceiling), sinks I_LOW <────┘
+
+The pass device inverts and the buffer follows, so VOUT drives the amplifier's non-inverting input and VREF its inverting one. The shaper adds a share of the load to the amplifier's tail and also limits the output current. The minimum-load generator sinks a small current from VOUT that tracks the pass device's leakage at its gate ceiling, so the output cannot drift up at zero load. The amplifier, the shaper and the buffer are drawn as one cell, ldo_core, shown below at 226.1 by 174.6 um.
+
+.. image:: img/ldo_core.png
+   :alt: ldo_core layout
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Meaning
+   * - VIN
+     - supply
+     - 1.0 to 1.32 V
+     - unregulated input, source of the pass device
+   * - VOUT
+     - output
+     - 0.8 V, 0 to 5 mA
+     - regulated output, 1 uF and 10 mOhm off chip, also the feedback sense
+   * - VREF
+     - input
+     - 0.8 V
+     - reference, from a source of 100 kOhm
+   * - VSS
+     - ground
+     - 0 V
+     - substrate and ground
+
+VOUT is also the sense input, so the sense line should be routed as its own wire to the point of load. We model it as 10 Ohm.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Input voltage VIN
+     - 1.0 to 1.32 V
+   * - Reference VREF
+     - 0.8 V, source impedance 100 kOhm
+   * - Load current
+     - 0 to 5 mA
+   * - Temperature
+     - -20 to 85 C
+   * - Output capacitor
+     - 1 uF with 10 mOhm ESR (nominal), see Stability for the range that keeps 45 degrees
+
+Every figure below is from ngspice on the extracted core: ldo_core comes from its layout (``make layout``, capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. None of them comes from the behavioural model, which is not built yet. The corners are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Input (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 1.0
+     - -20
+     - wcs
+   * - slow_hot
+     - ss
+     - 1.0
+     - 85
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+The table below holds the figures of the sign-off rows. Each row runs at the corners named in its conditions, or at all four, and a row judged at a fixed input (1.1 V for PSR) runs at that input at every corner. The mismatch rows are fixed-seed runs of 30 samples.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin electrical
+   :end-before: .. end electrical
+
+Supply rejection
+----------------
+
+The loop holds 40 dB from DC to 50 kHz at 1.1 V and above. In every run the heavy load is the worst case, because at 5 mA the pass device runs closest to triode and its own g_ds leaks the input to the output. At 1.0 V and 5 mA the pass device is in triode, and no loop gain we can afford makes that up, so the PSR at the lowest input is below 40 dB at three corners. The table gives the worst PSR at each input and corner, and for each load the frequency where the rejection first falls below 40 dB.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin psr_input
+   :end-before: .. end psr_input
+
+The plot shows the rejection over frequency at the four loads at tt and 1.1 V. At light load the rejection rises above about 10 kHz, where the output capacitor takes over from the loop. At 5 mA it is flat to about 100 kHz and dips to 40 dB between 500 kHz and 1 MHz.
+
+.. image:: img/psr.png
+   :alt: PSR against frequency at four loads
+
+The same rejection is shown by a transient with 50 mVpp of ripple at 50 kHz on a 1.1 V input (a 0.1 Ohm source), eight periods long, judged over the last two. The plot shows the input ripple and the output ripple magnified 100 times.
+
+.. image:: img/ripple.png
+   :alt: ripple transient at 10 uA and 5 mA
+
+Quiescent current
+-----------------
+
+The quiescent current is the input current at zero load, averaged over the second half of a 2 ms transient that starts at the zero-load operating point. It includes the bias, the amplifier, the buffer and the minimum-load generator's sink. The specification holds it at the typical corner and 27 C. It rises steeply with temperature, because the minimum-load generator follows the pass device's leakage at its gate ceiling, and that leakage is about a hundred times higher at ff and 85 C than at tt and 27 C. Note that at 85 C it exceeds 2.5 uA at tt as well as at fast_hot.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin quiescent
+   :end-before: .. end quiescent
+
+Accuracy
+--------
+
+The output error is VOUT minus VREF at the regulator's own operating point, with the reference source in place. With nominal devices it stays within a few millivolts from zero load to 5 mA, and at three of the four corners it is largest at zero load. Mismatch adds the mean -/+ 3 sigma spread given in the electrical characteristics.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin accuracy
+   :end-before: .. end accuracy
+
+Stability
+---------
+
+The output capacitor sets the dominant pole, and the loop's unity-gain frequency moves with the load by four decades, from about 100 Hz at zero load to about 1.6 MHz at 5 mA (tt). The loop is opened at the amplifier's feedback gate with a 1 GH inductor and driven through a 1 F capacitor, so the DC operating point is the closed loop's. The plot shows the loop gain and phase at the six loads at tt.
+
+.. image:: img/loop.png
+   :alt: loop gain and phase at six loads
+
+A smaller capacitor raises the unity-gain frequency at every load toward the amplifier's output pole and the gate pole, and the margin falls. A larger one lowers it and only helps. The ESR adds a zero at 1/(2 pi ESR COUT), above which the loop gain stops falling, so a large ESR pushes the crossover at 5 mA up to where those poles take the phase. For example, 300 mOhm on 1 uF puts the zero at 530 kHz, below the 1.6 MHz crossover at 5 mA, and the margin at tt drops to 46 degrees. Low-ESR ceramic capacitors are therefore the right choice. We ran the loop at each capacitor and at each ESR, at tt and at slow_cold, which has the least margin of the four corners.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin loop
+   :end-before: .. end loop
+
+Transients
+----------
+
+Each transient names its step and its edge. The load step goes from 100 uA to 5 mA in 100 ns at 20 us. The start-up ramps the input source from 0 to the corner's input in 10 us, into an 800 Ohm load (1 mA at 0.8 V), and is judged from the start of the ramp until VOUT stays within 1% of the same corner's operating point. The ripple run is described under Supply rejection. The figures at every corner are in the electrical characteristics. The table below gives the tt runs that the plots show.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin transients
+   :end-before: .. end transients
+
+The loop answers the load step within a microsecond, so the 1 uF capacitor droops by only a millivolt or two.
+
+.. image:: img/loadstep.png
+   :alt: load step
+
+At start-up the current limit charges the output capacitor at about 20 mA, so VOUT rises as a ramp once the input is up. The dashed line is the input source's ramp as set in the testbench.
+
+.. image:: img/startup.png
+   :alt: start-up
+
+n-well forward bias
+-------------------
+
+The buffer drives the pass device's n-well from its source node, so the well is forward-biased by V_SB = V_SG(MP) - V_SG(buffer output device), which grows with the load. The fbb testbench reads V_SB at six DC loads and through a start-up into 100 uA followed by a step to 5 mA, and takes the diode current from a copy of the pass device swept against V_SB, at the largest V_SB of the run. The specification asks for the hot corners, where the diode conducts most.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin fbb
+   :end-before: .. end fbb
+
+Current limit
+-------------
+
+The shaper's replica of the pass device pulls vea up once its current trips a small NMOS over an rhigh resistor, which bounds the output current into a short and the inrush at start-up. The limit testbench shorts the output through 10 mOhm at 20 us from a 1 mA load and averages the short-circuit current over the last 20 us. The onset testbench ramps the load from 1 mA to 30 mA over 5 ms and reports the load at which VOUT falls 20 mV below its own value at 1 mA. The limit runs at each corner's input and again at 1.0 V.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin limit
+   :end-before: .. end limit
+
+At two corner crossings outside the four corners the short-circuit current exceeds 25 mA (see What is not met).
+
+Output noise
+------------
+
+The noise testbench runs ``.noise`` at 1 mA (an 800 Ohm load) from 10 Hz to 100 kHz, with the reference through its 100 kOhm source, and keeps ngspice's contribution of every noise generator. Its post-processing checks that the contributions add up to the output noise and that its own integral agrees with ngspice's within 2%, and it reports the density at 10 kHz and the integral over the band. Note that the default sparse solver must be kept for this run, because KLU breaks ``.noise``.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin noise
+   :end-before: .. end noise
+
+The flicker noise of the core's transistors dominates over most of the band and sets most of the integrated noise. The 100 kOhm reference source adds a white floor of about 40 nV/rtHz, which the reference pin's filter capacitor rolls off only above a few hundred kHz, and which is as large as the transistors' share at 100 kHz. The rhigh resistors are the kit's r3_cmc OSDI model, and their thermal and 1/f generators do appear among ngspice's contributions, so they are not silent in ``.noise``. They add one to two nV/rtHz at the output, far below the transistors and the reference source, because none of them sits in the signal path.
+
+.. image:: img/noise.png
+   :alt: output noise density by source
+
+Behavioural model
+-----------------
+
+.. This section is kept for the Verilog-A model's figures: PSR records over load and
+   temperature, and the model's agreement with the extracted core at 10 kHz and 1 mA.
+
+The Verilog-A model is not built yet, so this datasheet has no model figures. Its PSR records over load and temperature and its agreement with the extracted core (model_agreement, PSR at 10 kHz and 1 mA within 3 dB) go here.
+
+Error budget
+------------
+
+.. This section is kept for the error budget's summary, from its own document.
+
+The Python error budget for offset, dropout and rejection, checked against ngspice, is not written yet. Its summary goes here.
+
+What is not met
+---------------
+
+The rows below miss their bound. Their worst figure is at the named corner.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin unmet
+   :end-before: .. end unmet
+
+- ea_gain_5ma is the project's own row for the amplifier's gain at 5 mA and 1.1 V. It is recorded as out of reach after three attempts, each of which bought about 2 dB and broke the amplifier pole row. The PSR row, which the gain was meant to secure, holds at every corner without it.
+- psr_low_input is a stretch row (PSR at 1.0 V input), missed because the pass device is in triode at 1.0 V and 5 mA.
+- The current into a short exceeds the current_limit row's 25 mA at two corner crossings that CI does not run: 28.4 mA at ss, -20 C with bcs resistors, and 25.9 mA at ff, -20 C with bcs resistors and 1.0 V input (the corner crossings record).
+- model_agreement has no figure, because the behavioural model is not built.
+
+The quiescent current above 2.5 uA at 85 C is not a missed row, because the specification holds it at the typical corner, but a user of the regulator at high temperature should budget for it.
+
+How the figures are made
+------------------------
+
+The electrical characteristics come from the values that signoff writes for a whole sign-off run, ``build/signoff/ldo/spec/values.csv`` unless ``VALUES`` names others. Every other table and plot comes from the runs of ``make datasheet``, which calls ``signoff sim`` two runs at a time into ``build/datasheet/``, draws the plots with ``doc/plots.py`` and writes the tables with ``doc/datasheet_figures.py`` into a generated file that this page includes. Each table names the ``signoff sim`` command that made it, and the figures are computed by the same functions in ``benches/measure.py`` that the sign-off uses.
+
+The values of this edition are not from a whole sign-off run. They come from one ``signoff sim`` of every row's bench at the four corners, with the mismatch samples (``signoff sim signoff/ldo.toml regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown refopen --corner tt,slow_cold,slow_hot,fast_hot``, 59 minutes on one core), and the noise rows from the datasheet's own noise run. Its figures agree with those of the last whole CI run, because the circuit, the benches and the seeds are the same. Once CI has run with the noise rows, ``make datasheet`` takes its values instead.
+
+``make datasheet`` took 801 s (13 minutes) of wall time with two runs at a time, of which the four loop sweeps took most.

@@ -18,6 +18,8 @@ The loop has unity feedback, so no divider draws current at light load, and ever
 
 The pass device inverts and the buffer follows, so VOUT drives the amplifier's non-inverting input and VREF its inverting one. The loop bench checks the sign of the broken loop's DC gain.
 
+The datasheet, `doc/datasheet.rst`, gives the figures against input, load, temperature and output capacitor, with plots of the main curves (`make datasheet`).
+
 ## Ports
 
 | Port | Direction | Range | Meaning |
