@@ -73,7 +73,7 @@ Operating conditions
    * - Output capacitor
      - 1 uF with 10 mOhm ESR (nominal), see Stability for the range that keeps 45 degrees
 
-Every figure below is from ngspice on the extracted core: ldo_core comes from its layout (``make layout``, capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. None of them comes from the behavioural model, which is not built yet. The corners are those of the specification.
+Every figure below is from ngspice on the extracted core, except those of the section on the behavioural model, which come from the Verilog-A model and say so. ldo_core comes from its layout (``make layout``, capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The corners are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -220,17 +220,69 @@ The flicker noise of the core's transistors dominates over most of the band and 
 Behavioural model
 -----------------
 
-.. This section is kept for the Verilog-A model's figures: PSR records over load and
-   temperature, and the model's agreement with the extracted core at 10 kHz and 1 mA.
+The Verilog-A model (``model/ldo.va``, compiled with OpenVAF) is the regulator linearised at one operating point. The pass device is a transconductance from gate, well and input to the output, ``gm``, ``gmb`` and ``gds``, held between off and the current limit. The gate and the well follow the amplifier output through the buffer's responses and the input ripple through ``beta_g`` and ``beta_w``. The amplifier output follows the sense input through its gain with its poles and the input ripple through ``alpha``. The minimum-load generator sinks its current with its own input and output conductances. The output capacitor and its ESR are outside the model, as on the board.
 
-The Verilog-A model is not built yet, so this datasheet has no model figures. Its PSR records over load and temperature and its agreement with the extracted core (model_agreement, PSR at 10 kHz and 1 mA within 3 dB) go here.
+Its parameters come from block benches at the same corner, never from the closed regulator. ``model/blocks.sp`` opens the loop at the amplifier's feedback gate as the loop bench does, holds the output with 1 F, and measures the amplifier output, gate and well per volt of sense input and per volt of VIN at six loads. ``model/devices.sp`` puts the pass device and the minimum-load generator on sources at those operating points and takes their conductances from terminal-level AC runs, because probes into devices reach only schematics. ``model/extract.py`` fits each of the six block responses with a quadratic numerator over three real poles, and the model builds each response from a chain of three internal nodes. The command bench ``model`` does all of this at each corner and then runs the transistors' own psr and loop decks beside it.
+
+Agreement with the extracted core, from ``signoff sim signoff/ldo.toml model --corner C`` at each corner on commit 8b98eab (1.1 V input):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - PSR at 10 kHz, 1 mA, model less transistors (model_agreement)
+     - 3 dB
+     - 0.01
+     - 0.00
+     - 0.04
+     - 0.08
+   * - PSR at 10 kHz, 10 uA (model_psr_10ua)
+     - 3 dB
+     - 0.30
+     - 0.02
+     - 0.34
+     - 1.55
+   * - PSR at 1 MHz, 5 mA (model_psr_1meg)
+     - 3 dB
+     - 0.07
+     - 0.14
+     - 0.11
+     - 0.02
+   * - Phase margin, worst of six loads (model_pm)
+     - 5 degrees
+     - 0.6
+     - 1.7
+     - 0.4
+     - 1.3
+   * - Model's own PSR, DC to 50 kHz, worst load (model_psr)
+     - 40 dB
+     - 45.2
+     - 45.7
+     - 42.7
+     - 45.0
+   * - Model's dropout
+     - 16 mV
+     - 2.0
+     - 1.6
+     - 2.9
+     - 2.4
+
+The model's dropout and zero-load output come from the block benches' operating points, which have the loop's DC closed, so they restate those points rather than predict them. Its PSR and phase margin are predictions: the block benches share the loop's DC operating point, but no closed-loop AC response enters the parameters.
+
+The long records use the model: PSR against frequency from 10 uA to 5 mA and from -20 to 85 C in 5 C steps, and the output impedance against frequency, at each corner (``make sweeps``, the model sweeps record). From -20 to 85 C the model's PSR from DC to 50 kHz stays at or above 42.7 dB at every load, the worst at 5 mA and 85 C with ss transistors and wcs passives, and falls by about 0.3 dB per 10 C at 5 mA. At 1 MHz and 5 mA it is 40.2 to 40.4 dB over the whole range. The output impedance peaks near the loop's unity-gain frequency at 10 uA, at up to 42 Ohm (ff, 85 C).
+
+.. image:: img/sweeps_psr.png
+   :alt: model PSR over temperature at each corner
 
 Error budget
 ------------
 
-.. This section is kept for the error budget's summary, from its own document.
-
-The Python error budget for offset, dropout and rejection, checked against ngspice, is not written yet. Its summary goes here.
+The error budget (``design/budget.py``, the error budget document) predicts the output error, the dropout and the rejection from our gm/ID tables, the cell sizes and the kit's mismatch coefficients, by equations that follow the circuit's nodes. The bench ``budget`` evaluates it at each corner and compares it with its own ngspice runs. Four rows hold it: the dropout within 2 mV, the PSR at DC and at 10 kHz within 3 dB, and the sigma of 30 mismatch samples' output error within 0.7 to 1.3 of the budget's sigma. At tt and 1 mA it gives a systematic offset of 0.78 mV and a sigma of 1.80 mV (ngspice 0.70 and 1.60 mV), and a PSR of 47.4 dB at 10 kHz against ngspice's 47.6 dB.
 
 What is not met
 ---------------
@@ -244,7 +296,6 @@ The rows below miss their bound. Their worst figure is at the named corner.
 - ea_gain_5ma is the project's own row for the amplifier's gain at 5 mA and 1.1 V. It is recorded as out of reach after three attempts, each of which bought about 2 dB and broke the amplifier pole row. The PSR row, which the gain was meant to secure, holds at every corner without it.
 - psr_low_input is a stretch row (PSR at 1.0 V input), missed because the pass device is in triode at 1.0 V and 5 mA.
 - The current into a short exceeds the current_limit row's 25 mA at two corner crossings that CI does not run: 28.4 mA at ss, -20 C with bcs resistors, and 25.9 mA at ff, -20 C with bcs resistors and 1.0 V input (the corner crossings record).
-- model_agreement has no figure, because the behavioural model is not built.
 
 The quiescent current above 2.5 uA at 85 C is not a missed row, because the specification holds it at the typical corner, but a user of the regulator at high temperature should budget for it.
 

@@ -54,6 +54,12 @@ The core (ldo_ea, ldo_shaper and ldo_buffer with the reference filter and the si
 
 ![ldo_core layout](doc/img/ldo_core.png)
 
+## Behavioural model
+
+`model/ldo.va` is a continuous-time Verilog-A model of the regulator, compiled with OpenVAF. It is the regulator linearised at an operating point: the pass device as gm, gmb and gds from gate, well and input to the output, the gate and well following the amplifier output through the buffer and the input ripple through beta_g and beta_w, the amplifier's gain with its poles and its share alpha of the input ripple, the minimum-load generator's current, and the current limit. Its parameters come from block benches at the same corner (`model/blocks.sp`, the loop opened at the amplifier's feedback gate at six loads, and `model/devices.sp`, the pass device and the generator on sources at those operating points), fitted by `model/extract.py`. The command bench `model` runs the blocks, fits them, compiles the model into its run folder, runs it, and compares it with the transistors' own psr and loop decks at the same corner. `make sweeps` runs the model over load, temperature in 5 C steps and corner, and writes `doc/sweeps.rst`.
+
+The regulator has no logic, so there is no OpenROAD flow, no logic bench and no logic fault.
+
 ## Results
 
 Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 17eaeb6 with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. "Extracted core" means that the core ldo_core was simulated from its extracted layout (capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The specification asks for iq and vout_error on the schematic; we judge them with the extracted core in place, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset is the row of the core's own configuration. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json`, with signoff's own verdicts; the model row is pending because the model is not built.
@@ -108,7 +114,7 @@ make test   # what CI runs: the gm/ID tables from the kit, pytest, the core's la
             # on signoff/ldo_core.toml (drc, lvs, pex and its own row) and on signoff/ldo.toml
 ```
 
-`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Two recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
+`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
@@ -117,10 +123,11 @@ The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, 
 | Folder | Contents |
 |---|---|
 | `cells/` | the subcircuits |
-| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the buffer's schematic with the core's extracted wiring; `benches/budget.py` runs the error budget and its two decks |
+| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the buffer's schematic with the core's extracted wiring; `benches/budget.py` runs the error budget and its two decks; `benches/model.py` builds, runs and compares the model |
 | `benches/blocks/` | block benches run outside signoff |
 | `layout/` | the core's layout script, its picture and a wiring report |
-| `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`), the error budget (`budget.py`), the margins and crossings runs |
+| `model/` | the Verilog-A model, its block benches and their fit (`extract.py`) |
+| `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`), the error budget (`budget.py`), the margins, crossings and model sweeps runs |
 | `signoff/` | `ldo.toml`, the core's `ldo_core.toml`, the locked `ldo.limits.toml` and `pending` |
 | `tests/` | pytest cases, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
-| `doc/` | the design review table, the failure notes, the margins and crossings records, the attempts at missed rows under `doc/attempts/`, and the plots |
+| `doc/` | the datasheet, the error budget, the design review table, the failure notes, the margins, crossings and model sweeps records, the attempts at missed rows under `doc/attempts/`, and the plots |
