@@ -62,7 +62,7 @@ The regulator has no logic, so there is no OpenROAD flow, no logic bench and no 
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 17eaeb6 with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. "Extracted core" means that the core ldo_core was simulated from its extracted layout (capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The specification asks for iq and vout_error on the schematic; we judge them with the extracted core in place, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset is the row of the core's own configuration. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json`, with signoff's own verdicts; the model row is pending because the model is not built.
+Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 4b70e75 with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. "Extracted core" means that the core ldo_core was simulated from its extracted layout (capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The specification asks for iq and vout_error on the schematic; we judge them with the extracted core in place, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset is the row of the core's own configuration. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json`, with signoff's own verdicts. The model rows compare the Verilog-A model with the extracted transistors at the same corner; their source column names the transistors' side.
 
 | Row | Limit | Unit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of co
 | function | ≤ 20 | mV | 2.442 | 4.171 | fast_hot | met | extracted core |
 | buffer_peaking | ≤ 2.3 | dB | 0.003733 | 0.3415 | slow_cold | met | extracted core |
 | bias_startup | ≤ 100 | us | 13.61 | 15.32 | slow_hot | met | extracted core |
-| model_agreement | ≤ 3 | dB | | | | missed, pending | |
+| model_agreement | ≤ 3 | dB | 0.01465 | 0.08108 | fast_hot vdd=1.1 | met | extracted core |
 | psr_1meg | ≥ 40 | dB | 40.23 | 40.14 | slow_hot vdd=1.1 | met (stretch) | extracted core |
 | iq_1ua | ≤ 1 | uA | 0.749 | 0.749 | tt | met (stretch) | extracted core |
 | psr_transient | ≥ 40 | dB | 45.74 | 43.17 | slow_hot vdd=1.1 | met (stretch) | extracted core |
@@ -98,6 +98,17 @@ Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of co
 | psr_low_input | ≥ 40 | dB | 37.14 | 30.86 | slow_hot vdd=1.0 | missed (stretch) | extracted core |
 | reference_open | ≤ 0.82 | V | 0.1331 | 0.3236 | slow_cold | met | extracted core |
 | reference_load | ≤ 100 | uV | 5.321 | 40.22 | fast_hot | met | extracted core |
+| model_psr_10ua | ≤ 3 | dB | 0.3033 | 1.553 | fast_hot vdd=1.1 | met | extracted core |
+| model_psr_1meg | ≤ 3 | dB | 0.0743 | 0.1417 | slow_cold vdd=1.1 | met | extracted core |
+| model_pm | ≤ 5 | deg | 0.5693 | 1.66 | slow_cold vdd=1.1 | met | extracted core |
+| model_zero_load | ≥ -20 and ≤ 20 | mV | 2.437 | 4.243 | fast_hot vdd=1.1 | met | extracted core |
+| model_psr | ≥ 40 | dB | 45.21 | 42.7 | slow_hot vdd=1.1 | met | extracted core |
+| budget_dropout | ≤ 2 | mV | 0.01518 | 0.165 | slow_hot | met | extracted core |
+| budget_psr_dc | ≤ 3 | dB | 0.5759 | 0.6003 | slow_cold vdd=1.1 | met | extracted core |
+| budget_psr_10k | ≤ 3 | dB | 0.6325 | 0.7082 | slow_cold vdd=1.1 | met | extracted core |
+| budget_offset | ≥ 0.7 and ≤ 1.3 | x | 0.8889 | 0.8889 | tt, sigma of 30 samples | met | extracted core |
+| noise_10k | reported | nV/rtHz | 117.7 | 140.2 | slow_hot | measured (stretch) | extracted core |
+| noise_integrated | reported | uVrms | 35.69 | 42.18 | slow_hot | measured (stretch) | extracted core |
 | follower_offset | ≥ -30 and ≤ 30 | mV | -13.48 | -18.72 | fast_hot | met | extracted core |
 
 The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, and the error and PSR at the corners that the specification does not name. ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
@@ -114,7 +125,7 @@ make test   # what CI runs: the gm/ID tables from the kit, pytest, the core's la
             # on signoff/ldo_core.toml (drc, lvs, pex and its own row) and on signoff/ldo.toml
 ```
 
-`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 11 minutes 14 s of wall time on 8 cores (`make test` 672 s), on a fresh clone of commit 17eaeb6 with an empty HOME, of which the regulator's spec check took 352 s and its three planted faults 294 s.
+`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 13 minutes 34 s of wall time on 8 cores (`make test` 812 s), on a fresh clone of commit 4b70e75 with an empty HOME, of which the regulator's spec check took 473 s and its four planted faults 295 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
