@@ -2,8 +2,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,12 +16,9 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 DECKS = ("budget_closed.sp", "budget_blocks.sp")
-INCLUDE = ".include cells/ldo.spice"
 # loads as the resistors that carry them at 0.8 V
 LOADS = {"1ma": "800", "5ma": "160"}
 FREQUENCIES = {"dc": 1.0, "10k": 10e3}
-ERROR_LINE = re.compile(r"^\s*(error|fatal)|aborted|no convergence|iteration limit|timestep too small|"
-                        r"could not find|cannot open|unknown (subckt|model|parameter)", re.I | re.M)
 
 
 def corner_from(environ, limits=budget.LIMITS):
@@ -50,18 +45,7 @@ def corner_from(environ, limits=budget.LIMITS):
 
 
 def run_deck(name, folder, header, netlist):
-    deck = (ROOT / "benches" / name).read_text()
-    if INCLUDE not in deck:
-        raise MeasureError(f"benches/{name} does not include the regulator")
-    title, body = deck.split("\n", 1)
-    body = body.replace(INCLUDE, f".include {header}\n.include {netlist}\n.include {ROOT / 'cells' / 'ldo.spice'}")
-    run = Path(folder, name.replace(".sp", "_run.sp"))
-    run.write_text(title + "\n" + body)
-    log = Path(folder, name.replace(".sp", "_run.log"))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or ERROR_LINE.search(log.read_text(errors="replace")):
-        raise MeasureError(f"ngspice failed, see {log.name}")
+    measure.run_deck((ROOT / "benches" / name).read_text(), folder, name.replace(".sp", "_run"), header, netlist)
 
 
 # ngspice figures

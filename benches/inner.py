@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -74,11 +73,10 @@ def main():
     buffer = "" if schematic else "\n.include buffer_loaded.spice"
     body = body.replace(include, f".include {header}\n.include {netlist}{buffer}")
     Path(folder, "inner_run.sp").write_text(title + "\n" + body)
-    with open(Path(folder, "inner_run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "inner_run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = Path(folder, "inner_run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, flags=re.M | re.I):
-        print("inner: ngspice failed, see inner_run.log", file=sys.stderr)
+    try:
+        measure.run_logged(["ngspice", "-b", "inner_run.sp"], folder, "inner_run.log")
+    except measure.RunError as error:
+        print(f"inner: {error}", file=sys.stderr)
         return 1
     try:
         figures = measure.inner_figures(folder)

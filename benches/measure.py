@@ -2,7 +2,10 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -98,6 +101,38 @@ def checked_points(folder, labels):
 
 def least_bias_na(points):
     return worst([bias_current(point) for point in points.values()], "min") * 1e9
+
+
+# command benches
+
+REGULATOR = ".include cells/ldo.spice"
+CELLS = Path(__file__).resolve().parent.parent / "cells" / "ldo.spice"
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)|aborted|no convergence|iteration limit|timestep too small|"
+                           r"could not find|cannot open|unknown (subckt|model|parameter)", re.I | re.M)
+
+
+class RunError(MeasureError):
+    """Raised when a simulator or compiler run fails, as against a figure that cannot be had."""
+
+
+def run_logged(command, folder, log):
+    """A tool run in folder with its output in log; an exit status or an error line fails it."""
+    log = Path(folder, log)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or NGSPICE_ERROR.search(log.read_text(errors="replace")):
+        raise RunError(f"{' '.join(command)} failed, see {log.name}")
+
+
+def run_deck(deck_text, folder, name, header, netlist):
+    """One of the project's decks on the sign-off header and netlist, run in folder."""
+    if REGULATOR not in deck_text:
+        raise MeasureError(f"{name}: the deck does not include cells/ldo.spice")
+    title, body = deck_text.split("\n", 1)
+    body = body.replace(REGULATOR, f".include {header}\n.include {netlist}\n.include {CELLS}")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    Path(folder, f"{name}.sp").write_text(title + "\n" + body)
+    run_logged(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
 
 
 # figures

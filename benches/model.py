@@ -2,8 +2,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,34 +13,10 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import extract  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, RunError  # noqa: E402
 
 PSR_LOADS = ["10u", "100u", "1m", "5m"]
 AGREEMENT = {"psr_err_db": ("1m", 10e3), "psr_err_10ua_db": ("10u", 10e3), "psr_err_1meg_db": ("5m", 1e6)}
-
-
-class RunError(Exception):
-    """Raised when a simulation or the model compiler fails."""
-
-
-def run(command, folder, log):
-    with open(Path(folder, log), "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = Path(folder, log).read_text()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, flags=re.M | re.I):
-        raise RunError(f"{' '.join(command)} failed, see {Path(folder).name}/{log}")
-
-
-def simulate(deck_text, folder, name, header, netlist):
-    """Run one of the project's decks with the sign-off header and netlist."""
-    include = ".include cells/ldo.spice"
-    if include not in deck_text:
-        raise RunError(f"{name}: the deck does not include cells/ldo.spice")
-    title, body = deck_text.split("\n", 1)
-    body = body.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT / 'cells' / 'ldo.spice'}")
-    folder.mkdir(parents=True, exist_ok=True)
-    Path(folder, f"{name}.sp").write_text(title + "\n" + body)
-    run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
 
 
 def pass_margins(folder, labels, prefix):
@@ -114,7 +88,7 @@ def model_figures(model):
 def build_model(folder, header, netlist):
     """Block benches, fits and the model's own runs; returns the fit errors."""
     blocks, devices, model = folder / "blocks", folder / "devices", folder / "model"
-    simulate((ROOT / "model" / "blocks.sp").read_text(), blocks, "blocks", header, netlist)
+    measure.run_deck((ROOT / "model" / "blocks.sp").read_text(), blocks, "blocks", header, netlist)
     points = {label: extract.read_op(blocks, label) for label in extract.LOADS + extract.DROPOUT}
     dead = [label for label, point in points.items() if measure.bias_current(point) < 0.5 * measure.BIAS_DESIGN]
     if dead:
@@ -123,8 +97,8 @@ def build_model(folder, header, netlist):
     template = (ROOT / "model" / "devices.sp").read_text()
     marker = "* operating points"
     if marker not in template:
-        raise RunError("model/devices.sp has no operating points marker")
-    simulate(template.replace(marker, extract.device_control(points)), devices, "devices", header, netlist)
+        raise MeasureError("model/devices.sp has no operating points marker")
+    measure.run_deck(template.replace(marker, extract.device_control(points)), devices, "devices", header, netlist)
 
     ilim = extract.short_current(blocks)
     fits, cards, loads, errors = {}, {}, {}, {}
@@ -141,14 +115,19 @@ def build_model(folder, header, netlist):
         loads[label] = {"op": op, "amps": amps[label]}
 
     model.mkdir(parents=True, exist_ok=True)
-    run(["openvaf", str(ROOT / "model" / "ldo.va"), "-o", str(model / "ldo.osdi")], model, "openvaf.log")
+    measure.run_logged(["openvaf", str(ROOT / "model" / "ldo.va"), "-o", str(model / "ldo.osdi")], model, "openvaf.log")
     params = extract.header_params(header)
     for label, load in loads.items():
         Path(model, f"model_{label}.sp").write_text(extract.model_deck(cards[label], label, load, params))
-        run(["ngspice", "-b", f"model_{label}.sp"], model, f"model_{label}.log")
+        measure.run_logged(["ngspice", "-b", f"model_{label}.sp"], model, f"model_{label}.log")
     unregulated = [f"{label}: {'; '.join(measure.guard(point))}"
                    for label, point in points.items() if measure.guard(point)]
     return fits, errors, ilim, unregulated
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main():
@@ -159,21 +138,15 @@ def main():
         points = {label: extract.read_op(folder / "blocks", label) for label in extract.LOADS + extract.DROPOUT}
         values = {"ibias_na": measure.least_bias_na(points),
                   "model_err_0_mv": (model_output(folder / "model", "0") - points["0"]["vref"]) * 1e3}
-    except (MeasureError, RunError) as error:
+        # make sweeps wants the model's records alone
+        if os.environ.get("MODEL_ONLY") == "1":
+            values["blocks_regulate"] = 0 if unregulated else 1
+            values.update(model_figures(folder / "model"))
+            report(values)
+            return 0
+    except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-
-    # make sweeps wants the model's records alone
-    if os.environ.get("MODEL_ONLY") == "1":
-        values["blocks_regulate"] = 0 if unregulated else 1
-        try:
-            values.update(model_figures(folder / "model"))
-        except MeasureError as error:
-            print(f"model: {error}", file=sys.stderr)
-            return 1
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}")
-        return 0
 
     # The model's zero-load output is judged by its own row even where a block
     # point does not regulate. Every other figure needs them all to regulate,
@@ -181,23 +154,21 @@ def main():
     try:
         if unregulated:
             raise MeasureError("blocks do not regulate at " + ", ".join(unregulated))
-        simulate((ROOT / "benches" / "psr.sp").read_text(), folder / "psr", "psr", header, netlist)
-        simulate((ROOT / "benches" / "loop.sp").read_text(), folder / "loop", "loop", header, netlist)
+        measure.run_deck((ROOT / "benches" / "psr.sp").read_text(), folder / "psr", "psr", header, netlist)
+        measure.run_deck((ROOT / "benches" / "loop.sp").read_text(), folder / "loop", "loop", header, netlist)
         values.update(figures(folder / "blocks", folder / "devices", folder / "model", folder / "psr", folder / "loop"))
-    except MeasureError as error:
-        print(f"guard: {error}; only the model's zero-load output is printed", file=sys.stderr)
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}")
-        return 0
     except RunError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    except MeasureError as error:
+        print(f"guard: {error}; only the model's zero-load output is printed", file=sys.stderr)
+        report(values)
+        return 0
     values["fit_err_max_db"] = max(errors.values())
     values["model_ilim_ma"] = ilim * 1e3
     values["model_a_ea_1m"] = fits["1m"]["a"]["k"]
     values["model_alpha_1m"] = fits["1m"]["r"]["k"]
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report(values)
     return 0
 
 

@@ -282,7 +282,7 @@ The long records use the model: PSR against frequency from 10 uA to 5 mA and fro
 Error budget
 ------------
 
-The error budget (``design/budget.py``, the error budget document) predicts the output error, the dropout and the rejection from our gm/ID tables, the cell sizes and the kit's mismatch coefficients, by equations that follow the circuit's nodes. The bench ``budget`` evaluates it at each corner and compares it with its own ngspice runs. Four rows hold it: the dropout within 2 mV, the PSR at DC and at 10 kHz within 3 dB, and the sigma of 30 mismatch samples' output error within 0.7 to 1.3 of the budget's sigma. At tt and 1 mA it gives a systematic offset of 0.78 mV and a sigma of 1.80 mV (ngspice 0.70 and 1.60 mV), and a PSR of 47.4 dB at 10 kHz against ngspice's 47.6 dB.
+The error budget (``design/budget.py``, the error budget document) predicts the output error, the dropout and the rejection from our gm/ID tables, the cell sizes and the kit's mismatch coefficients, by equations that follow the circuit's nodes. The bench ``budget`` evaluates it at each corner and compares it with its own ngspice runs. Four rows hold it: the dropout within 2 mV, the PSR at DC and at 10 kHz within 3 dB, and the sigma of 30 mismatch samples' output error within 0.7 to 1.3 of the budget's sigma. At tt and 1 mA it gives a systematic offset of 0.78 mV and a sigma of 1.80 mV, against 0.70 and 1.60 mV from ngspice on the extracted core over 30 samples (the budget bench at tt with its mismatch samples, as the error budget document gives it), and a PSR of 47.4 dB at 10 kHz against ngspice's 47.6 dB (the same bench at tt, 1.1 V). The CI run of the README's results table gives the four rows' figures at every corner.
 
 What is not met
 ---------------

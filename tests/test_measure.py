@@ -528,10 +528,28 @@ def test_raw_file_reads_names_and_values(tmp_path):
     assert data[:, names.index("onoise_n.xbias.xr.nr1_body thermal noise")] == pytest.approx(np.ones(81))
 
 
-@pytest.mark.parametrize("name", ["noise_truncated.raw", "noise_ascii.raw", "noise_complex.raw"])
-def test_broken_raw_files_fail(name):
+def broken_raw(path, kind):
+    """A noise rawfile cut short, written in ASCII, or flagged complex."""
+    vectors, _ = noise_case()
+    if kind == "truncated":
+        write_raw(path, vectors)
+        path.write_bytes(path.read_bytes()[:-100])
+    elif kind == "complex":
+        write_raw(path, vectors, flags="complex")
+    else:
+        head = ["Title: noise case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+                f"No. Variables: {len(vectors)}", "No. Points: 3", "Variables:"]
+        head += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors)]
+        rows = [f"{point}\t" + "\n\t".join(f"{np.atleast_1d(value)[point]:.6e}" for value in vectors.values())
+                for point in range(3)]
+        path.write_text("\n".join(head + ["Values:"] + rows) + "\n")
+
+
+@pytest.mark.parametrize("kind", ["truncated", "ascii", "complex"])
+def test_broken_raw_files_fail(tmp_path, kind):
+    broken_raw(tmp_path / "case.raw", kind)
     with pytest.raises(MeasureError):
-        measure.read_raw(os.path.join(CASES, name))
+        measure.read_raw(str(tmp_path / "case.raw"))
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -616,3 +634,22 @@ def test_noise_bench_without_contributions_prints_nothing(tmp_path, capsys, monk
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "noise"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# command benches
+
+def test_run_logged_passes_a_clean_run(tmp_path):
+    measure.run_logged([sys.executable, "-c", "print('note: fine')"], tmp_path, "clean.log")
+    assert "fine" in (tmp_path / "clean.log").read_text()
+
+
+@pytest.mark.parametrize("script", ["import sys; sys.exit(1)", "print('Error: no such vector')",
+                                    "print('doAnalyses: TRAN:  Timestep too small')"])
+def test_run_logged_fails_on_status_or_error_line(tmp_path, script):
+    with pytest.raises(measure.RunError):
+        measure.run_logged([sys.executable, "-c", script], tmp_path, "bad.log")
+
+
+def test_run_deck_needs_the_regulator(tmp_path):
+    with pytest.raises(MeasureError, match="does not include"):
+        measure.run_deck("* title\nV1 a 0 1\n.end\n", tmp_path, "deck", "header.spice", "netlist.spice")
