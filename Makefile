@@ -4,7 +4,7 @@ CORNER ?= tt
 
 .PHONY: all install tables plots sizing budget layout sim test blocks margins crossings sweeps results datasheet datasheet-runs clean
 
-all: install layout sim
+all: install tables layout sim
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,10 +27,17 @@ budget: tables
 layout:
 	$(PYTHON) layout/ldo_core.py build/layout/ldo_core.gds
 
-# every bench at one corner, the rows and figures as signoff prints them
-sim:
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/ldo.toml $$bench --corner $(CORNER) --out build/sim/$$bench | grep -v '^Not a sign-off' || exit 1; \
+# every bench at one corner, the rows and figures as signoff prints them. A
+# missed row (ea_gain_5ma) exits 1 and is printed; a bench that gives no value
+# or an error stops make.
+sim: tables layout
+	@mkdir -p build/sim; for bench in $(BENCHES); do \
+	  log=build/sim/$$bench.log; \
+	  signoff sim signoff/ldo.toml $$bench --corner $(CORNER) --out build/sim/$$bench > $$log 2>&1; status=$$?; \
+	  grep -v '^Not a sign-off' $$log; \
+	  if [ $$status -gt 1 ] || grep -q 'not measured\|runs failed\|^SIGNOFF ERROR' $$log; then \
+	    echo "make: bench $$bench failed, see $$log"; exit 1; \
+	  fi; \
 	done
 
 # what CI runs: the tables from the kit, the unit tests, then the whole sign-off
