@@ -11,6 +11,11 @@ CL cout_top 0 {cout}
 IL vout 0 dc 0 pwl(0 0 250u 0 250.1u 4.9m)
 RL vout 0 8k
 
+* output shorted at 270 us through 10 mOhm, after the load step has settled
+VSHORT ctl 0 dc 0 pwl(0 0 270u 0 270.1u 1)
+SSHORT vout 0 ctl 0 short_switch
+.model short_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1g
+
 * copy of the pass device, off, with its source at VIN, its drain at 0.8 V and
 * its well swept below VIN: the static source-to-well diode curve
 VPS ps 0 {vdd}
@@ -35,10 +40,10 @@ foreach il 0 1u 10u 100u 1m 5m
   wrdata fbb_$il vsb
 end
 
-* start-up into 100 uA, then a step to 5 mA at 250 us
+* start-up into 100 uA, a step to 5 mA at 250 us and a short at 270 us
 alter IL dc = 0
 alter RL r = 8k
-tran 0.1u 300u 0 0.5u
+tran 50n 300u 0 50n
 let vsb = v(vin) - v(xldo.xbody.well_pass)
 wrdata fbb_tran vsb
 

@@ -493,6 +493,31 @@ def startup_figures(folder):
             "bias_settle_us": settle_time(table["time"], table["vbias"], point["vbias"]) * 1e6}
 
 
+
+def dying_input(folder, floor=0.1 * BIAS_DESIGN):
+    """Highest input of a falling sweep at which the bias current is below its floor."""
+    table = read_table(os.path.join(folder, "brownout"), ["vin", "vbias"])
+    vin, current = table["vin"], table["vbias"] / BIAS_RESISTOR
+    order = np.argsort(vin)
+    vin, current = vin[order], current[order]
+    if current[-1] < 0.5 * BIAS_DESIGN:
+        raise MeasureError("the bias is not running at the top of the sweep")
+    dead = np.flatnonzero(current < floor)
+    if len(dead) == 0:
+        raise MeasureError(f"the bias runs down to {vin[0]:.2f} V")
+    return float(vin[dead[-1]])
+
+
+def restart_figures(folder):
+    point = checked_points(folder, ["full"])["full"]
+    table = read_table(os.path.join(folder, "restart"), ["time", "vout", "vbias"])
+    if table["vbias"][0] / BIAS_RESISTOR >= 0.1 * BIAS_DESIGN:
+        raise MeasureError("the bias is not dead at the hold level")
+    if table["vbias"][-1] < 0.5 * point["vbias"]:
+        raise MeasureError("the bias did not restart")
+    return {"ibias_na": bias_current(point) * 1e9,
+            "restart_us": settle_time(table["time"], table["vout"], point["vout"]) * 1e6}
+
 def ripple_figures(folder):
     points = checked_points(folder, ["10u", "5m"])
     rejections = []
@@ -514,16 +539,21 @@ def diode_at(curve_vsb, curve_current, vsb):
     return float(np.interp(vsb, curve_vsb, curve_current))
 
 
-def fbb_figures(folder):
+def fbb_figures(folder, short_at=270e-6):
     points = checked_points(folder, LOADS)
     steady = [scalar(read_table(os.path.join(folder, f"fbb_{load}"), ["vsb"]), "vsb") for load in LOADS]
     swing = read_table(os.path.join(folder, "fbb_tran"), ["time", "vsb"])
     curve = read_table(os.path.join(folder, "fbb_diode"), ["vsb", "diode"])
     # the diode current is taken from the static curve, so the well's
     # charging current in the transients is not counted as diode current
-    vsb = worst(steady + [float(np.max(swing["vsb"]))], "max")
+    shorted = swing["time"] >= short_at
+    if not shorted.any() or shorted.all():
+        raise MeasureError("the transient does not reach the short, or starts in it")
+    vsb_short = float(np.max(swing["vsb"][shorted]))
+    vsb = worst(steady + [float(np.max(swing["vsb"][~shorted])), vsb_short], "max")
     return {"ibias_na": least_bias_na(points),
             "vsb_5ma_mv": steady[LOADS.index("5m")] * 1e3,
+            "vsb_short_mv": vsb_short * 1e3,
             "vsb_mv": vsb * 1e3,
             "diode_na": diode_at(curve["vsb"], curve["diode"], max(vsb, 0.0)) * 1e9}
 

@@ -242,9 +242,14 @@ def section(name, lines):
 
 def source_text():
     config = tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
-    drawn = any(cell["name"] == "ldo_core" and cell.get("layout") for cell in config["cell"])
-    return ("the extracted core (ldo_core from its layout, the bias, pass device and minimum-load generator "
-            "from their schematics with estimated wire loads)" if drawn else "the schematics")
+    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    schematic = [cell["name"] for cell in config["cell"] if not cell.get("layout")]
+    if not drawn:
+        return "the schematics"
+    if not schematic:
+        return "the extracted regulator (every cell from its layout)"
+    return (f"{', '.join(drawn)} from their extracted layout and {', '.join(schematic)} from their schematics "
+            "with estimated wire loads")
 
 
 def spec_rows():

@@ -27,14 +27,25 @@ def limit_text(row):
     return " and ".join(parts) or "reported"
 
 
-def source(row):
-    """What the row's bench simulates."""
-    bench = row["figure"].split(".")[0]
-    if bench == "inner":
-        return "buffer schematic, extracted wiring"
+def drawn_words():
+    """Which cells the regulator's configuration simulates from their layout."""
     config = tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())
-    drawn = any(cell["name"] == "ldo_core" and cell.get("layout") for cell in config["cell"])
-    return "extracted core" if drawn else "schematic"
+    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    schematic = [cell["name"] for cell in config["cell"] if not cell.get("layout")]
+    if not schematic:
+        return "extracted regulator"
+    if not drawn:
+        return "schematic"
+    return f"extracted {', '.join(drawn)}; schematic {', '.join(schematic)}"
+
+
+def source(row, records):
+    """What the row's bench simulates, in our words and in signoff's own label."""
+    labels = sorted({record.get("netlist") or "" for record in records})
+    if "" in labels:
+        raise SystemExit(f"results: row {row['name']} has a figure without signoff's netlist label")
+    words = "buffer schematic, extracted wiring" if row["figure"].split(".")[0] == "inner" else drawn_words()
+    return f"{words} (signoff: {', '.join(labels)})"
 
 
 def verdicts(report):
@@ -87,7 +98,7 @@ def main(folder):
             worst_index = max(range(len(numbers)), key=lambda i: abs(numbers[i]))
         tt_text = f"{typical[0]:.4g}" if len(typical) == 1 else ""
         print(f"| {row['name']} | {limit_text(row)} | {unit} | {tt_text} | {numbers[worst_index]:.4g} "
-              f"| {records[worst_index]['where']} | {status} | {source(row)} |")
+              f"| {records[worst_index]['where']} | {status} | {source(row, records)} |")
 
 
 if __name__ == "__main__":

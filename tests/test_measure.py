@@ -653,3 +653,80 @@ def test_run_logged_fails_on_status_or_error_line(tmp_path, script):
 def test_run_deck_needs_the_regulator(tmp_path):
     with pytest.raises(MeasureError, match="does not include"):
         measure.run_deck("* title\nV1 a 0 1\n.end\n", tmp_path, "deck", "header.spice", "netlist.spice")
+
+
+# fbb bench
+
+def write_fbb_case(folder, swing, short_at=270e-6):
+    for load in measure.LOADS:
+        write_point(folder, load, GOOD)
+        write_table(folder / f"fbb_{load}", {"vin": [1.2], "vsb": [0.3 if load == "5m" else 0.05]})
+    time = np.linspace(0, 300e-6, 301)
+    write_table(folder / "fbb_tran", {"time": time, "vsb": swing(time)})
+    write_table(folder / "fbb_diode", {"vsb": np.linspace(0, 0.8, 81), "diode": np.linspace(0, 8e-6, 81)})
+    return measure.fbb_figures(str(folder), short_at=short_at)
+
+
+@pytest.mark.parametrize("before, during", [(0.40, 0.55), (0.55, 0.40)])
+def test_fbb_short_entry_is_reported_apart(tmp_path, before, during):
+    figures = write_fbb_case(tmp_path, lambda t: np.where(t >= 270e-6, during, before))
+    assert figures["vsb_short_mv"] == pytest.approx(during * 1e3)
+    assert figures["vsb_mv"] == pytest.approx(max(before, during) * 1e3)
+    assert figures["diode_na"] == pytest.approx(max(before, during) * 1e4)
+
+
+def test_fbb_without_the_short_fails(tmp_path):
+    with pytest.raises(MeasureError, match="short"):
+        write_fbb_case(tmp_path, lambda t: 0.3 + 0 * t, short_at=400e-6)
+
+
+# restart bench
+
+def write_brownout(folder, vin, current):
+    write_table(folder / "brownout", {"vin": vin, "vbias": np.asarray(current) * measure.BIAS_RESISTOR})
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_dying_input_is_the_highest_dead_point(tmp_path, falling):
+    vin = np.round(np.arange(0.0, 1.33, 0.01), 2)
+    current = np.where(vin > 0.42, 50e-9, 1e-12)
+    if falling:
+        vin, current = vin[::-1], current[::-1]
+    write_brownout(tmp_path, vin, current)
+    assert measure.dying_input(str(tmp_path)) == pytest.approx(0.42)
+
+
+def test_dying_input_needs_a_live_start_and_a_dead_end(tmp_path):
+    vin = np.linspace(1.32, 0.0, 133)
+    write_brownout(tmp_path, vin, np.full(133, 50e-9))
+    with pytest.raises(MeasureError, match="runs down"):
+        measure.dying_input(str(tmp_path))
+    write_brownout(tmp_path, vin, np.full(133, 1e-12))
+    with pytest.raises(MeasureError, match="not running"):
+        measure.dying_input(str(tmp_path))
+
+
+def write_restart(folder, vbias_start, settle_at, vbias_end=0.075):
+    write_point(folder, "full", GOOD)
+    time = np.linspace(0, 510e-6, 511)
+    vout = np.where(time < settle_at, 0.5, GOOD["vout"])
+    vbias = np.where(time < 20e-6, vbias_start, vbias_end)
+    write_table(folder / "restart", {"time": time, "vout": vout, "vbias": vbias})
+
+
+def test_restart_time_from_the_ramp(tmp_path):
+    write_restart(tmp_path, 0.001, 123e-6)
+    assert measure.restart_figures(str(tmp_path))["restart_us"] == pytest.approx(122.0, abs=1.01)
+
+
+@pytest.mark.parametrize("start, end", [(0.05, 0.075), (0.001, 0.01)])
+def test_restart_needs_a_dead_start_and_a_live_end(tmp_path, start, end):
+    write_restart(tmp_path, start, 100e-6, vbias_end=end)
+    with pytest.raises(MeasureError, match="bias"):
+        measure.restart_figures(str(tmp_path))
+
+
+def test_restart_without_its_table_fails(tmp_path):
+    write_point(tmp_path, "full", GOOD)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.restart_figures(str(tmp_path))
