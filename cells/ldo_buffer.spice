@@ -10,6 +10,8 @@ XOPEN vin vss vea vgate vwell ib na na ldo_buffer_open
 * replica of MP, 1:300
 XM11 nrep vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
 * 1/300 of MP, gated by vea
+XMD11 nrep vin nrep vwell sg13_lv_pmos w=1u l=0.13u ng=1
+* end dummy beside XM11, so the replica is an inner finger
 
 * replica sink mirror
 XM12 nrep nrep vss vss sg13_lv_nmos w=3u l=1u ng=3
@@ -18,6 +20,9 @@ XM13 na nrep vss vss sg13_lv_nmos w=1u l=1u ng=1
 * input branch, I_load/900
 XM14 vgate nrep vss vss sg13_lv_nmos w=1u l=1u ng=1
 * output branch, I_load/900, no floor; its leakage sets the gate ceiling
+XMD13 na vss na vss sg13_lv_nmos w=1u l=1u ng=1
+XMD14 vgate vss vgate vss sg13_lv_nmos w=1u l=1u ng=1
+* end dummies of the XM13:XM14 island
 
 * input branch floor
 XM18 ib ib vss vss sg13_lv_nmos w=5u l=2u ng=5

@@ -17,6 +17,9 @@ XM1 da inp tail vss sg13_lv_nmos w=40u l=0.35u ng=4
 * 14 um2 for 1 mV sigma; short L lifts V_GS, so the pair keeps its V_DS at 1.0 V
 XM2 db inn tail vss sg13_lv_nmos w=40u l=0.35u ng=4
 * matches XM1
+XMD1 tail vss tail vss sg13_lv_nmos w=10u l=0.35u ng=1
+XMD2 tail vss tail vss sg13_lv_nmos w=10u l=0.35u ng=1
+* end dummies, sharing the pair's outer tail diffusions
 
 * loads, diode and cross-coupled
 XM3 da da vin vin sg13_lv_pmos w=14u l=0.25u ng=14
@@ -27,6 +30,9 @@ XM4 db db vin vin sg13_lv_pmos w=14u l=0.25u ng=14
 * matches XM3
 XM4X db da vin vin sg13_lv_pmos w=13u l=0.25u ng=13
 * matches XM3X
+XMD3 da vin da vin sg13_lv_pmos w=1u l=0.25u ng=1
+XMD4 db vin db vin sg13_lv_pmos w=1u l=0.25u ng=1
+* end dummies on the quad's outer drains, one a side
 
 * output mirrors
 XM5 vea da vin vin sg13_lv_pmos w=14u l=0.25u ng=14

@@ -29,6 +29,8 @@ XM30 itail pl d29 vin sg13_lv_pmos w=500u l=1u ng=500
 * trip voltage keeps the replica's drain near ground, as MP's is in a short.
 XM31 nl vea vin vwell sg13_lv_pmos w=1u l=0.13u ng=1
 * one finger of MP, 1:300
+XMD31 nl vin nl vwell sg13_lv_pmos w=1u l=0.13u ng=1
+* end dummy beside XM31, so the replica is an inner finger
 XRL nl vss vss rhigh w=1u l=2.0u b=0
 * 3.2 kOhm at tt, tripping at 0.25 V (slow_cold) to 0.12 V (fast_hot)
 XM32 nc nl vss vss sg13_lv_nmos w=1u l=4u ng=1

@@ -163,9 +163,10 @@ def turn_units(fingers, start):
 class Island:
     """One diffusion with its gates: fingers left to right, diffusion nets in between."""
 
-    def __init__(self, fingers, start, dummies=None):
+    def __init__(self, fingers, start, dummies=None, shared=False, group=None):
         self.fingers = list(fingers)
         self.nets = chain(self.fingers, start)
+        self.shared, self.group = shared, group
         first = DEV[self.fingers[0]]
         self.kind, self.w, self.l, self.bulk = first["kind"], first["w"], first["l"], first["b"]
         self.rail = dummies
@@ -190,6 +191,8 @@ class Island:
         for index in range(len(self.fingers)):
             xs.append(x)
             x += self.l + INNER_DIFF
+        self.gate_x = [gx + self.l / 2 for gx in xs]
+        self.box = (x0, bottom - POLY_END, x0 + self.width(), top + GATE_CONT_LIFT + CONT)
         diff_x = [x0 + ACTIV_CONT + CONT / 2]
         diff_x += [gx + self.l + CONT_GATE + CONT / 2 for gx in xs]
         diff_x[-1] = x0 + self.width() - ACTIV_CONT - CONT / 2
@@ -240,6 +243,9 @@ class Row:
                 continue
             rail = island.rail
             fingers = list(island.fingers)
+            if island.shared:
+                placed.append(shared_ends(island, rail))
+                continue
             dummy = "DUMMY_" + island.fingers[0]
             DEV[dummy] = dict(DEV[island.fingers[0]], d=rail, g=rail, s=rail, fingers=1)
             left_shared = island.nets[0] == rail
@@ -253,6 +259,24 @@ class Row:
             if not right_shared:
                 placed.append((Island([dummy], rail), (0,)))
         return placed
+
+
+def shared_ends(island, rail):
+    """End dummies that share the island's end diffusions, gates on the rail.
+
+    Where an end is a live net the dummy has drain and source on it, so it is
+    not dropped by lvs and stands in the schematic too.
+    """
+    first = DEV[island.fingers[0]]
+    ends = []
+    for side, net in (("L", island.nets[0]), ("R", island.nets[-1])):
+        name = f"DUMMY_{island.fingers[0]}_{side}"
+        DEV[name] = dict(first, d=net, g=rail, s=net, fingers=1)
+        ends.append(name)
+    core = [ends[0]] + island.fingers + [ends[1]]
+    new = Island(core, island.nets[0], group=island.group)
+    dummies = tuple(index for index, net in ((0, island.nets[0]), (len(core) - 1, island.nets[-1])) if net == rail)
+    return new, dummies
 
 
 def tap(draw, kind, x0, x1, y):

@@ -78,13 +78,14 @@ def build(path):
 
     shaper_line = centroid(["XM34"], ["XM35"], "vss")
 
-    # replicas of MP in its finger width and orientation
+    # replicas of MP in its finger width and orientation, inner fingers of their row
     replicas = Island(["XM11"] * DEV["XM11"]["fingers"] + ["XM29"] * DEV["XM29"]["fingers"]
-                      + ["XM31"] * DEV["XM31"]["fingers"], "nrep", dummies="vin")
-    buffer_mirror = Island(["XM13"] * DEV["XM13"]["fingers"] + ["XM12"] * DEV["XM12"]["fingers"], "na", dummies="vss")
+                      + ["XM31"] * DEV["XM31"]["fingers"], "nrep", dummies="vin", shared=True, group="replicas")
+    sink_mirror = Island(["XM13", "XM14"], "na", dummies="vss", shared=True, group="sink mirror")
+    buffer_diode = Island(["XM12"] * DEV["XM12"]["fingers"], "nrep", dummies="vss")
 
     # the cap device folded over rows of equal finger counts
-    folds = 5
+    folds = 10
     per_fold = DEV["XM30"]["fingers"] // folds
     assert per_fold * folds == DEV["XM30"]["fingers"]
     cap_rows = [Row(f"cap{k}", [Island(["XM30"] * per_fold, "itail", dummies="vin")], "ntap_vin")
@@ -96,11 +97,11 @@ def build(path):
         Row("shaper", [Island(*shaper_line, dummies="vss"), single("XM32"), single("XMR4"),
                        Island(*tail_mirror, dummies="vss")], "ptap"),
         Row("reference", [single("XMREF"), single("XMR1")], "ptap"),
-        Row("pair", [Island(*pair, dummies="vss")], "ptap"),
-        Row("loads", [Island(*quad, dummies="vin")], "ntap_vin"),
+        Row("pair", [Island(*pair, dummies="vss", shared=True, group="pair")], "ptap"),
+        Row("loads", [Island(*quad, dummies="vin", shared=True, group="load quad")], "ntap_vin"),
         Row("mirrors", [Island(*mirror_p, dummies="vin"), single("XM17")], "ntap_vin"),
         Row("replicas", [replicas, Island(*follower, dummies="vwell")], "ntap_vwell"),
-        Row("sinks", [Island(*mirror_n, dummies="vss"), buffer_mirror, single("XM14"),
+        Row("sinks", [Island(*mirror_n, dummies="vss"), sink_mirror, buffer_diode,
                       Island(*floor, dummies="vss")], "ptap"),
     ]
 
@@ -111,11 +112,14 @@ def build(path):
             for name in island.fingers:
                 count[name] = count.get(name, 0) + 1
     for name, dev in DEV.items():
+        if name.startswith("DUMMY_"):
+            continue
         if count.get(name, 0) != dev["fingers"]:
             raise ValueError(f"{name}: {count.get(name, 0)} fingers placed, {dev['fingers']} in the table")
 
     # place rows bottom up: tap, diffusion tracks, devices, gate tracks
     tracks = {}
+    groups = []
     y = 0.0
     wells = []
     row_boxes = []
@@ -139,6 +143,8 @@ def build(path):
         x = 0.0
         for island, dummies in placed:
             island.draw(draw, x, top, pins, dummies)
+            if island.group:
+                groups.append(island)
             x += island.width() + ISLAND_GAP
         width = x - ISLAND_GAP
         gate_y0 = top + GATE_CONT_LIFT + CONT + 1.0
@@ -182,13 +188,11 @@ def build(path):
         widths = [b[3] for b in row_boxes if b[2] >= y0 - 1e-6 and b[4] <= y1 + 1e-6]
         draw.rect("nwell", -0.6, y0, max(widths) + 0.6, y1)
 
-    # filter resistor beside the narrow rows, capacitors right of the array
+    # resistors beside the narrow rows, clear of every n-well; capacitors over the array
     remote = []
-    # above the cap device's n-well, which also holds the line row: an rhigh over
-    # the well takes VIN as its bulk
-    line_box = [box for box in row_boxes if box[0] == "line"][0]
-    res_x = max(box[3] for box in row_boxes[folds:]) + 6.0
-    res_y = line_box[4] + 4.0
+    narrow = row_boxes[row_boxes.index([b for b in row_boxes if b[0] == "reference"][0]) + 1:]
+    res_x = max(box[3] for box in narrow) + 8.0
+    res_y = narrow[0][2] + 4.0
     res_a, res_b, width, length, segments = RESISTORS["XRT"]
     ends = rhigh(draw, res_x, res_y, width, length, segments)
 
@@ -204,36 +208,41 @@ def build(path):
     ends = rhigh(draw, sense_x, res_y + 3.0, sense_w, sense_l, sense_n)
     remote += [(sense_a, ends[0], "m1"), (sense_b, ends[1], "m1")]
 
-    x_cap = max(array_width, sense_x + sense_n * (sense_w + 2.0)) + 12.0
-    filter_cap = CAPACITORS["XCF"]
-    top_tab, bottom_tab = cmim(draw, x_cap, 1.0, *filter_cap[2:])
-    remote += [(filter_cap[0], top_tab, "m5"), (filter_cap[1], bottom_tab, "m5")]
+    # well cap over the cap device's rows, its plate on nx joined to the series
+    # resistor beside them on Metal5
+    cap_top = row_boxes[folds - 1][4]
     well_cap = CAPACITORS["XCX"]
-    top_tab, bottom_tab = cmim(draw, x_cap, 1.0 + filter_cap[3] + 8.0, *well_cap[2:])
+    top_tab, _ = cmim(draw, 4.0, 3.0, *well_cap[2:])
     remote.append((well_cap[0], top_tab, "m5"))
-
-    # its series resistor hangs below the bottom plate's tab, joined on Metal5
     well_a, well_b, well_w, well_l, well_n = RESISTORS["XRX"]
-    tab_x, tab_y = bottom_tab
-    ends = rhigh(draw, x_cap - 8.5, tab_y - 0.28 - well_l, well_w, well_l, well_n)
-    head_x, head_y = ends[1]
+    well_x = max(box[3] for box in row_boxes[:folds]) + 6.0
+    ends = rhigh(draw, well_x, 6.0, well_w, well_l, well_n)
+    head_x, head_y = ends[0]
     stack_down(draw, head_x, head_y, to="m1", top="m5")
-    draw.rect("m5", head_x - 0.3, head_y - 0.3, tab_x, head_y + 0.3)
-    remote.append((well_b, ends[0], "m1"))
+    draw.rect("m5", 4.0 + well_cap[2], head_y - 0.5, head_x + 0.3, head_y + 0.5)
+    remote.append((well_b, ends[1], "m1"))
+    assert 3.0 + well_cap[3] < cap_top
 
-    # reference filter on top of the column
+    # reference filter over the narrow rows, tail filter over the resistors
     reference_cap = CAPACITORS["XCR"]
-    top_tab, bottom_tab = cmim(draw, x_cap, 1.0 + filter_cap[3] + well_cap[3] + 16.0, *reference_cap[2:])
+    top_y = row_boxes[-1][4]
+    top_tab, bottom_tab = cmim(draw, 4.0, top_y - reference_cap[3] - 1.0, *reference_cap[2:])
     remote += [(reference_cap[0], top_tab, "m5"), (reference_cap[1], bottom_tab, "m5")]
+    filter_cap = CAPACITORS["XCF"]
+    top_tab, bottom_tab = cmim(draw, res_x + 2.0, top_y - filter_cap[3] - 1.0, *filter_cap[2:])
+    remote += [(filter_cap[0], top_tab, "m5"), (filter_cap[1], bottom_tab, "m5")]
+
     miller_cap = CAPACITORS["XCC"]
-    # the limit's Miller cap sits beside the pair, close to the vea trunk
+    # the limit's Miller cap sits below the pair, so that its vea lead stays off the pair
     pair_box = [box for box in row_boxes if box[0] == "pair"][0]
-    top_tab, bottom_tab = cmim(draw, pair_box[3] + 12.0, pair_box[2] + 4.0, *miller_cap[2:])
+    top_tab, bottom_tab = cmim(draw, pair_box[3] + 12.0, pair_box[2] - 4.0, *miller_cap[2:])
     remote += [(miller_cap[0], top_tab, "m5"), (miller_cap[1], bottom_tab, "m5")]
 
     # trunks in Metal3, one column a net
+    crossings = []
     columns = {}
     trunk_x = {}
+    keep_clear = [island.box for island in groups if island.group in ("pair", "load quad")]
     for net in sorted(tracks, key=lambda n: (n not in ("vea", "na"), n)):
         ys = [t[0] for t in tracks[net]] + [p[1][1] for p in remote if p[0] == net]
         if len(ys) < 2:
@@ -247,6 +256,8 @@ def build(path):
             cx = column * TRUNK_PITCH
             if cx < -20 or cx > res_x - 2.0:
                 continue
+            if any(bx0 - 0.5 < cx < bx1 + 0.5 and y0 < by1 and y1 > by0 for bx0, by0, bx1, by1 in keep_clear):
+                continue
             if all(y1 + 0.5 < a or y0 - 0.5 > b for a, b in columns.get(column, [])):
                 if best is None or abs(cx - want) < abs(best * TRUNK_PITCH - want):
                     best = column
@@ -254,6 +265,7 @@ def build(path):
         best = best * TRUNK_PITCH
         trunk_x[net] = best
         draw.rect("m3", best - TRUNK / 2, y0, best + TRUNK / 2, y1)
+        crossings.append((net, best - TRUNK / 2, y0, best + TRUNK / 2, y1))
 
     # tracks in Metal2, out to the trunk
     for net, entries in tracks.items():
@@ -271,6 +283,7 @@ def build(path):
         stack_down(draw, px, py, to="m4", top=layer)
         tx = trunk_x[net]
         draw.rect("m4", min(px, tx) - 0.2, py - 0.2, max(px, tx) + 0.2, py + 0.2)
+        crossings.append((net, min(px, tx) - 0.2, py - 0.2, max(px, tx) + 0.2, py + 0.2))
         draw.via("m3", tx, py)
 
     # labels on Metal2 tracks
@@ -280,8 +293,23 @@ def build(path):
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(path)
+    for island in groups:
+        print(finger_map(island, crossings))
     bbox = cell.bounding_box()
     return bbox
+
+
+def finger_map(island, crossings):
+    """One matched group: its fingers left to right (D a dummy), each device's centroid, and what crosses it."""
+    labels = ["D" if name.startswith("DUMMY_") else name.removeprefix("XM") for name in island.fingers]
+    centres = {}
+    for name, x in zip(island.fingers, island.gate_x):
+        if not name.startswith("DUMMY_"):
+            centres.setdefault(name, []).append(x)
+    x0, y0, x1, y1 = island.box
+    over = sorted({net for net, a, b, c, d in crossings if a < x1 and c > x0 and b < y1 and d > y0})
+    where = " ".join(f"{name}={sum(xs) / len(xs) - x0:.3f}" for name, xs in centres.items())
+    return f"group {island.group}: {' '.join(labels)} | centroid {where} | crossed by {' '.join(over) or 'none'}"
 
 
 if __name__ == "__main__":
