@@ -6,6 +6,4 @@ XMP vout vgate vin vwell sg13_lv_pmos w=300u l=0.13u ng=300
 * 1 um fingers, so that every replica is one or more whole fingers of it; the
 * tables use 5 um fingers, and 1 um fingers carry 1% more at V_SG 0.85 V and 4%
 * less at 0.45 V (tt, a single-device deck)
-XCW vwell vss cparasitic c=250f
-* n-well to substrate, estimated
 .ends ldo_pass
