@@ -632,12 +632,29 @@ def core_figures(folder, loads=("1m", "2m", "5m")):
     return {"ibias_na": least_bias_na(points), "follower_offset_mv": largest * 1e3}
 
 
+def bias_figures(folder, outputs=("ea", "buf", "mlg")):
+    """Start-up of the bias outputs: the last of them to settle, each live and steady over the run's last fifth."""
+    table = read_table(os.path.join(folder, "outputs"), ["time", *outputs])
+    time = table["time"]
+    steady_from = time[0] + 0.8 * (time[-1] - time[0])
+    settled = []
+    for name in outputs:
+        current = table[name]
+        if current[-1] < 0.5 * BIAS_DESIGN:
+            raise MeasureError(f"ib_{name} ends at {current[-1] * 1e9:.1f} nA")
+        at = settle_time(time, current, current[-1])
+        if at > steady_from:
+            raise MeasureError(f"ib_{name} still moves at {at * 1e6:.0f} us")
+        settled.append(at)
+    return {"settle_us": worst(settled, "max") * 1e6}
+
+
 BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures, "onset": onset_figures,
            "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
            "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures,
-           "noise": noise_figures}
+           "noise": noise_figures, "bias": bias_figures}
 
 
 def main(argv):
