@@ -23,7 +23,7 @@ let mlg = i(VMLG)
 let supply = -i(VIN)
 wrdata outputs ea buf mlg supply
 
-* least and greatest output at the end, and what the generator draws itself
+* least and greatest output at the end, and the input current with and without the outputs
 let last = length(time) - 1
 let ends = vector(3)
 let ends[0] = ea[last]
@@ -31,9 +31,11 @@ let ends[1] = buf[last]
 let ends[2] = mlg[last]
 let least = 1e9*vecmin(ends)
 let greatest = 1e9*vecmax(ends)
-let own = 1e9*(supply[last] - ea[last] - buf[last] - mlg[last])
+let total = 1e9*supply[last]
+let generator = total - 1e9*(ea[last] + buf[last] + mlg[last])
 echo "ib_na = $&least"
 echo "ib_na = $&greatest"
-echo "own_na = $&own"
+echo "supply_na = $&total"
+echo "generator_na = $&generator"
 .endc
 .end
