@@ -632,12 +632,24 @@ def core_figures(folder, loads=("1m", "2m", "5m")):
     return {"ibias_na": least_bias_na(points), "follower_offset_mv": largest * 1e3}
 
 
+def mlg_figures(folder):
+    """I_LOW over the current of MP at the generator's gate and well; currents in nA."""
+    table = read_table(os.path.join(folder, "mlg"), ["i_low", "i_ceiling", "i_supply"])
+    low, ceiling, supply = (scalar(table, name) for name in ("i_low", "i_ceiling", "i_supply"))
+    if low <= 0:
+        raise MeasureError(f"the generator sources {-low * 1e9:.3g} nA into vout")
+    if ceiling <= 0:
+        raise MeasureError(f"MP carries {-ceiling * 1e9:.3g} nA backwards at the ceiling")
+    return {"low_ratio": low / ceiling, "i_low_na": low * 1e9, "ceiling_na": ceiling * 1e9,
+            "supply_na": supply * 1e9}
+
+
 BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures, "onset": onset_figures,
            "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
            "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures,
-           "noise": noise_figures}
+           "noise": noise_figures, "mlg": mlg_figures}
 
 
 def main(argv):

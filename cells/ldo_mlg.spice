@@ -22,11 +22,9 @@ XM20 nm ng vin nx sg13_lv_pmos w=30u l=0.13u ng=30
 * 1/10 of MP at the gate ceiling
 
 * output mirror, 1.5 x 10
-XM25 nm nm vss vss sg13_lv_nmos w=1u l=4u ng=1
-* diode, long L against DIBL at sub-nA
-XM26 vout nm vss vss sg13_lv_nmos w=15u l=4u ng=15
-* I_LOW 140 nA at tt, about 4x MP at its ceiling with this V_SD
-
-XCP1 ng vss cparasitic c=2f
-XCP2 nm vss cparasitic c=5f
+XM25 nm nm vss vss sg13_lv_nmos w=2u l=4u ng=2
+* diode, long L against DIBL at sub-nA; two fingers, which share nm, so that
+* no dummy of the drawn row sits on the replica's drain
+XM26 vout nm vss vss sg13_lv_nmos w=30u l=4u ng=30
+* I_LOW 146 nA at tt, 4.4x MP at its ceiling with this V_SD
 .ends ldo_mlg
