@@ -23,9 +23,10 @@ sizing: tables
 budget: tables
 	$(PYTHON) design/budget.py --corner $(CORNER)
 
-# the core's GDS
+# every drawn cell's GDS
+LEAVES := ldo_core ldo_bias ldo_pass ldo_mlg
 layout:
-	$(PYTHON) layout/ldo_core.py build/layout/ldo_core.gds
+	@for cell in $(LEAVES); do $(PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; done
 
 # every bench at one corner, the rows and figures as signoff prints them. A
 # missed row (ea_gain_5ma) exits 1 and is printed; a bench that gives no value
@@ -43,7 +44,7 @@ sim: tables layout
 # what CI runs: the tables from the kit, the unit tests, then the whole sign-off
 test: sizing layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ldo_core.toml
+	for cell in $(LEAVES); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/ldo.toml
 
 # block benches outside signoff, typical corner

@@ -24,4 +24,7 @@ XRD drain vout Rparasitic r=0.05
 XCS sense vss cparasitic c=10f
 XCWC well_core vss cparasitic c=30f
 * core n-well to substrate, not extracted: 160 um2 and 51 um of edge
+XCWP well_pass vss cparasitic c=55f
+* pass n-well to substrate, not extracted: 414 um2 and 81 um of edge, the
+* kit's ddnwpsub junction at 0.7 V (73 fF at 0 V)
 .ends ldo_body

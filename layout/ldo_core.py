@@ -56,6 +56,7 @@ CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "
               "XCR": ("vref", "vss", 50, 50)}
 
 PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell".split()
+PIN_Y = -2.0
 PROBED = "vea na nrep da db tail dn itail itail_f d29 nl nc pl".split()
 
 device_table(DEVICES)
@@ -245,9 +246,12 @@ def build(path):
     keep_clear = [island.box for island in groups if island.group in ("pair", "load quad")]
     for net in sorted(tracks, key=lambda n: (n not in ("vea", "na"), n)):
         ys = [t[0] for t in tracks[net]] + [p[1][1] for p in remote if p[0] == net]
-        if len(ys) < 2:
+        if len(ys) < 2 and net not in PORTS:
             continue
         y0, y1 = min(ys) - 0.3, max(ys) + 0.3
+        if net in PORTS:
+            # ports run on to the bottom edge, where the macro joins them
+            y0 = PIN_Y
         xs = sorted((t[1] + t[2]) / 2 for t in tracks[net])
         want = xs[len(xs) // 2]
         best = None
@@ -286,8 +290,12 @@ def build(path):
         crossings.append((net, min(px, tx) - 0.2, py - 0.2, max(px, tx) + 0.2, py + 0.2))
         draw.via("m3", tx, py)
 
-    # labels on Metal2 tracks
-    for net in PORTS + PROBED:
+    # ports on Metal3 at the bottom edge, probed nets on their Metal2 tracks
+    pins = {}
+    for net in PORTS:
+        draw.label("m3", net, trunk_x[net], PIN_Y + 0.3)
+        pins[net] = trunk_x[net]
+    for net in PROBED:
         ty, lo, hi = tracks[net][0]
         draw.label("m2", net, (lo + hi) / 2, ty)
 
@@ -295,8 +303,7 @@ def build(path):
     lib.write_gds(path)
     for island in groups:
         print(finger_map(island, crossings))
-    bbox = cell.bounding_box()
-    return bbox
+    return cell.bounding_box(), pins
 
 
 def finger_map(island, crossings):
@@ -314,5 +321,5 @@ def finger_map(island, crossings):
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ldo_core.gds"
-    (x0, y0), (x1, y1) = build(out)
+    ((x0, y0), (x1, y1)), pins = build(out)
     print(f"ldo_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2 -> {out}")
