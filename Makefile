@@ -25,8 +25,13 @@ budget: tables
 
 # every drawn cell's GDS
 LEAVES := ldo_core ldo_bias ldo_pass ldo_mlg
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
-	@for cell in $(LEAVES); do $(PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; done
+	@for cell in $(LEAVES); do $(PYTHON) layout/$$cell.py build/layout/$$cell.gds | grep -v '^group' || exit 1; done
+	$(PYTHON) layout/ldo.py build/layout/ldo.gds
+	@rm -f build/layout/ldo.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/layout/lef.log 2>&1
+	@test -s build/layout/ldo.lef || { echo "make: Magic wrote no LEF, see build/layout/lef.log"; exit 1; }
 
 # every bench at one corner, the rows and figures as signoff prints them. A
 # missed row (ea_gain_5ma) exits 1 and is printed; a bench that gives no value
@@ -45,6 +50,7 @@ sim: tables layout
 test: sizing layout
 	$(PYTHON) -m pytest -q tests
 	for cell in $(LEAVES); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff run signoff/ldo_macro.toml
 	signoff run signoff/ldo.toml
 
 # block benches outside signoff, typical corner
