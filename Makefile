@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown budget
 CORNER ?= tt
 
-.PHONY: all install tables plots sizing budget layout sim test blocks margins crossings sweeps results datasheet datasheet-runs clean
+.PHONY: all install tables plots sizing budget layout wires sim test blocks margins crossings sweeps results datasheet datasheet-runs clean
 
 all: install tables layout sim
 
@@ -52,6 +52,11 @@ test: sizing layout
 	for cell in $(LEAVES); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/ldo_macro.toml
 	signoff run signoff/ldo.toml
+
+# cells/ldo.spice's wire loads between leaves, from the macro's extraction
+wires: layout
+	for cell in $(LEAVES) ldo_macro; do signoff run signoff/$$cell.toml --only pex > /dev/null || exit 1; done
+	$(PYTHON) layout/wire_loads.py cells/ldo.spice
 
 # block benches outside signoff, typical corner
 blocks:
