@@ -17,14 +17,14 @@ XMLG vin vss vout ib_mlg ldo_mlg
 
 * lines between leaves, wiring from the macro's extraction
 XRG gate_core gate_pass Rparasitic r=20
-XCG gate_pass vss cparasitic c=5.6f
+XCG gate_pass vss cparasitic c=6.5f
 XRW well_core well_pass Rparasitic r=20
-XCWL well_pass vss cparasitic c=4.2f
-XCEA ib_ea vss cparasitic c=19.4f
-XCBUF ib_buf vss cparasitic c=13.2f
-XCMLG ib_mlg vss cparasitic c=4.1f
+XCWL well_pass vss cparasitic c=3.2f
+XCEA ib_ea vss cparasitic c=21.4f
+XCBUF ib_buf vss cparasitic c=18.4f
+XCMLG ib_mlg vss cparasitic c=30.4f
 XCREF vref vss cparasitic c=6.2f
-XCS sense vss cparasitic c=23.6f
+XCS sense vss cparasitic c=9.9f
 * the VOUT strap and the sense line, all put on the sense side
 XRD drain vout Rparasitic r=0.05
 * pass spine to the pin, estimated

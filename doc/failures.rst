@@ -117,6 +117,42 @@ The filter and sense resistors sat partly over the cap device's n-well (extracte
 Two layout slips shorted nets (ldo_core lvs).
    The sense resistor's Metal4 lead ran on the same line as the filter resistor's and shorted nl to itail; it was raised 3 um. The well capacitor's resistor was joined to the reference capacitor's tab because a variable in the script was reused; it now joins the well capacitor.
 
+Whole regulator drawn
+---------------------
+
+The pass array's gate bar failed Cnt.g, and its tie rings M1.b (ldo_pass drc).
+   The contacted poly bar ended at the outer edges of the end gates, but a contact is wider than a 0.13 um gate, so the end contacts stuck out of the poly; the bar now runs 0.09 um past the end gates. Each ring side's Metal1 was inset at its ends, which left a 0.08 um notch at every corner; the vertical sides now span the ring's full height.
+
+The bias's sink row made the cell 244 um wide (ldo_bias layout).
+   End dummies of the sinks' own 40 um length doubled the row. The dummies are now 1 um long and overlap the sinks' outer vss diffusion by one contact column, and the cell is 165 um wide.
+
+Splitting the bias mirrors into 2 um fingers moved the bias by 4% (ldo_bias bench).
+   XM1 and its copies went to two fingers so that each island ends on its rail, against XM2's 4 um fingers, and lv current per width follows finger width: 49.8 to 47.7 nA at tt, 28.6 to 27.6 nA at slow_cold, 98.9 to 93.5 nA at fast_hot. This is kept; the slow_cold figure still clears the 25 nA guard.
+
+Ten straight segments of the bias resistor gave 1.3% more current (ldo_bias lvs).
+   Ten 46.8 um segments are 468 um, while ``l=46.8u b=9`` simulates as about 474 um of body. The segments are 47.4 um and the schematic says ``l=474u b=0``, 1.535 MOhm at tt, as before.
+
+The generator's 1:15 mirror could not be interdigitated (ldo_mlg layout).
+   With a one-finger diode, the diode's drain on nm had to share diffusion with a dummy, an extra device on the replica's drain. The mirror is now 2:30 fingers with both diode fingers on nm. The diode runs at half its former density, nm sits 20 mV lower, and I_LOW over the pass device's ceiling current rose by about 4% (4.21 to 4.39 at tt, 2.88 to 3.15 at fast_hot).
+
+The limit's Miller capacitor led vea over the input pair (ldo_core layout).
+   The capacitor sat beside the pair, and its Metal4 lead to the vea trunk crossed the pair's fingers. It now sits below the pair, and the script's finger map prints what crosses each matched group.
+
+The pass array's first layout fault moved no row (ldo_pass faults).
+   Stripes drawn on Metal3 alone, and then stripes and spines on Metal3 alone, raised the wiring's share of V_SD from 1.85 to 2.81 and 2.39 mV at slow_cold, inside the 3 mV row, because most of the drop sits in the cuts, not in the metal (and moving the port labels to Metal3 moved the point the extraction measures from). The fault is now one contact and one Via1 a strip where three and two fit: 3.04 mV.
+
+A whole run with the resistance-extracted pass array looked too slow to keep.
+   We stopped a whole sign-off run after misreading its elapsed time and took the pass array's resistance out of the regulator's configuration. A single start-up run at tt then measured 50 s with resistance and 23 s without, which CI can afford, and the resistance went back in.
+
+``make`` exited 0 on a fresh clone although the budget bench failed (make, empty HOME).
+   The budget bench reads the gm/ID tables, which only ``make test`` built, and each bench's output went through ``grep``, whose status hid signoff's. The ``sim`` target now depends on the tables and the layout, keeps each bench's log, and stops when a bench gives no value or signoff reports an error. A missed row (ea_gain_5ma) is printed and does not stop it.
+
+The short-circuit case stopped the fbb bench with "timestep too small" (fbb, tt).
+   The short through 10 mOhm at 270 us dumps the output capacitor in nanoseconds, which a 0.5 us step limit could not follow. The transient now runs with a 50 ns step limit, as the limit bench does, and takes 58 s at tt.
+
+The restart bench refused its own hold level (restart, tt).
+   The sweep picked the highest input with the bias below a tenth of its design current (0.25 V at tt), while the transient checked the bias against a tenth of the operating point's own current, slightly lower. Both now use a tenth of the design current.
+
 Benches and tools
 -----------------
 

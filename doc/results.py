@@ -8,12 +8,12 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("ldo", "ldo_core")
+CONFIGS = ("ldo", "ldo_core", "ldo_bias", "ldo_pass", "ldo_mlg", "ldo_macro")
 
 
 def rows():
     spec = []
-    for name in ("signoff/ldo.limits.toml", "signoff/ldo.toml", "signoff/ldo_core.toml"):
+    for name in ("signoff/ldo.limits.toml", "signoff/ldo.toml") + tuple(f"signoff/{c}.toml" for c in CONFIGS[1:]):
         spec += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return spec
 
@@ -44,7 +44,13 @@ def source(row, records):
     labels = sorted({record.get("netlist") or "" for record in records})
     if "" in labels:
         raise SystemExit(f"results: row {row['name']} has a figure without signoff's netlist label")
-    words = "buffer schematic, extracted wiring" if row["figure"].split(".")[0] == "inner" else drawn_words()
+    bench = row["figure"].split(".")[0]
+    if bench == "inner":
+        words = "buffer schematic, extracted wiring"
+    elif row.get("cell"):
+        words = f"extracted {row['cell']}" + (", flat" if row["cell"] == "ldo" else "")
+    else:
+        words = drawn_words()
     return f"{words} (signoff: {', '.join(labels)})"
 
 

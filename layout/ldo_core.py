@@ -56,7 +56,7 @@ CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "
               "XCR": ("vref", "vss", 50, 50)}
 
 PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell".split()
-PIN_Y = -2.0
+PIN_ABOVE = 2.0
 PROBED = "vea na nrep da db tail dn itail itail_f d29 nl nc pl".split()
 
 device_table(DEVICES)
@@ -93,14 +93,14 @@ def build(path):
                 for k in range(folds)]
 
     rows = cap_rows + [
-        Row("line", [Island(*line, dummies="vin"), single("XM33"), single("XM38"), single("XMR2"),
+        Row("line", [Island(*line, dummies="vin"), single("XM33"), single("XMR2"),
                      single("XMR3")], "ntap_vin"),
-        Row("shaper", [Island(*shaper_line, dummies="vss"), single("XM32"), single("XMR4"),
-                       Island(*tail_mirror, dummies="vss")], "ptap"),
-        Row("reference", [single("XMREF"), single("XMR1")], "ptap"),
-        Row("pair", [Island(*pair, dummies="vss", shared=True, group="pair")], "ptap"),
+        Row("shaper", [Island(*shaper_line, dummies="vss"), single("XM32")], "ptap"),
+        Row("tail", [single("XMR4"), Island(*tail_mirror, dummies="vss")], "ptap"),
+        Row("reference", [single("XMREF")], "ptap"),
+        Row("pair", [Island(*pair, dummies="vss", shared=True, group="pair"), single("XMR1")], "ptap"),
         Row("loads", [Island(*quad, dummies="vin", shared=True, group="load quad")], "ntap_vin"),
-        Row("mirrors", [Island(*mirror_p, dummies="vin"), single("XM17")], "ntap_vin"),
+        Row("mirrors", [Island(*mirror_p, dummies="vin"), single("XM17"), single("XM38")], "ntap_vin"),
         Row("replicas", [replicas, Island(*follower, dummies="vwell")], "ntap_vwell"),
         Row("sinks", [Island(*mirror_n, dummies="vss"), sink_mirror, buffer_diode,
                       Island(*floor, dummies="vss")], "ptap"),
@@ -224,23 +224,26 @@ def build(path):
     remote.append((well_b, ends[1], "m1"))
     assert 3.0 + well_cap[3] < cap_top
 
-    # reference filter over the narrow rows, tail filter over the resistors
+    # reference filter over the middle rows, its plate's tab beside the pair;
+    # tail filter over the narrow rows
     reference_cap = CAPACITORS["XCR"]
-    top_y = row_boxes[-1][4]
-    top_tab, bottom_tab = cmim(draw, 4.0, top_y - reference_cap[3] - 1.0, *reference_cap[2:])
+    pair_box = [box for box in row_boxes if box[0] == "pair"][0]
+    top_tab, bottom_tab = cmim(draw, 4.0, pair_box[2] + 2.0 - reference_cap[3], *reference_cap[2:])
     remote += [(reference_cap[0], top_tab, "m5"), (reference_cap[1], bottom_tab, "m5")]
     filter_cap = CAPACITORS["XCF"]
-    top_tab, bottom_tab = cmim(draw, res_x + 2.0, top_y - filter_cap[3] - 1.0, *filter_cap[2:])
+    top_y = row_boxes[-1][4]
+    top_tab, bottom_tab = cmim(draw, 4.0, top_y - filter_cap[3] - 1.0, *filter_cap[2:])
     remote += [(filter_cap[0], top_tab, "m5"), (filter_cap[1], bottom_tab, "m5")]
 
+    # the limit's Miller cap beside the mirrors row, which holds the pull-up
     miller_cap = CAPACITORS["XCC"]
-    # the limit's Miller cap sits below the pair, so that its vea lead stays off the pair
-    pair_box = [box for box in row_boxes if box[0] == "pair"][0]
-    top_tab, bottom_tab = cmim(draw, pair_box[3] + 12.0, pair_box[2] - 4.0, *miller_cap[2:])
+    mirrors_box = [box for box in row_boxes if box[0] == "mirrors"][0]
+    top_tab, bottom_tab = cmim(draw, 4.0 + filter_cap[2] + 8.0, mirrors_box[2] + 2.0, *miller_cap[2:])
     remote += [(miller_cap[0], top_tab, "m5"), (miller_cap[1], bottom_tab, "m5")]
 
     # trunks in Metal3, one column a net
     crossings = []
+    pin_y = row_boxes[-1][4] + PIN_ABOVE
     columns = {}
     trunk_x = {}
     keep_clear = [island.box for island in groups if island.group in ("pair", "load quad")]
@@ -250,8 +253,9 @@ def build(path):
             continue
         y0, y1 = min(ys) - 0.3, max(ys) + 0.3
         if net in PORTS:
-            # ports run on to the bottom edge, where the macro joins them
-            y0 = PIN_Y
+            # ports run on to the top edge, where the macro joins them; the
+            # gate and well lines leave from the rows next to it
+            y1 = pin_y
         xs = sorted((t[1] + t[2]) / 2 for t in tracks[net])
         want = xs[len(xs) // 2]
         best = None
@@ -293,7 +297,7 @@ def build(path):
     # ports on Metal3 at the bottom edge, probed nets on their Metal2 tracks
     pins = {}
     for net in PORTS:
-        draw.label("m3", net, trunk_x[net], PIN_Y + 0.3)
+        draw.label("m3", net, trunk_x[net], pin_y - 0.3)
         pins[net] = trunk_x[net]
     for net in PROBED:
         ty, lo, hi = tracks[net][0]

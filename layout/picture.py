@@ -1,4 +1,4 @@
-"""Generates doc/img/ldo_core.png, the picture of the core, from its GDS."""
+"""Draws a cell's picture (doc/img/NAME.png) from its GDS."""
 
 import sys
 
@@ -41,7 +41,7 @@ def draw(gds, png):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"ldo_core, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     figure.tight_layout()
     figure.savefig(png)
 

@@ -73,7 +73,10 @@ def between_leaves(macro, leaves):
     loads = {}
     for net, parts in JOINS.items():
         inside = sum(net_total(leaves[cell], leaf_net) for cell, leaf_net in parts)
-        loads[net] = max(net_total(macro, net) - inside, 0.0)
+        between = net_total(macro, net) - inside
+        if between < -0.5e-15:
+            raise ValueError(f"{net}: the macro carries {-between * 1e15:.1f} fF less than its leaves")
+        loads[net] = max(between, 0.0)
     return loads
 
 
@@ -88,6 +91,8 @@ def main(out):
         loads = between_leaves(wiring(str(macro_path)), {cell: wiring(str(path)) for cell, path in paths.items()})
     except KeyError as error:
         sys.exit(f"wire_loads: no net {error} in an extraction")
+    except ValueError as error:
+        sys.exit(f"wire_loads: {error}")
     text = TEMPLATE.format(macro=macro_path.relative_to(ROOT), **{net: value * 1e15 for net, value in loads.items()})
     Path(out).write_text(text)
     for net, value in loads.items():

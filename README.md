@@ -35,14 +35,15 @@ Each block is one hand-written SPICE subcircuit under `cells/`, with the reason 
 
 | Cell | File | What it is |
 |---|---|---|
-| ldo_bias | `cells/ldo_bias.spice` | weak-inversion beta multiplier on an rhigh resistor, cascoded NMOS mirror, start-up, three PMOS outputs of about 50 nA |
+| ldo_bias | `cells/ldo_bias.spice` | weak-inversion beta multiplier on an rhigh resistor, cascoded NMOS mirror, start-up, three PMOS outputs of about 50 nA; drawn by `layout/ldo_bias.py` |
 | ldo_core | `cells/ldo_core.spice` | the amplifier, the shaper and the buffer, the reference filter and the open-reference sink; drawn as one cell by `layout/ldo_core.py` |
 | ldo_ea | `cells/ldo_ea.spice` | current-mirror amplifier with cross-coupled PMOS loads and a filtered tail mirror |
 | ldo_shaper | `cells/ldo_shaper.spice` | replica of MP that adds a share of the load to the amplifier tail, capped, and the current limit, which trips at V_GS of a small NMOS over an rhigh resistor |
 | ldo_buffer | `cells/ldo_buffer.spice` | the flipped-voltage-follower buffer with its replica, driving the gate and the well of MP; a series RC across the well compensates its inner loop |
-| ldo_pass | `cells/ldo_pass.spice` | the pass device, sg13_lv_pmos 300 um by 0.13 um in 1 um fingers, n-well on vwell |
-| ldo_mlg | `cells/ldo_mlg.spice` | minimum-load generator: a replica of the buffer at its zero-load ceiling and of MP, sinking I_LOW from VOUT |
-| ldo | `cells/ldo.spice` | the top level with estimated wire loads (the kit's Rparasitic and cparasitic) between the cells, and the core's n-well estimate, which extraction does not give |
+| ldo_pass | `cells/ldo_pass.spice` | the pass device, sg13_lv_pmos 300 um by 0.13 um in 1 um fingers, n-well on vwell; drawn by `layout/ldo_pass.py` |
+| ldo_mlg | `cells/ldo_mlg.spice` | minimum-load generator: a replica of the buffer at its zero-load ceiling and of MP, sinking I_LOW from VOUT; drawn by `layout/ldo_mlg.py` |
+| ldo | `cells/ldo.spice` | the top level that the benches simulate: the wire capacitance between the leaves from the macro's extraction (written by `layout/wire_loads.py`), estimated line resistances, and the n-well junctions of the core and the pass device, which extraction does not give |
+| ldo (macro) | `cells/ldo_top.spice` | the top level as drawn, without wire loads, for the macro's own checks; drawn by `layout/ldo.py` |
 
 The sizes come from the gm/ID tables that `make tables` builds from the kit's models (`design/`); `make sizing` prints the pass device's current at the dropout corner, its g_m/g_ds at 1.1 V and 5 mA, and the gate pole over the loop's unity-gain frequency from those tables. The plot below shows the pass device's gm/ID against its current density at three source-to-well voltages, from the kit's models at tt and 27 C, made by `python3 design/tables.py plot`.
 
@@ -50,7 +51,28 @@ The sizes come from the gm/ID tables that `make tables` builds from the kit's mo
 
 ## Layout
 
-The core (ldo_ea, ldo_shaper and ldo_buffer with the reference filter and the sink) is drawn as one cell, ldo_core, by `layout/ldo_core.py`, a short gdstk script with a device table at its top; `make layout` writes `build/layout/ldo_core.gds`, which is never committed. It is 226.1 by 174.6 um (39,470 um2). Devices sit in rows with their ties, nets run on Metal2 tracks beside each row and on Metal3 trunks between rows, and the three MIM capacitors stand in a column on the right. The input pair and the load quad are in ABBA order with the odd fingers at the row ends, the output mirrors are interdigitated, every replica of MP is whole 1 um fingers at 0.13 um with vertical gates, and the matched rows end in dummies tied to their rail. Every port and probed net is labelled in the top cell. `signoff run signoff/ldo_core.toml` checks it with the kit's DRC deck, LVS and capacitance extraction, and judges one row of its own (the buffer's follower offset) on the extraction; `signoff/ldo.toml` gives ldo_core its layout, so every row of the regulator simulates the extracted core. The picture is drawn from the GDS by `layout/picture.py`; `layout/wiring.py` lists the extracted wiring of each net.
+The regulator is drawn whole. Each leaf has its own short gdstk script under `layout/`, and the helpers for fingers, contacts, ties, rhigh and cmim live in `layout/draw.py`, which every script imports. `make layout` writes every GDS under `build/layout/` (never committed) and has Magic write the macro's LEF from its GDS (`layout/lef.tcl`).
+
+| Cell | Script | Size (um) | Area (um2) | Drawn as |
+|---|---|---|---|---|
+| ldo_core | `layout/ldo_core.py` | 111.6 x 201.4 | 22,478 | devices in rows with their ties, nets on Metal2 tracks and Metal3 trunks, the MIM capacitors over the device rows; the input pair, the load quad, both replicas and the 1:1 sink mirror end in dummies that share their end diffusions |
+| ldo_bias | `layout/ldo_bias.py` | 165.5 x 62.4 | 10,333 | the rhigh resistor in one piece of ten segments with a dummy segment at each end, the mirrors interdigitated with dummies, the start-up beside them |
+| ldo_pass | `layout/ldo_pass.py` | 26.4 x 24.1 | 636 | MP as ten rows of 30 fingers of 1 um at 0.13 um, Metal3 to Metal5 stripes and side spines sized for 28.4 mA, its own n-well on vwell, a substrate ring |
+| ldo_mlg | `layout/ldo_mlg.py` | 152.4 x 25.0 | 3,814 | the pass replica inside a row between diffusion-sharing dummies, the follower pair in ABBA, the 2:30 output mirror interdigitated |
+| ldo | `layout/ldo.py` | 185.2 x 307.4 | 56,942 | the four leaves placed and joined: VIN, VOUT and VSS on TopMetal1 straps, the sense line on its own from the VOUT pin to the core, the gate and well lines short and clear of the VIN strap |
+
+The macro is 0.057 mm2. Its pins are labelled on metal in its top cell, and the LEF that Magic writes passes signoff's lef check.
+
+| Pin | Layer | Place |
+|---|---|---|
+| VIN | TopMetal1 | strap along the right edge, x 176 to 182 um |
+| VOUT | TopMetal1 | strap from the pass device down to the minimum-load generator, x 128 to 133 um; the sense line meets it at y 101.8 um |
+| VREF | Metal4 | right edge, y 104.8 um |
+| VSS | TopMetal1 | strap along the left edge, x 0 to 5 um |
+
+Each drawn leaf has a configuration of kind analog with the four corners and one row of its own (`signoff/ldo_core.toml`, `ldo_bias.toml`, `ldo_pass.toml`, `ldo_mlg.toml`), and the macro has `signoff/ldo_macro.toml`, which checks it flat (drc, lvs, pex, lef and function at tt on the flat extraction). `signoff/ldo.toml` gives every leaf its layout, so every row of the regulator simulates the extracted leaves; the pass device is extracted with resistance there and in its own configuration, so the straps' share of the dropout is in the figures. The wire loads between the leaves in `cells/ldo.spice` are the macro's extracted wiring less the leaves' own (`make wires`). The n-well junctions of the core and the pass device are not extracted and stay as estimates from the kit's junction values in `cells/ldo.spice`; the wells inside the bias (on rs) and the generator (on nx) are internal nets and are left out. `layout/ldo_core.py` prints each matched group's finger map and centroid and what crosses it, `layout/picture.py` draws a cell's picture from its GDS and `layout/wiring.py` lists the extracted wiring of each net.
+
+![ldo macro layout](doc/img/ldo.png)
 
 ![ldo_core layout](doc/img/ldo_core.png)
 
