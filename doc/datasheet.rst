@@ -20,10 +20,7 @@ Block diagram
        │ ib_mlg                                                                        │
        └──────────> ldo_mlg (replica of MP at its zero-load ceiling), sinks I_LOW <────┘
 
-The pass device inverts and the buffer follows, so VOUT drives the amplifier's non-inverting input and VREF its inverting one. The shaper adds a share of the load to the amplifier's tail and also limits the output current. The minimum-load generator sinks a small current from VOUT that tracks the pass device's leakage at its gate ceiling, so the output cannot drift up at zero load. The amplifier, the shaper and the buffer are drawn as one cell, ldo_core, shown below at 226.1 by 174.6 um.
-
-.. image:: img/ldo_core.png
-   :alt: ldo_core layout
+The pass device inverts and the buffer follows, so VOUT drives the amplifier's non-inverting input and VREF its inverting one. The shaper adds a share of the load to the amplifier's tail and also limits the output current. The minimum-load generator sinks a small current from VOUT that tracks the pass device's leakage at its gate ceiling, so the output cannot drift up at zero load. The whole regulator is drawn; its layout and pins are given under Layout.
 
 Ports
 -----
@@ -52,7 +49,58 @@ Ports
      - 0 V
      - substrate and ground
 
-VOUT is also the sense input, so the sense line should be routed as its own wire to the point of load. We model it as 10 Ohm.
+VOUT is also the sense input. Inside the macro the sense line runs as its own wire from the VOUT pin to the amplifier, so the pin is the point of regulation and the strap from the pass device to the pin sits inside the loop. We model the line as 10 Ohm.
+
+Layout
+------
+
+The macro is 186.2 by 281.1 um (0.052 mm2), drawn by ``layout/ldo.py`` from the four leaves, each drawn by its own script: the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right, and the minimum-load generator standing beside them. ``make layout`` writes the GDS and has Magic write the LEF from it. Neither is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place (um, from the lower left corner)
+   * - VIN
+     - TopMetal1
+     - strap, x 177 to 183, y 61 to 186
+   * - VOUT
+     - TopMetal1
+     - strap, x 128 to 133, from the pass device down to the channel; the pin is at y 70.3, where the sense line joins
+   * - VREF
+     - Metal4
+     - right edge, y 73.3
+   * - VSS
+     - TopMetal1
+     - strap, x 0 to 5, y 0 to 74
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ldo_core
+     - 93.5 x 207.1
+     - 19,359
+   * - ldo_bias
+     - 165.5 x 62.4
+     - 10,333
+   * - ldo_pass
+     - 26.4 x 24.1
+     - 636
+   * - ldo_mlg
+     - 152.4 x 25.0
+     - 3,814
+   * - ldo (macro)
+     - 186.2 x 281.1
+     - 52,362
+
+.. image:: img/ldo.png
+   :alt: ldo macro layout
+
+The pass device's straps, contacts and vias add 1.85 mV to its V_SD at 5 mA at slow_cold and 1.79 mV at slow_hot (the pass_vsd_wiring row, extracted with resistance in the pass device's own configuration). The regulator's rows extract the pass device with capacitance only, so that drop is not in their dropout figure and must be added to it.
 
 Operating conditions
 --------------------
@@ -73,7 +121,7 @@ Operating conditions
    * - Output capacitor
      - 1 uF with 10 mOhm ESR (nominal), see Stability for the range that keeps 45 degrees
 
-Every figure below is from ngspice on the extracted core, except those of the section on the behavioural model, which come from the Verilog-A model and say so. ldo_core comes from its layout (``make layout``, capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The corners are those of the specification.
+Every figure below is from ngspice on the extracted regulator, except those of the section on the behavioural model, which come from the Verilog-A model and say so, and those that name an earlier run. Every leaf comes from its layout (``make layout``, capacitance only), the wire capacitance between the leaves from the macro's extraction, and the n-well junctions of the core and the pass device from the kit's junction values. The corners are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +272,7 @@ The Verilog-A model (``model/ldo.va``, compiled with OpenVAF) is the regulator l
 
 Its parameters come from block benches at the same corner, never from the closed regulator. ``model/blocks.sp`` opens the loop at the amplifier's feedback gate as the loop bench does, holds the output with 1 F, and measures the amplifier output, gate and well per volt of sense input and per volt of VIN at six loads. ``model/devices.sp`` puts the pass device and the minimum-load generator on sources at those operating points and takes their conductances from terminal-level AC runs, because probes into devices reach only schematics. ``model/extract.py`` fits each of the six block responses with a quadratic numerator over three real poles, and the model builds each response from a chain of three internal nodes. The command bench ``model`` does all of this at each corner and then runs the transistors' own psr and loop decks beside it.
 
-Agreement with the extracted core, from ``signoff sim signoff/ldo.toml model --corner C`` at each corner on commit 8b98eab (1.1 V input):
+Agreement with the extracted core, from ``signoff sim signoff/ldo.toml model --corner C`` at each corner on commit 8b98eab, when only the core was drawn (1.1 V input; the whole CI run of the README's results table gives the same rows on the drawn regulator):
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +330,7 @@ The long records use the model: PSR against frequency from 10 uA to 5 mA and fro
 Error budget
 ------------
 
-The error budget (``design/budget.py``, the error budget document) predicts the output error, the dropout and the rejection from our gm/ID tables, the cell sizes and the kit's mismatch coefficients, by equations that follow the circuit's nodes. The bench ``budget`` evaluates it at each corner and compares it with its own ngspice runs. Four rows hold it: the dropout within 2 mV, the PSR at DC and at 10 kHz within 3 dB, and the sigma of 30 mismatch samples' output error within 0.7 to 1.3 of the budget's sigma. At tt and 1 mA it gives a systematic offset of 0.78 mV and a sigma of 1.80 mV, against 0.70 and 1.60 mV from ngspice on the extracted core over 30 samples (the budget bench at tt with its mismatch samples, as the error budget document gives it), and a PSR of 47.4 dB at 10 kHz against ngspice's 47.6 dB (the same bench at tt, 1.1 V). The CI run of the README's results table gives the four rows' figures at every corner.
+The error budget (``design/budget.py``, the error budget document) predicts the output error, the dropout and the rejection from our gm/ID tables, the cell sizes and the kit's mismatch coefficients, by equations that follow the circuit's nodes. The bench ``budget`` evaluates it at each corner and compares it with its own ngspice runs. Four rows hold it: the dropout within 2 mV, the PSR at DC and at 10 kHz within 3 dB, and the sigma of 30 mismatch samples' output error within 0.7 to 1.3 of the budget's sigma. At tt and 1 mA it gives a systematic offset of 0.78 mV and a sigma of 1.80 mV, against 0.70 and 1.60 mV from ngspice on the extracted core over 30 samples (the budget bench at tt with its mismatch samples, as the error budget document gives it, from before the other leaves were drawn), and a PSR of 47.4 dB at 10 kHz against ngspice's 47.6 dB (the same bench at tt, 1.1 V). The CI run of the README's results table gives the four rows' figures at every corner.
 
 What is not met
 ---------------

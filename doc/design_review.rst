@@ -194,3 +194,63 @@ Review of the revised plan
      - None needed for the required +30 fF. The project's inner bench on the buffer's own schematic reads 67.4 degrees and 0.73 dB at slow_cold with node A at +30 fF and every node at three times its estimate, and 53.6 degrees and 2.22 dB with +100 fF, which is the edge. The claim is stated that way in doc/margins.rst.
      - ``make margins`` (cases both and na_100f_x3).
 
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landing of the drawn core, the model and the datasheet was read and run outside CI, and the findings below were repaired when the rest of the regulator was drawn. Figures are from the whole CI run behind the README's results table unless the row names another run. The model's findings (M1 to M4) are not repaired yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench or run that shows it
+   * - L1
+     - The input pair was drawn AABBBBAA with its end diffusions on tail and its dummies apart, so two of XM1's fingers sat on a diffusion end and none of XM2's, and the vref trunk crossed XM2's drain.
+     - medium
+     - The pair and the load quad end in dummies that share their end diffusions (gates on the rail; they stand in the schematic, because their drain and source are a live net). No trunk or Metal4 lead crosses either group; the limit's Miller capacitor, whose vea lead crossed the pair, moved beside the mirrors. The pair reads D 1 1 2 2 2 2 1 1 D with both centroids at 3.800 um.
+     - ``layout/ldo_core.py`` prints each matched group's finger map, centroids and what crosses it, and ``tests/test_layout.py`` reads that print; vout_error and vout_error_corners on the extracted regulator.
+   * - L2
+     - The single replicas of MP (XM11 for the buffer share, XM31 for the limit) were end fingers of their island.
+     - medium
+     - The replica island ends in dummies with their gates on vin that share the replicas' outer drains: D 11 29 29 29 29 29 29 31 D.
+     - the same print and test; limit_onset and follower_offset on the extracted core.
+   * - L3
+     - The buffer's 1:1 sink mirror XM13:XM14 was not interdigitated; XM14 stood alone 8.7 um away.
+     - medium
+     - One island, D 13 14 D, sharing its vss diffusion, with end dummies on na and vgate.
+     - the same print and test; follower_offset of the core's own configuration (-18.74 mV at fast_hot against 30).
+   * - L4
+     - The core was 39,470 um2 with 39% empty, vea ran 104 um because the limit's pull-up sat in another row, and vref and vwell ran the full height.
+     - medium
+     - The pull-up sits beside the mirrors, the capacitors lie over the device rows (MIM on Metal5 and TopMetal1 over rows routed on Metal1 to Metal4), the cap device is folded into ten rows and the shaper into two, and the resistors stand beside the narrow rows. The core is 93.5 by 207.1 um, 19,359 um2, half of what it was rather than the third aimed at: the 8,800 um2 of MIM and the 60 um reference sink device set the floor of this row plan. Extracted wiring: vea 21.5 fF (24 before), vref 27.3 fF, vwell 44.9 fF.
+     - ``make layout`` prints the area; ``python3 layout/wiring.py`` on the core's extraction; ea_pole, inner_pm and buffer_peaking on the extracted regulator.
+   * - H1
+     - The README and the datasheet named every row "extracted core" while signoff labelled it schematic, because the bias, the pass device and the generator were schematics.
+     - medium
+     - Every leaf is drawn and has its layout key in the regulator's configuration, so signoff labels every row from the extracted netlists. ``make results`` prints signoff's own label beside our words for each row.
+     - the results table's source column, from values.csv of the whole CI run.
+   * - C1
+     - A short at the output lifted V_SB of MP to 0.55 V at entry, while the fbb rows reported 322 mV.
+     - low
+     - The fbb bench shorts the output through 10 mOhm at 270 us, after the load step, and reports V_SB at the short's entry apart and in the worst figure.
+     - fbb_vsb and fbb_diode (the short's entry sets the worst V_SB at both hot corners).
+   * - C2
+     - A brown-out to 0.5 V never stopped the bias, so no restart from a dead bias was run.
+     - low
+     - The restart bench sweeps the input down to find where the bias falls below a tenth of its design current at the corner (0.25 V at tt), starts there and ramps the input back in 10 us.
+     - restart row (at most 500 us) at every corner.
+   * - N1
+     - ``make`` on a fresh clone ran the budget bench without the gm/ID tables and still exited 0, because each bench's output went through grep.
+     - medium
+     - ``make sim`` depends on the tables and the layout, keeps each bench's log and stops on a bench that gives no value or an error.
+     - ``make`` on a fresh clone; the failure note in doc/failures.rst.
+   * - P4
+     - 1 mV of metal at 5 mA is 0.2 Ohm, which contacts and Via1 use up alone, a capacitance-only extraction never shows it, and straps for 25 mA fall short of the 28.4 mA short recorded at a crossing.
+     - medium
+     - The pass array's straps, contacts and vias are sized for 28.4 mA against the kit's current limits, and its own configuration extracts it with resistance. Its row pass_vsd_wiring holds the drop from the VIN pin to the VOUT pin within 3 mV of the schematic: 1.85 mV at slow_cold and 1.79 mV at slow_hot. The regulator's configuration extracts the pass array with capacitance only (a whole run with resistance took 53 minutes for its rows and lost operating points at slow_cold), so the regulator's dropout row does not hold this drop, and the two figures add.
+     - pass_vsd and pass_vsd_wiring in the pass device's configuration; its layout fault pass_few_cuts (3.04 mV at slow_cold) fails pass_vsd_wiring.

@@ -141,8 +141,17 @@ The limit's Miller capacitor led vea over the input pair (ldo_core layout).
 The pass array's first layout fault moved no row (ldo_pass faults).
    Stripes drawn on Metal3 alone, and then stripes and spines on Metal3 alone, raised the wiring's share of V_SD from 1.85 to 2.81 and 2.39 mV at slow_cold, inside the 3 mV row, because most of the drop sits in the cuts, not in the metal (and moving the port labels to Metal3 moved the point the extraction measures from). The fault is now one contact and one Via1 a strip where three and two fit: 3.04 mV.
 
-A whole run with the resistance-extracted pass array looked too slow to keep.
-   We stopped a whole sign-off run after misreading its elapsed time and took the pass array's resistance out of the regulator's configuration. A single start-up run at tt then measured 50 s with resistance and 23 s without, which CI can afford, and the resistance went back in.
+The regulator's rows took 53 minutes with the pass array extracted with resistance (whole CI run).
+   Magic's resistance extraction gives the pass array 5,448 resistors, and a start-up run at tt took 50 s against 23 s with capacitance only. Counting the false operating points below, the rows of the whole run took 3,191 s and its faults 837 s, against 473 s and 295 s before. The regulator's configuration now extracts the pass array with capacitance only; its own configuration keeps the resistance, and its pass_vsd_wiring row holds the straps' share of the dropout.
+
+The drawn regulator lost its operating point at slow_cold (loop, inner, refopen and model benches).
+   With every leaf extracted, the zero-load point at slow_cold carries sub-pA currents, and the default solver's gmin and source stepping failed and fell back to a transient operating point: VOUT at -0.4 to -1.6 V, or a loop at 1.32 V whose amplifier had no gain (3.6e-6 at 0.01 Hz, against 1,243 on the earlier design at the same DC point). Swapping any one leaf back to its schematic did not settle it. A 1e14 Ohm shunt on every node (10 fA a volt) in the configuration's options lets the solver find the real point (loop gain 995 there); 1e12 Ohm found a wrong one (0.25), so the shunt is kept as small as that.
+
+The open-reference bench still found a dead regulator at slow_cold (refopen).
+   It solved two regulators in one matrix, one of them with a floating reference pin, and drew 1 mA with a current sink, which allows a state with the output below ground. The two regulators now have their own supplies and are solved one at a time with the other unpowered, and the 1 mA is a resistor.
+
+The vea fault's patch lost its first lines and signoff refused it (faults check).
+   The patch was written again after the core was redrawn, by a shell line that read its first lines from the file it was writing. It is written from a copy now, and its first lines say again that it is a deliberate test bug. The same redraw had left the fault too weak: vea's wiring rose only from 21.6 to 58 fF, so the trunk is 4 um wide and stands beyond the resistors (64 fF).
 
 ``make`` exited 0 on a fresh clone although the budget bench failed (make, empty HOME).
    The budget bench reads the gm/ID tables, which only ``make test`` built, and each bench's output went through ``grep``, whose status hid signoff's. The ``sim`` target now depends on the tables and the layout, keeps each bench's log, and stops when a bench gives no value or signoff reports an error. A missed row (ea_gain_5ma) is printed and does not stop it.

@@ -261,6 +261,18 @@ class Row:
         return placed
 
 
+def stubs(draw, pins, level):
+    """Metal1 stubs from pins to their tracks, with Via1 at each; the span of each track by net and height."""
+    spans = {}
+    for pin in pins:
+        ty = level[(pin.side, pin.net)]
+        draw.rect("m1", pin.x - CONT / 2, min(pin.y, ty), pin.x + CONT / 2, max(pin.y, ty))
+        draw.box("m1", pin.x, ty, VIA + 0.02, VIA + 0.1)
+        draw.box("via1", pin.x, ty, VIA, VIA)
+        spans.setdefault((pin.net, ty), []).append(pin.x)
+    return spans
+
+
 def shared_ends(island, rail):
     """End dummies that share the island's end diffusions, gates on the rail.
 

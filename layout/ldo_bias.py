@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from draw import (ACTIV_CONT, CONT, DEV, Drawing, Island, Row, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA,
-                  GATE_CONT_LIFT, ISLAND_GAP, device_table, rhigh, single, stack_down, tap)
+                  GATE_CONT_LIFT, ISLAND_GAP, device_table, rhigh, single, stack_down, stubs, tap)
 
 # devices: type, drain gate source bulk, fingers, finger width and length (um)
 DEVICES = """
@@ -84,13 +84,7 @@ def draw_row(draw, placed, tap_kind, y, tracks):
         level[("above", net)] = gate_y0 + k * TRACK_PITCH
 
     # stubs in Metal1 to the tracks
-    spans = {}
-    for pin in pins:
-        ty = level[(pin.side, pin.net)]
-        draw.rect("m1", pin.x - CONT / 2, min(pin.y, ty), pin.x + CONT / 2, max(pin.y, ty))
-        draw.box("m1", pin.x, ty, VIA + 0.02, VIA + 0.1)
-        draw.box("via1", pin.x, ty, VIA, VIA)
-        spans.setdefault((pin.net, ty), []).append(pin.x)
+    spans = stubs(draw, pins, level)
     for (net, ty), xs in spans.items():
         tracks.setdefault(net, []).append([ty, min(xs), max(xs)])
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from draw import (CONT, DEV, Drawing, Island, Row, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA, GATE_CONT_LIFT,
-                  ISLAND_GAP, centroid, device_table, single, tap)
+                  ISLAND_GAP, centroid, device_table, single, stubs, tap)
 
 # devices: type, drain gate source bulk, fingers, finger width and length (um)
 DEVICES = """
@@ -73,13 +73,7 @@ def place_band(draw, rows, x0, y0, tracks):
         x = end + GROUP_GAP
 
     # stubs in Metal1 to the tracks
-    spans = {}
-    for pin in pins:
-        ty = level[(pin.side, pin.net)]
-        draw.rect("m1", pin.x - CONT / 2, min(pin.y, ty), pin.x + CONT / 2, max(pin.y, ty))
-        draw.box("m1", pin.x, ty, VIA + 0.02, VIA + 0.1)
-        draw.box("via1", pin.x, ty, VIA, VIA)
-        spans.setdefault((pin.net, ty), []).append(pin.x)
+    spans = stubs(draw, pins, level)
     for (net, ty), xs in spans.items():
         tracks.setdefault(net, []).append(dict(y=ty, lo=min(xs), hi=max(xs), rail=False))
     for net, start, end in rails:

@@ -55,22 +55,22 @@ The regulator is drawn whole. Each leaf has its own short gdstk script under `la
 
 | Cell | Script | Size (um) | Area (um2) | Drawn as |
 |---|---|---|---|---|
-| ldo_core | `layout/ldo_core.py` | 111.6 x 201.4 | 22,478 | devices in rows with their ties, nets on Metal2 tracks and Metal3 trunks, the MIM capacitors over the device rows; the input pair, the load quad, both replicas and the 1:1 sink mirror end in dummies that share their end diffusions |
+| ldo_core | `layout/ldo_core.py` | 93.5 x 207.1 | 19,359 | devices in rows with their ties, nets on Metal2 tracks and Metal3 trunks, the MIM capacitors over the device rows, ports on Metal3 at the top edge; the input pair, the load quad, both replicas and the 1:1 sink mirror end in dummies that share their end diffusions |
 | ldo_bias | `layout/ldo_bias.py` | 165.5 x 62.4 | 10,333 | the rhigh resistor in one piece of ten segments with a dummy segment at each end, the mirrors interdigitated with dummies, the start-up beside them |
 | ldo_pass | `layout/ldo_pass.py` | 26.4 x 24.1 | 636 | MP as ten rows of 30 fingers of 1 um at 0.13 um, Metal3 to Metal5 stripes and side spines sized for 28.4 mA, its own n-well on vwell, a substrate ring |
 | ldo_mlg | `layout/ldo_mlg.py` | 152.4 x 25.0 | 3,814 | the pass replica inside a row between diffusion-sharing dummies, the follower pair in ABBA, the 2:30 output mirror interdigitated |
-| ldo | `layout/ldo.py` | 185.2 x 307.4 | 56,942 | the four leaves placed and joined: VIN, VOUT and VSS on TopMetal1 straps, the sense line on its own from the VOUT pin to the core, the gate and well lines short and clear of the VIN strap |
+| ldo | `layout/ldo.py` | 186.2 x 281.1 | 52,362 | the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right and the generator standing beside them: VIN, VOUT and VSS on TopMetal1 straps, the sense line on its own from the VOUT pin to the core, the gate and well lines short and clear of the VIN strap |
 
-The macro is 0.057 mm2. Its pins are labelled on metal in its top cell, and the LEF that Magic writes passes signoff's lef check.
+The macro is 0.052 mm2. Its pins are labelled on metal in its top cell, and the LEF that Magic writes passes signoff's lef check.
 
 | Pin | Layer | Place |
 |---|---|---|
-| VIN | TopMetal1 | strap along the right edge, x 176 to 182 um |
-| VOUT | TopMetal1 | strap from the pass device down to the minimum-load generator, x 128 to 133 um; the sense line meets it at y 101.8 um |
-| VREF | Metal4 | right edge, y 104.8 um |
-| VSS | TopMetal1 | strap along the left edge, x 0 to 5 um |
+| VIN | TopMetal1 | strap along the right edge, x 177 to 183 um, y 61 to 186 um |
+| VOUT | TopMetal1 | strap from the pass device down to the channel, x 128 to 133 um; the pin is at y 70.3 um, where the sense line meets it |
+| VREF | Metal4 | right edge, y 73.3 um |
+| VSS | TopMetal1 | strap along the left edge, x 0 to 5 um, y 0 to 74 um |
 
-Each drawn leaf has a configuration of kind analog with the four corners and one row of its own (`signoff/ldo_core.toml`, `ldo_bias.toml`, `ldo_pass.toml`, `ldo_mlg.toml`), and the macro has `signoff/ldo_macro.toml`, which checks it flat (drc, lvs, pex, lef and function at tt on the flat extraction). `signoff/ldo.toml` gives every leaf its layout, so every row of the regulator simulates the extracted leaves; the pass device is extracted with resistance there and in its own configuration, so the straps' share of the dropout is in the figures. The wire loads between the leaves in `cells/ldo.spice` are the macro's extracted wiring less the leaves' own (`make wires`). The n-well junctions of the core and the pass device are not extracted and stay as estimates from the kit's junction values in `cells/ldo.spice`; the wells inside the bias (on rs) and the generator (on nx) are internal nets and are left out. `layout/ldo_core.py` prints each matched group's finger map and centroid and what crosses it, `layout/picture.py` draws a cell's picture from its GDS and `layout/wiring.py` lists the extracted wiring of each net.
+Each drawn leaf has a configuration of kind analog with the four corners and one row of its own (`signoff/ldo_core.toml`, `ldo_bias.toml`, `ldo_pass.toml`, `ldo_mlg.toml`), and the macro has `signoff/ldo_macro.toml`, which checks it flat (drc, lvs, pex, lef and function at tt on the flat extraction). `signoff/ldo.toml` gives every leaf its layout, so every row of the regulator simulates the extracted leaves. The pass device is extracted with resistance in its own configuration, whose row pass_vsd_wiring holds the straps' share of the dropout (1.85 mV at slow_cold), and with capacitance only in the regulator's, because with resistance the regulator's rows took 53 minutes; that share adds to the dropout row. The wire loads between the leaves in `cells/ldo.spice` are the macro's extracted wiring less the leaves' own (`make wires`). The n-well junctions of the core and the pass device are not extracted and stay as estimates from the kit's junction values in `cells/ldo.spice`; the wells inside the bias (on rs) and the generator (on nx) are internal nets and are left out. `layout/ldo_core.py` prints each matched group's finger map and centroid and what crosses it, `layout/picture.py` draws a cell's picture from its GDS and `layout/wiring.py` lists the extracted wiring of each net.
 
 ![ldo macro layout](doc/img/ldo.png)
 
@@ -142,12 +142,13 @@ The project needs `signoff`, the sign-off command that is installed on this mach
 On a fresh machine:
 
 ```
-make        # installs the Python requirements, draws the core, then simulates every bench at tt
-make test   # what CI runs: the gm/ID tables from the kit, pytest, the core's layout, then signoff run
-            # on signoff/ldo_core.toml (drc, lvs, pex and its own row) and on signoff/ldo.toml
+make        # installs the Python requirements, builds the gm/ID tables, draws the regulator, then
+            # simulates every bench at tt; it stops when a bench gives no value
+make test   # what CI runs: the tables, pytest, the layout, then signoff run on each leaf's
+            # configuration, on the macro's and on signoff/ldo.toml
 ```
 
-`make layout` draws the core, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 13 minutes 34 s of wall time on 8 cores (`make test` 812 s), on a fresh clone of commit 4b70e75 with an empty HOME, of which the regulator's spec check took 473 s and its four planted faults 295 s.
+`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 13 minutes 34 s of wall time on 8 cores (`make test` 812 s), on a fresh clone of commit 4b70e75 with an empty HOME, of which the regulator's spec check took 473 s and its four planted faults 295 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
@@ -158,7 +159,7 @@ The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, 
 | `cells/` | the subcircuits |
 | `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the buffer's schematic with the core's extracted wiring; `benches/budget.py` runs the error budget and its two decks; `benches/model.py` builds, runs and compares the model |
 | `benches/blocks/` | block benches run outside signoff |
-| `layout/` | the core's layout script, its picture and a wiring report |
+| `layout/` | one gdstk script a drawn cell, the macro's script, the shared drawing helpers (`draw.py`), Magic's LEF script, the wire-load writer, the picture and a wiring report |
 | `model/` | the Verilog-A model, its block benches and their fit (`extract.py`) |
 | `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`), the error budget (`budget.py`), the margins, crossings and model sweeps runs |
 | `signoff/` | `ldo.toml`, the core's `ldo_core.toml`, the locked `ldo.limits.toml` and `pending` |
