@@ -18,7 +18,7 @@ IL vout 0 dc 0
 * slow servo in place of the amplifier holds VOUT at VREF; open in .ac
 VREFP vref_src 0 {vref}
 BSERVO 0 vs i = 1e-6 * (v(vout) - v(vref_src))
-RSERVO vs 0 1e10
+RSERVO vs 0 1e9
 CSERVO vs 0 1
 BVEA vea 0 v = max(0, min(v(vin), v(vs)))
 .nodeset v(vs)=0.9

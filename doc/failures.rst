@@ -151,7 +151,10 @@ The open-reference bench still found a dead regulator at slow_cold (refopen).
    It solved two regulators in one matrix, one of them with a floating reference pin, and drew 1 mA with a current sink, which allows a state with the output below ground. The two regulators now have their own supplies and are solved one at a time with the other unpowered, and the 1 mA is a resistor.
 
 The vea fault's patch lost its first lines and signoff refused it (faults check).
-   The patch was written again after the core was redrawn, by a shell line that read its first lines from the file it was writing. It is written from a copy now, and its first lines say again that it is a deliberate test bug. The same redraw had left the fault too weak: vea's wiring rose only from 21.6 to 58 fF, so the trunk is 4 um wide and stands beyond the resistors (64 fF).
+   The patch was written again after the core was redrawn, by a shell line that read its first lines from the file it was writing. It is written from a copy now, and its first lines say again that it is a deliberate test bug. The same redraw had left the fault too weak: vea's wiring rose only from 21.6 to 58 fF with a 2 um trunk and to 64 fF with 4 um, and at slow_cold and 1.32 V the faulted regulator then lost its operating point instead of missing the row. The trunk is now 8 um wide and stands beyond the resistors (75 fF).
+
+The inner-loop bench lost its operating point at zero load (inner, tt and slow_hot).
+   On the drawn regulator the servo that stands in for the amplifier, with a DC gain of 1e4, left Newton no way in at zero load, and ngspice's transient fallback ended with vea on the ground rail and VOUT at 0.66 V. A gain of 1e3 converges directly at every corner and leaves VOUT within about a millivolt of VREF, well inside the guard's 20 mV.
 
 ``make`` exited 0 on a fresh clone although the budget bench failed (make, empty HOME).
    The budget bench reads the gm/ID tables, which only ``make test`` built, and each bench's output went through ``grep``, whose status hid signoff's. The ``sim`` target now depends on the tables and the layout, keeps each bench's log, and stops when a bench gives no value or signoff reports an error. A missed row (ea_gain_5ma) is printed and does not stop it.
