@@ -352,6 +352,4 @@ How the figures are made
 
 The electrical characteristics come from the values that signoff writes for a whole sign-off run, ``build/signoff/ldo/spec/values.csv`` unless ``VALUES`` names others. Every other table and plot comes from the runs of ``make datasheet``, which calls ``signoff sim`` two runs at a time into ``build/datasheet/``, draws the plots with ``doc/plots.py`` and writes the tables with ``doc/datasheet_figures.py`` into a generated file that this page includes. Each table names the ``signoff sim`` command that made it, and the figures are computed by the same functions in ``benches/measure.py`` that the sign-off uses.
 
-The values of this edition are not from a whole sign-off run. They come from one ``signoff sim`` of every row's bench at the four corners, with the mismatch samples (``signoff sim signoff/ldo.toml regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown refopen --corner tt,slow_cold,slow_hot,fast_hot``, 59 minutes on one core), and the noise rows from the datasheet's own noise run. Its figures agree with those of the last whole CI run, because the circuit, the benches and the seeds are the same. Once CI has run with the noise rows, ``make datasheet`` takes its values instead.
-
-``make datasheet`` took 801 s (13 minutes) of wall time with two runs at a time, of which the four loop sweeps took most.
+The electrical characteristics of this edition come from the whole CI run on commit ef7272e (``.ci/run`` on a fresh clone with an empty HOME), whose values.csv signoff labels "configured": every leaf from its extracted layout. The other tables and the plots come from ``make datasheet-runs`` on the same circuits, cells and benches (commit 6197cc5, whose later changes touch only the inner-loop bench and a planted fault), with the drawn regulator, and were then drawn and tabled by ``doc/plots.py`` and ``doc/datasheet_figures.py``. Those runs shared the machine with a CI run and were not timed. At -20 C the zero-load output was still moving in the quiescent bench's averaging window at tt and at slow silicon (three of the twelve runs, which failed their guard), so those cells of the quiescent table read not settled; the specification's quiescent row is at 27 C.

@@ -322,7 +322,7 @@ def psr_input(folder):
             rows.append([volts(vdd), corner, f"{worst:.1f}", LOAD_NAMES[where]] + limits)
     header = ["Input (V)", "Corner", "PSR to 50 kHz (dB)", "Worst load"] + [f"40 dB up to, {LOAD_NAMES[load]}"
                                                                             for load in measure.PSR_LOADS]
-    return ([f"Extracted core, ``{command_of(folder)}``. PSR is the input over the output amplitude of the .ac run at each load, in dB, and "
+    return ([f"Extracted regulator, ``{command_of(folder)}``. PSR is the input over the output amplitude of the .ac run at each load, in dB, and "
              "the last four columns give the frequency where it first falls below 40 dB.", ""]
             + list_table("PSR against input", header, rows))
 
@@ -344,15 +344,26 @@ def quiescent(folder):
     for corners in same_but_temperature():
         cells = []
         for temp in temps:
-            found = {corner: measure.quiescent_figures(pick(runs, corner=corner, temp=temp)["path"])["iq_ua"]
-                     for corner in corners}
+            found = {}
+            for corner in corners:
+                try:
+                    found[corner] = measure.quiescent_figures(pick(runs, corner=corner, temp=temp)["path"])["iq_ua"]
+                except MeasureError as error:
+                    # a zero-load output that is still moving gives no current; say so in its cell
+                    if "still moves" not in str(error):
+                        raise
+            if not found:
+                cells.append("not settled")
+                continue
             if max(found.values()) - min(found.values()) > 1e-3 * max(found.values()):
                 raise MeasureError(f"{', '.join(corners)} differ at {temp:g} C")
-            cells.append(f"{found[corners[0]]:.3f}")
+            cells.append(f"{next(iter(found.values())):.3f}")
         rows.append([", ".join(corners), volts(pick(runs, corner=corners[0], temp=temps[0])["vdd"])] + cells)
     header = ["Corner", "Input (V)"] + [f"{temp:g} C (uA)" for temp in temps]
-    return ([f"Extracted core, ``{command_of(folder)}``. Each corner keeps its process, passives and input, "
-             "and its temperature is replaced by the column's, so slow_cold and slow_hot share a row.", ""]
+    return ([f"Extracted regulator, ``{command_of(folder)}``. Each corner keeps its process, passives and input, "
+             "and its temperature is replaced by the column's, so slow_cold and slow_hot share a row. "
+             "A cell reads not settled where VOUT was still moving in the averaging window, so that the "
+             "bench gives no current.", ""]
             + list_table("Quiescent current at zero load", header, rows))
 
 
@@ -369,7 +380,7 @@ def accuracy(folder):
         rows.append([corner, volts(run["vdd"]), f"{errors[0]:.2f}", f"{errors[measure.LOADS.index('1m')]:.2f}",
                      f"{max(errors, key=abs):.2f}"])
     header = ["Corner", "Input (V)", "Zero load (mV)", "1 mA (mV)", "Largest, 0 to 5 mA (mV)"]
-    return ([f"Extracted core, nominal devices, ``{command_of(folder)}``.", ""]
+    return ([f"Extracted regulator, nominal devices, ``{command_of(folder)}``.", ""]
             + list_table("Output error VOUT - VREF", header, rows))
 
 
@@ -393,7 +404,7 @@ def loop_margins(folders):
                       f"{low * scale:g}{' (the lowest value run)' if low_open else ''} to {high * scale:g} {unit}"
                       f"{' (the highest value run)' if high_open else ''}, ``{command_of(folder)}``")
     header = ["Corner", "Input (V)", "COUT (uF)", "ESR (mOhm)", "Worst phase margin (deg)", "Buffer peaking (dB)"]
-    return (["Extracted core. Each run covers the six loads from zero to 5 mA, and the table gives the worst "
+    return (["Extracted regulator. Each run covers the six loads from zero to 5 mA, and the table gives the worst "
              "of them. A negative margin means that the loop is unstable there. The ranges are the spans of "
              "swept values around the nominal one where every load keeps 45 degrees:", ""] + ranges + [""]
             + list_table("Phase margin against output capacitor and ESR", header, rows))
@@ -410,7 +421,7 @@ def transients(folder):
             ["Ripple", "50 mVpp at 50 kHz on 1.1 V, 10 uA", "Rejection, last two periods",
              f"{ripple['psr_tran_10ua_db']:.1f} dB"],
             ["Ripple", "same, 5 mA", "Rejection, last two periods", f"{ripple['psr_tran_5ma_db']:.1f} dB"]]
-    return ([f"Extracted core, tt, ``{command_of(folder)}``.", ""]
+    return ([f"Extracted regulator, tt, ``{command_of(folder)}``.", ""]
             + list_table("Transients at tt", ["Run", "Step and edge", "Figure", "Value"], rows))
 
 
@@ -423,7 +434,7 @@ def forward_bias(folder):
                      f"{figures['vsb_mv']:.0f}", f"{figures['diode_na']:.3g}"])
     header = ["Corner", "Input (V)", "Temperature (C)", "V_SB at 5 mA (mV)", "Largest V_SB (mV)",
               "Diode current (nA)"]
-    return ([f"Extracted core, ``{command_of(folder)}``.", ""]
+    return ([f"Extracted regulator, ``{command_of(folder)}``.", ""]
             + list_table("n-well forward bias of the pass device", header, rows))
 
 
@@ -438,7 +449,7 @@ def current_limit(folder):
         rows.append([corner, volts(own["vdd"]), f"{short['ilim_ma']:.1f}", f"{short_low['ilim_ma']:.1f}",
                      f"{short['limit_settle_us']:.2f}", f"{onset['onset_ma']:.1f}"])
     header = ["Corner", "Input (V)", "Short (mA)", "Short at 1.0 V (mA)", "Settling (us)", "Onset (mA)"]
-    return ([f"Extracted core, nominal devices, ``{command_of(folder)}``.", ""]
+    return ([f"Extracted regulator, nominal devices, ``{command_of(folder)}``.", ""]
             + list_table("Current limit", header, rows))
 
 
@@ -465,7 +476,7 @@ def noise(folder):
         block_rows.append([text, number(measure.density_at(freq, density, 10.0) * 1e9),
                            number(measure.density_at(freq, density, 10e3) * 1e9),
                            number(measure.integrated_noise(freq, density, measure.NOISE_BAND_HZ) * 1e6)])
-    return ([f"Extracted core, 1 mA load, ``{command_of(folder)}``. The last four columns split the output "
+    return ([f"Extracted regulator, 1 mA load, ``{command_of(folder)}``. The last four columns split the output "
              "noise by source, as density at 10 kHz (nV/rtHz) / integrated (uVrms), from ngspice's "
              "contribution of each device.", ""]
             + list_table("Output noise", header, rows) + [""]
