@@ -238,7 +238,7 @@ The landing of the drawn core, the model and the datasheet was read and run outs
      - A short at the output lifted V_SB of MP to 0.55 V at entry, while the fbb rows reported 322 mV.
      - low
      - The fbb bench shorts the output through 10 mOhm at 270 us, after the load step, and reports V_SB at the short's entry apart and in the worst figure.
-     - fbb_vsb and fbb_diode (the short's entry sets the worst V_SB at both hot corners).
+     - fbb_vsb and fbb_diode: the short's entry sets the worst V_SB at both hot corners, 450 mV at slow_hot and 650 mV at fast_hot, where the well's diode then carries 32 uA.
    * - C2
      - A brown-out to 0.5 V never stopped the bias, so no restart from a dead bias was run.
      - low

@@ -84,56 +84,62 @@ The regulator has no logic, so there is no OpenROAD flow, no logic bench and no 
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 4b70e75 with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. "Extracted core" means that the core ldo_core was simulated from its extracted layout (capacitance only), and the bias, the pass device and the minimum-load generator from their schematics with estimated wire loads. The specification asks for iq and vout_error on the schematic; we judge them with the extracted core in place, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset is the row of the core's own configuration. The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json`, with signoff's own verdicts. The model rows compare the Verilog-A model with the extracted transistors at the same corner; their source column names the transistors' side.
+Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit ef7272e with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. Every leaf of the regulator is simulated from its extracted layout (capacitance only), with the wire capacitance between the leaves from the macro's extraction; signoff labels these figures "configured" in its values.csv, its word for the netlists as the configuration gives them, which here are the extractions. The specification asks for iq and vout_error on the schematic; we judge them on the extracted regulator, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset, bias_current, pass_vsd, pass_vsd_wiring, low_over_ceiling and macro_function_tt are the rows of the leaves' and the macro's own configurations (kind analog, labelled "layout" by signoff). The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json` files, with signoff's own verdicts and its own source label beside our words. The model rows compare the Verilog-A model with the extracted transistors at the same corner; their source column names the transistors' side.
 
 | Row | Limit | Unit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| psr | ≥ 40 | dB | 45.2 | 42.71 | slow_hot vdd=1.1 | met | extracted core |
-| iq | ≤ 2.5 | uA | 0.749 | 0.749 | tt | met | extracted core |
-| dropout | ≤ 16 | mV | 1.975 | 2.895 | slow_hot | met | extracted core |
-| pm | ≥ 45 | deg | 83.64 | 82.94 | slow_cold | met | extracted core |
-| undershoot | ≤ 60 | mV | 1.412 | 3.288 | slow_hot | met | extracted core |
-| vout_error | ≥ -20 and ≤ 20 | mV |  | 5.579 | tt, 3sigma of 30 samples | met | extracted core |
-| startup | ≤ 500 | us | 55.21 | 73.26 | slow_cold | met | extracted core |
-| function_tt | ≥ -10 and ≤ 10 | mV | 0.6974 | 0.6974 | tt | met | extracted core |
-| function | ≤ 20 | mV | 2.442 | 4.171 | fast_hot | met | extracted core |
-| buffer_peaking | ≤ 2.3 | dB | 0.003733 | 0.3415 | slow_cold | met | extracted core |
-| bias_startup | ≤ 100 | us | 13.61 | 15.32 | slow_hot | met | extracted core |
-| model_agreement | ≤ 3 | dB | 0.01465 | 0.08108 | fast_hot vdd=1.1 | met | extracted core |
-| psr_1meg | ≥ 40 | dB | 40.23 | 40.14 | slow_hot vdd=1.1 | met (stretch) | extracted core |
-| iq_1ua | ≤ 1 | uA | 0.749 | 0.749 | tt | met (stretch) | extracted core |
-| psr_transient | ≥ 40 | dB | 45.74 | 43.17 | slow_hot vdd=1.1 | met (stretch) | extracted core |
-| fbb_vsb | reported | mV |  | 322.1 | slow_hot | measured (stretch) | extracted core |
-| fbb_diode | reported | nA |  | 24.23 | slow_hot | measured (stretch) | extracted core |
-| pm_slow_high_input | ≥ 45 | deg |  | 76.73 | slow_cold vdd=1.32 | met | extracted core |
-| inner_pm | ≥ 45 | deg | 74.87 | 65.88 | slow_cold | met | buffer schematic, extracted wiring |
-| ea_gain_5ma | ≥ 48 | dB | 44.32 | 41.91 | fast_hot vdd=1.1 | missed, pending, out of reach | extracted core |
-| ea_pole | ≥ 3 | x |  | 4.325 | slow_cold vdd=1.32 | met | extracted core |
-| alpha | reported | V/V | 0.195 | 0.3921 | fast_hot vdd=1.1 | measured (stretch) | extracted core |
-| current_limit | ≥ 6 and ≤ 25 | mA | 20.86 | 20.86 | tt | met | extracted core |
-| current_limit_low_input | ≥ 6 and ≤ 25 | mA |  | 22.55 | fast_hot vdd=1.0 | met | extracted core |
-| current_limit_settling | ≤ 50 | us | 0.8198 | 2.28 | fast_hot | met | extracted core |
-| limit_onset | ≥ 6.5 | mA | 16.37 | 11.7 | slow_hot | met | extracted core |
-| limit_onset_mismatch | ≥ 6.5 | mA |  | 11.48 | slow_cold sample 23 | met | extracted core |
-| ring_down | ≤ 25 | % | 0.02659 | 0.4604 | slow_cold | met | extracted core |
-| vout_error_corners | ≥ -20 and ≤ 20 | mV |  | 6.488 | fast_hot, 3sigma of 30 samples | met | extracted core |
-| psr_low_input | ≥ 40 | dB | 37.14 | 30.86 | slow_hot vdd=1.0 | missed (stretch) | extracted core |
-| reference_open | ≤ 0.82 | V | 0.1331 | 0.3236 | slow_cold | met | extracted core |
-| reference_load | ≤ 100 | uV | 5.321 | 40.22 | fast_hot | met | extracted core |
-| model_psr_10ua | ≤ 3 | dB | 0.3033 | 1.553 | fast_hot vdd=1.1 | met | extracted core |
-| model_psr_1meg | ≤ 3 | dB | 0.0743 | 0.1417 | slow_cold vdd=1.1 | met | extracted core |
-| model_pm | ≤ 5 | deg | 0.5693 | 1.66 | slow_cold vdd=1.1 | met | extracted core |
-| model_zero_load | ≥ -20 and ≤ 20 | mV | 2.437 | 4.243 | fast_hot vdd=1.1 | met | extracted core |
-| model_psr | ≥ 40 | dB | 45.21 | 42.7 | slow_hot vdd=1.1 | met | extracted core |
-| budget_dropout | ≤ 2 | mV | 0.01518 | 0.165 | slow_hot | met | extracted core |
-| budget_psr_dc | ≤ 3 | dB | 0.5759 | 0.6003 | slow_cold vdd=1.1 | met | extracted core |
-| budget_psr_10k | ≤ 3 | dB | 0.6325 | 0.7082 | slow_cold vdd=1.1 | met | extracted core |
-| budget_offset | ≥ 0.7 and ≤ 1.3 | x | 0.8889 | 0.8889 | tt, sigma of 30 samples | met | extracted core |
-| noise_10k | reported | nV/rtHz | 117.7 | 140.2 | slow_hot | measured (stretch) | extracted core |
-| noise_integrated | reported | uVrms | 35.69 | 42.18 | slow_hot | measured (stretch) | extracted core |
-| follower_offset | ≥ -30 and ≤ 30 | mV | -13.48 | -18.72 | fast_hot | met | extracted core |
+| psr | ≥ 40 | dB | 45.23 | 42.73 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| iq | ≤ 2.5 | uA | 0.7327 | 0.7327 | tt | met | extracted regulator (signoff: configured) |
+| dropout | ≤ 16 | mV | 1.958 | 2.872 | slow_hot | met | extracted regulator (signoff: configured) |
+| pm | ≥ 45 | deg | 83.48 | 82.56 | slow_cold | met | extracted regulator (signoff: configured) |
+| undershoot | ≤ 60 | mV | 1.4 | 3.261 | slow_hot | met | extracted regulator (signoff: configured) |
+| vout_error | ≥ -20 and ≤ 20 | mV |  | 5.48 | tt, 3sigma of 30 samples | met | extracted regulator (signoff: configured) |
+| startup | ≤ 500 | us | 56.21 | 75.25 | slow_cold | met | extracted regulator (signoff: configured) |
+| function_tt | ≥ -10 and ≤ 10 | mV | 0.7035 | 0.7035 | tt | met | extracted regulator (signoff: configured) |
+| function | ≤ 20 | mV | 2.444 | 4.095 | fast_hot | met | extracted regulator (signoff: configured) |
+| buffer_peaking | ≤ 2.3 | dB | 0.00244 | 0.7262 | slow_cold | met | extracted regulator (signoff: configured) |
+| bias_startup | ≤ 100 | us | 16.15 | 17.81 | slow_hot | met | extracted regulator (signoff: configured) |
+| model_agreement | ≤ 3 | dB | 0.005674 | 0.08152 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| psr_1meg | ≥ 40 | dB | 39.89 | 39.89 | tt vdd=1.1 | missed (stretch) | extracted regulator (signoff: configured) |
+| iq_1ua | ≤ 1 | uA | 0.7327 | 0.7327 | tt | met (stretch) | extracted regulator (signoff: configured) |
+| psr_transient | ≥ 40 | dB | 45.78 | 43.2 | slow_hot vdd=1.1 | met (stretch) | extracted regulator (signoff: configured) |
+| fbb_vsb | reported | mV |  | 650.4 | fast_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| fbb_diode | reported | nA |  | 3.203e+04 | fast_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| pm_slow_high_input | ≥ 45 | deg |  | 77.95 | slow_cold vdd=1.32 | met | extracted regulator (signoff: configured) |
+| inner_pm | ≥ 45 | deg | 81.9 | 71.84 | slow_cold | met | buffer schematic, extracted wiring (signoff: configured) |
+| ea_gain_5ma | ≥ 48 | dB | 44.39 | 42.02 | fast_hot vdd=1.1 | missed, pending, out of reach | extracted regulator (signoff: configured) |
+| ea_pole | ≥ 3 | x |  | 4.198 | slow_cold vdd=1.32 | met | extracted regulator (signoff: configured) |
+| alpha | reported | V/V | 0.1912 | 0.3888 | fast_hot vdd=1.1 | measured (stretch) | extracted regulator (signoff: configured) |
+| current_limit | ≥ 6 and ≤ 25 | mA | 20.65 | 20.65 | tt | met | extracted regulator (signoff: configured) |
+| current_limit_low_input | ≥ 6 and ≤ 25 | mA |  | 22 | fast_hot vdd=1.0 | met | extracted regulator (signoff: configured) |
+| current_limit_settling | ≤ 50 | us | 0.8456 | 2.352 | fast_hot | met | extracted regulator (signoff: configured) |
+| limit_onset | ≥ 6.5 | mA | 16.21 | 11.64 | slow_hot | met | extracted regulator (signoff: configured) |
+| limit_onset_mismatch | ≥ 6.5 | mA |  | 10.58 | slow_cold sample 20 | met | extracted regulator (signoff: configured) |
+| restart | ≤ 500 | us | 49.11 | 62.41 | slow_hot | met | extracted regulator (signoff: configured) |
+| ring_down | ≤ 25 | % | 1.097 | 1.477 | slow_cold | met | extracted regulator (signoff: configured) |
+| vout_error_corners | ≥ -20 and ≤ 20 | mV |  | 6.418 | fast_hot, 3sigma of 30 samples | met | extracted regulator (signoff: configured) |
+| psr_low_input | ≥ 40 | dB | 37.33 | 31.01 | slow_hot vdd=1.0 | missed (stretch) | extracted regulator (signoff: configured) |
+| reference_open | ≤ 0.82 | V | 0.08666 | 0.1374 | slow_cold | met | extracted regulator (signoff: configured) |
+| reference_load | ≤ 100 | uV | 5.184 | 39.9 | fast_hot | met | extracted regulator (signoff: configured) |
+| model_psr_10ua | ≤ 3 | dB | 0.2107 | 1.532 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_psr_1meg | ≤ 3 | dB | 0.3304 | 0.3304 | tt vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_pm | ≤ 5 | deg | 1.269 | 1.704 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_zero_load | ≥ -20 and ≤ 20 | mV | 2.438 | 4.184 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_psr | ≥ 40 | dB | 45.25 | 42.73 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| budget_dropout | ≤ 2 | mV | 0.002806 | 0.1421 | slow_hot | met | extracted regulator (signoff: configured) |
+| budget_psr_dc | ≤ 3 | dB | 0.6112 | 0.6214 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| budget_psr_10k | ≤ 3 | dB | 0.6768 | 0.7433 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| budget_offset | ≥ 0.7 and ≤ 1.3 | x | 0.8889 | 0.8889 | tt, sigma of 30 samples | met | extracted regulator (signoff: configured) |
+| noise_10k | reported | nV/rtHz | 117.8 | 140.3 | slow_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| noise_integrated | reported | uVrms | 35.75 | 42.23 | slow_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| follower_offset | ≥ -30 and ≤ 30 | mV | -13.48 | -18.74 | fast_hot | met | extracted ldo_core (signoff: layout) |
+| bias_current | ≥ 25 and ≤ 100 | nA |  | 93.55 | fast_hot | met | extracted ldo_bias (signoff: layout) |
+| pass_vsd | ≤ 150 | mV |  | 67.73 | slow_hot | met | extracted ldo_pass (signoff: layout) |
+| pass_vsd_wiring | ≥ -3 and ≤ 3 | mV |  | 1.848 | slow_cold | met | extracted ldo_pass (signoff: layout) |
+| low_over_ceiling | ≥ 1.5 |  | 4.389 | 3.146 | fast_hot | met | extracted ldo_mlg (signoff: layout) |
+| macro_function_tt | ≥ -10 and ≤ 10 | mV | 0.7035 | 0.7035 | tt | met | extracted ldo, flat (signoff: layout) |
 
-The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, and the error and PSR at the corners that the specification does not name. ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
+The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, the restart from a dead bias, the error and PSR at the corners that the specification does not name, and the leaves' and the macro's own rows. The straps of the pass array add their pass_vsd_wiring figure (1.85 mV at slow_cold) to the dropout row, because the regulator's configuration extracts the pass array with capacitance only: the two together stay within the plan's 6 mV. The stretch row psr_1meg, met before the rest of the regulator was drawn, now misses by 0.1 dB (39.9 dB at tt). ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
 
 ## Use
 
@@ -148,7 +154,7 @@ make test   # what CI runs: the tables, pytest, the layout, then signoff run on 
             # configuration, on the macro's and on signoff/ldo.toml
 ```
 
-`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 13 minutes 34 s of wall time on 8 cores (`make test` 812 s), on a fresh clone of commit 4b70e75 with an empty HOME, of which the regulator's spec check took 473 s and its four planted faults 295 s.
+`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 23 minutes 23 s of wall time on 8 cores (`make test` 1,402 s), on a fresh clone of commit ef7272e with an empty HOME, of which the regulator's rows took 962 s and its four planted faults 355 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
