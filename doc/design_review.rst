@@ -252,5 +252,5 @@ The landing of the drawn core, the model and the datasheet was read and run outs
    * - P4
      - 1 mV of metal at 5 mA is 0.2 Ohm, which contacts and Via1 use up alone, a capacitance-only extraction never shows it, and straps for 25 mA fall short of the 28.4 mA short recorded at a crossing.
      - medium
-     - The pass array's straps, contacts and vias are sized for 28.4 mA against the kit's current limits, and its own configuration extracts it with resistance. Its row pass_vsd_wiring holds the drop from the VIN pin to the VOUT pin within 3 mV of the schematic: 1.85 mV at slow_cold and 1.79 mV at slow_hot. The regulator's configuration extracts the pass array with capacitance only (a whole run with resistance took 53 minutes for its rows and lost operating points at slow_cold), so the regulator's dropout row does not hold this drop, and the two figures add.
+     - The pass array's straps, contacts and vias are sized for 28.4 mA against the kit's current limits, and its own configuration extracts it with resistance. Its row pass_vsd_wiring holds the drop from the VIN pin to the VOUT pin within 3 mV of the schematic: 1.85 mV at slow_cold and 1.79 mV at slow_hot. The regulator's configuration extracts the pass array with capacitance only (a whole run with resistance took 53 minutes for its rows, against 16 minutes without), so the regulator's dropout row does not hold this drop, and the two figures add.
      - pass_vsd and pass_vsd_wiring in the pass device's configuration; its layout fault pass_few_cuts (3.04 mV at slow_cold) fails pass_vsd_wiring.
