@@ -1,33 +1,47 @@
 * ldo: written by layout/wire_loads.py (make wires) from the extraction of the
-* drawn macro, build/signoff/ldo_macro/netlists/ldo.spice. The wire capacitance between leaves
-* is the macro's figure for each net less what the leaves' own extractions carry.
-* The extraction gives no resistance, so the line resistances are estimates.
+* drawn macro with resistance, build/signoff/ldo_macro/netlists/ldo.spice.
+* The wire capacitance between leaves is the macro's figure for each net less
+* what the leaves' own extractions carry; the part of it that couples to VIN is
+* written between vin and the net. The pass feed is the resistance from each pin
+* to MP's fingers at equal finger currents, array included, because the pass
+* device's own extraction here carries capacitance only.
 .subckt ldo vin vss vout vref
 XBODY vin vss vout vref sense ldo_body
 XRS vout sense Rparasitic r=10
-* sense line, own wire to the pin
+* sense line, own wire to the pin, estimated
 .ends ldo
 
 * everything but the sense line, so that a bench can open the loop there
 .subckt ldo_body vin vss vout vref sense
 XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
 XCORE vin vss sense vref ib_ea ib_buf gate_core well_core ldo_core
-XPASS vin vss gate_pass well_pass drain ldo_pass
+XPASS feed_in vss gate_pass well_pass drain ldo_pass
 XMLG vin vss vout ib_mlg ldo_mlg
 
-* lines between leaves, wiring from the macro's extraction
+* pass feed, pin to fingers
+XRF vin feed_in Rparasitic r=0.1933
+XRD drain vout Rparasitic r=0.2254
+
+* lines between leaves
 XRG gate_core gate_pass Rparasitic r=20
-XCG gate_pass vss cparasitic c=6.5f
+XCG gate_pass vss cparasitic c=5.36f
 XRW well_core well_pass Rparasitic r=20
-XCWL well_pass vss cparasitic c=3.2f
-XCEA ib_ea vss cparasitic c=21.4f
-XCBUF ib_buf vss cparasitic c=18.4f
-XCMLG ib_mlg vss cparasitic c=30.4f
-XCREF vref vss cparasitic c=6.2f
-XCS sense vss cparasitic c=9.9f
+XCWL well_pass vss cparasitic c=3.33f
+XCEA ib_ea vss cparasitic c=21.26f
+XCBUF ib_buf vss cparasitic c=18.04f
+XCMLG ib_mlg vss cparasitic c=29.23f
+XCREF vref vss cparasitic c=5.54f
+XCS sense vss cparasitic c=8.94f
 * the VOUT strap and the sense line, all put on the sense side
-XRD drain vout Rparasitic r=0.05
-* pass spine to the pin, estimated
+
+* coupling from VIN
+XKG vin gate_pass cparasitic c=1.15f
+XKW vin well_pass cparasitic c=0.11f
+XKEA vin ib_ea cparasitic c=0.15f
+XKBUF vin ib_buf cparasitic c=0.41f
+XKMLG vin ib_mlg cparasitic c=1.40f
+XKREF vin vref cparasitic c=0.83f
+XKS vin sense cparasitic c=2.64f
 
 * n-wells to substrate, which the extraction leaves out
 XCWC well_core vss cparasitic c=30f

@@ -226,3 +226,16 @@ A far pole at the end of a chain blew up the model's .ac (model deck, 1 uA).
 
 The model's loop gain at 10 uA rose to 218 dB above 10 kHz with all loads in one deck (model deck, tt).
    With the eight operating points as eight copies of the model in one matrix, ngspice's .ac lost the light loads' response, while the same copy alone matched the fitted equations. Each operating point now has a deck of its own.
+
+
+Macro feed, LEF and matched groups
+----------------------------------
+
+Three TopVia1 cuts a side fed the pass device (macro layout).
+   Every milliamp of MP passed through three cuts on VIN and three on VOUT, 1.67 mA a cut at 5 mA against the kit's 1.4 mA and 9.5 mA a cut into the 28.4 mA short, and at 2.2 Ohm a cut they added about 0.73 Ohm a side. Each spine now carries a TopVia1 array over its whole length (168 cuts a side) under a TopMetal1 plate, and ``layout/ldo.py`` prints every layer of the VIN and VOUT paths with its current at 5 mA and 28.4 mA beside the kit's limit, which a test reads.
+
+The netlists held no resistance between the macro's pins and MP (cells/ldo.spice, pass_vsd_wiring).
+   The top level had an estimated 0.05 Ohm at the drain and nothing on VIN, and pass_vsd_wiring measured from one spine to the other. The macro is now extracted with resistance, and ``layout/wire_loads.py`` reduces each of the VIN and VOUT networks to the resistance from the pin to MP's fingers at equal finger currents (0.193 and 0.225 Ohm, array included). The pass device's row adds the macro's share beyond its own spines, 98 mOhm, so it reads pin to pin: 2.39 mV at slow_cold.
+
+The macro's LEF listed every shape of a pin's net as the pin, down to GatPoly (5,602 rectangles), with no use on VIN and VOUT and no direction (signoff lef check, by reading).
+   The pins are now drawn as pin shapes on the metal's pin datatype round their labels, and Magic writes them alone with ``lef write -hide``. Magic's obstruction types are locked in the kit's technology and need ``tech unlock`` before they can be painted, and ``-hide`` does not cut a pin out of a painted obstruction, so ``layout/lef.tcl`` paints them over the whole macro and clears each pin's own layer round it by that layer's spacing. TopMetal1 over the channel and all of TopMetal2 are now obstructed.

@@ -61,6 +61,16 @@ class Drawing:
         lay, _ = LAYER[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=25))
 
+    # A port label, and a pin shape round it on the metal's pin datatype with the
+    # label again, which Magic's LEF writer takes as the whole pin. Both labels
+    # sit at one point, where the extraction with resistance puts the port.
+    def pin(self, layer, text, x, y, box):
+        lay, _ = LAYER[layer]
+        self.label(layer, text, x, y)
+        self.cell.add(gdstk.rectangle((snap(box[0]), snap(box[1])), (snap(box[2]), snap(box[3])), layer=lay,
+                                      datatype=2))
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=2))
+
     # via from metal n to n+1 with enclosing pads
     def via(self, lower, cx, cy, pad=0.4):
         cut = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}[lower]

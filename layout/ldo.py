@@ -1,5 +1,6 @@
 """Places the four drawn leaves and joins them into the macro, ldo."""
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -24,6 +25,9 @@ PLACE = {
     "ldo_mlg": ((150.0, CORE_Y + 186.0), -math.pi / 2),
 }
 
+# the pass cell's spines in its own um: x0, x1, y0, y1
+PASS_SPINE = {"vin": (-5.4, -0.4, -4.1, 20.0), "vout": (16.0, 21.0, -4.1, 20.0)}
+
 # one Metal4 level a net in the channel
 LEVEL = {net: CHANNEL + 0.8 + 1.0 * k for k, net in enumerate(
     ["ib_mlg", "ib_buf", "ib_ea", "vss", "pass_vss", "vin", "vout", "vgate", "vwell", "vref"])}
@@ -32,7 +36,13 @@ LINE = 0.5
 # straps on TopMetal1
 VSS_X = (0.0, 5.0)
 VIN_X = (177.0, 183.0)
-VOUT_X = (128.0, 133.0)
+VOUT_X = (125.5, 133.5)
+
+# the kit's current limits, 11 years at 105 C: mA a cut or mA/um
+LIMIT = {"Contact": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "Metal1": 1.0,
+         "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+LOAD = 5.0
+SHORT = 28.4
 
 # bias outputs: local height at the bias's left edge, and the column each climbs
 BIAS_OUT = {"ib_ea": (40.28, 6.0), "ib_buf": (38.68, 7.0), "ib_mlg": (37.88, 8.0)}
@@ -66,6 +76,28 @@ def to_top(draw, x, y, lowest):
     draw.box("m5", x, y, 1.0, 1.0)
     draw.box("topvia1", x, y, 0.42, 0.42)
     draw.box("tm1", x, y, 1.8, 1.8)
+
+
+def topvia_array(draw, x0, y0, x1, y1):
+    """TopVia1 over a Metal5 box, 0.1 um inside it, with TopMetal1 0.42 um round the cuts; the count and that box."""
+    size, pitch = 0.42, 0.84
+    nx = int((x1 - x0 - 0.2 - size) / pitch + 1e-6) + 1
+    ny = int((y1 - y0 - 0.2 - size) / pitch + 1e-6) + 1
+    sx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+    sy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            draw.box("topvia1", sx + i * pitch, sy + j * pitch, size, size)
+    edge = size / 2 + 0.42
+    box = (sx - edge, sy - edge, sx + (nx - 1) * pitch + edge, sy + (ny - 1) * pitch + edge)
+    draw.rect("tm1", *box)
+    return nx * ny, box
+
+
+def spine_box(reference, x0, x1, y0, y1):
+    """A pass spine's box in the macro."""
+    (ax, ay), (bx, by) = at(reference, x0, y0), at(reference, x1, y1)
+    return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
 
 
 def hline(draw, layer, y, x0, x1, width=LINE):
@@ -115,10 +147,10 @@ def build(path):
     draw.rect("tm1", VSS_X[0], 0.0, VSS_X[1], LEVEL["vref"] + 1.0)
 
     # VIN strap on the right: pass spine, generator bar, bias rail, core pin
-    spine_vin = at(refs["ldo_pass"], -2.9, 7.95)
-    draw.rect("tm1", spine_vin[0] - 2.0, spine_vin[1] - 6.0, VIN_X[1], spine_vin[1] + 6.0)
-    for dy in (-4.0, 0.0, 4.0):
-        draw.box("topvia1", spine_vin[0], spine_vin[1] + dy, 0.42, 0.42)
+    vin_box = spine_box(refs["ldo_pass"], *PASS_SPINE["vin"])
+    cuts, tm1 = topvia_array(draw, *vin_box)
+    draw.rect("tm1", tm1[0], tm1[1], VIN_X[1], tm1[3])
+    feed = {"VIN": {"TopVia1": cuts, "TopMetal1": min(VIN_X[1] - VIN_X[0], tm1[3] - tm1[1])}, "VOUT": {}}
     mlg_vin = at(refs["ldo_mlg"], 74.61, 24.52)
     draw.rect("m3", mlg_vin[0], mlg_vin[1] - 1.0, 181.0, mlg_vin[1] + 1.0)
     to_top(draw, 180.0, mlg_vin[1], "m3")
@@ -133,9 +165,9 @@ def build(path):
     # VOUT strap from the pass spine down to the pin, and over to the
     # generator; the sense line leaves the core on its own and meets the strap
     # at the pin
-    spine_out = at(refs["ldo_pass"], 18.5, 7.95)
-    for dy in (-4.0, 0.0, 4.0):
-        draw.box("topvia1", spine_out[0], spine_out[1] + dy, 0.42, 0.42)
+    vout_box = spine_box(refs["ldo_pass"], *PASS_SPINE["vout"])
+    vout_cuts, vout_tm1 = topvia_array(draw, *vout_box)
+    feed["VOUT"] = {"TopVia1": vout_cuts, "TopMetal1": VOUT_X[1] - VOUT_X[0]}
     mlg_out = at(refs["ldo_mlg"], 150.32, 4.38)
     x = from_core("vout")
     pin_x = (VOUT_X[0] + VOUT_X[1]) / 2
@@ -157,8 +189,8 @@ def build(path):
         vline(draw, "m2", px, below, py + 0.5, width=0.3)
 
     # reference out to the right edge
-    x = from_core("vref")
-    hline(draw, "m4", LEVEL["vref"], x, VIN_X[1] + 3.0)
+    vref_x = from_core("vref")
+    hline(draw, "m4", LEVEL["vref"], vref_x, VIN_X[1] + 3.0)
 
     # bias outputs up the left side into the channel
     for net, (local_y, column) in BIAS_OUT.items():
@@ -180,17 +212,39 @@ def build(path):
     vline(draw, "m3", ib_x, ib_y + 2.0, ib_y, width=0.4)
 
     # pins
-    draw.label("tm1", "VSS", 2.5, 30.0)
-    draw.label("tm1", "VIN", (VIN_X[0] + VIN_X[1]) / 2, 120.0)
-    draw.label("tm1", "VOUT", pin_x, LEVEL["vout"])
-    draw.label("m4", "VREF", VIN_X[1] + 2.8, LEVEL["vref"])
+    draw.pin("tm1", "VSS", 2.5, 30.0, (VSS_X[0], 0.0, VSS_X[1], LEVEL["vref"] + 1.0))
+    draw.pin("tm1", "VIN", (VIN_X[0] + VIN_X[1]) / 2, (vin_box[1] + vin_box[3]) / 2,
+             (VIN_X[0], bias_vin_y - 1.0, VIN_X[1], mlg_vin[1] + 1.0))
+    draw.pin("m4", "VREF", VIN_X[1] + 2.8, LEVEL["vref"],
+             (vref_x - LINE / 2, LEVEL["vref"] - LINE / 2, VIN_X[1] + 3.0 + LINE / 2, LEVEL["vref"] + LINE / 2))
+
+    # The VOUT pin is the strap below the pass spine, where the sense line
+    # joins, so that the load is drawn from the point that the loop regulates.
+    draw.pin("tm1", "VOUT", pin_x, LEVEL["vout"], (VOUT_X[0], LEVEL["vout"] - 1.0, VOUT_X[1], vout_tm1[1] - 0.5))
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(path)
-    return top.bounding_box()
+    return top.bounding_box(), feed
+
+
+def feed_lines(top, leaf):
+    """Each layer of the VIN and VOUT paths: cuts or narrowest width, current at the load and the short."""
+    lines = []
+    for net in ("VIN", "VOUT"):
+        rows = [("TopMetal1", "strap", "um", top[net]["TopMetal1"], 1.0),
+                ("TopVia1", "spine", "cuts", top[net]["TopVia1"], 1.0)]
+        for layer, part, unit, amount, share in rows + [tuple(row) for row in leaf[net.lower()]]:
+            per = "mA a cut" if unit == "cuts" else "mA/um"
+            amount_text = f"{amount:d} cuts" if unit == "cuts" else f"{amount:.2f} um"
+            load, short = (LOAD * share / amount, SHORT * share / amount)
+            lines.append(f"feed {net} {layer} {part} {amount_text} share {share:.4f}: {load:.3f} {per} at "
+                         f"{LOAD:g} mA, {short:.3f} at {SHORT:g} mA, limit {LIMIT[layer]:g}")
+    return lines
 
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ldo.gds"
-    (x0, y0), (x1, y1) = build(out)
+    ((x0, y0), (x1, y1)), feed = build(out)
     print(f"ldo {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2 -> {out}")
+    leaf = json.loads((BUILD / "ldo_pass.feed.json").read_text())
+    print("\n".join(feed_lines(feed, leaf)))

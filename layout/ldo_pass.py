@@ -1,11 +1,12 @@
 """Draws the pass device MP as one cell, ldo_pass."""
 
+import json
 import sys
 from pathlib import Path
 
 import gdstk
 
-from draw import ACTIV_CONT, CONT, END_DIFF, INNER_DIFF, POLY_END, VIA, Drawing
+from draw import ACTIV_CONT, CONT, END_DIFF, INNER_DIFF, LAYER, POLY_END, VIA, Drawing
 
 # MP: 300 fingers of 1 um at 0.13 um, in mirrored pairs of rows that share a gate bar
 FINGERS = 300
@@ -41,6 +42,14 @@ VIA_ARRAY_PITCH = 0.48
 # spines at the cell's sides: three layers of 5 um carry 30 mA
 SPINE = 5.0
 SPINE_GAP = 0.40
+
+# Shares of a net's current in the feed. An inner strip serves two fingers. A
+# stripe takes its own row, half of each neighbouring row of the other kind
+# (they lie almost midway between two stripes) and all of an outer row, so at
+# most 2.5 rows of ten; its via2 under one strip take 2.5 strips. The three
+# metals of a stripe or a spine share its current evenly.
+STRIP_SHARE = 2 / FINGERS
+STRIPE_SHARE = 2.5 / ROWS
 
 # ties: n-well ring on vwell inside the well, substrate ring on vss outside
 RING_IN = 1.56
@@ -139,6 +148,8 @@ def build(path):
             for sign in (-1, 1):
                 draw.box("via1", cx, y + WIDTH / 2 + sign * VIA_STEP / 2, VIA, VIA)
         draw.rect("m2", cx - STRIP / 2, column_y0, cx + STRIP / 2, column_y1)
+    strip_cuts = {name: count_inside(cell, name, strip_x(2) - STRIP / 2, rows[2], strip_x(2) + STRIP / 2,
+                                     rows[2] + WIDTH) for name in ("cont", "via1")}
 
     # rings, n-well
     ring(draw, -RING_IN, -RING_IN, width + RING_IN, height + RING_IN)
@@ -177,6 +188,7 @@ def build(path):
     left = (-SPINE_GAP - SPINE, -SPINE_GAP)
     right = (width + SPINE_GAP, width + SPINE_GAP + SPINE)
     via2 = {"vin": 0, "vout": 0}
+    crossing = {}
     for index, (y0, y1) in enumerate(stripe_y):
         net = "vin" if index % 2 == 0 else "vout"
         x0, x1 = (left[0], width + 0.1) if net == "vin" else (-0.1, right[1])
@@ -187,13 +199,15 @@ def build(path):
             via_array(draw, cut, vx0, y0, vx1, y1)
         for k in range(PER_ROW + 1):
             if strip_net(k) == net:
-                via2[net] += via_array(draw, "via2", strip_x(k) - STRIP / 2, y0, strip_x(k) + STRIP / 2, y1,
-                                       margin=0.01)
+                cuts = via_array(draw, "via2", strip_x(k) - STRIP / 2, y0, strip_x(k) + STRIP / 2, y1, margin=0.01)
+                via2[net] += cuts
+                crossing[net] = min(crossing.get(net, cuts), cuts)
+    spine_cuts = {}
     for x0, x1, net in ((*left, "vin"), (*right, "vout")):
         for layer in ("m3", "m4", "m5"):
             draw.rect(layer, x0, bottom, x1, top)
         for cut in ("via3", "via4"):
-            via_array(draw, cut, x0, bottom, x1, top)
+            spine_cuts[cut] = via_array(draw, cut, x0, bottom, x1, top)
         # The rc extraction puts the port where the label is, so the drop is
         # measured from the middle of each spine.
         draw.label("m5", net, (x0 + x1) / 2, height / 2)
@@ -201,7 +215,34 @@ def build(path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(path)
     well_box = (2 * well + width, 2 * well + height)
+    stripe = round(min(y1 - y0 for y0, y1 in stripe_y), 3)
+    feed = {net: feed_rows(strip_cuts, crossing[net], stripe, spine_cuts) for net in ("vin", "vout")}
+    Path(path).with_suffix(".feed.json").write_text(json.dumps(feed) + "\n")
     return cell.bounding_box(), well_box, via2
+
+
+def count_inside(cell, layer, x0, y0, x1, y1):
+    lay, datatype = LAYER[layer]
+    count = 0
+    for polygon in cell.polygons:
+        (px0, py0), (px1, py1) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) == (lay, datatype) and px0 >= x0 - 1e-6 and px1 <= x1 + 1e-6 \
+                and py0 >= y0 - 1e-6 and py1 <= y1 + 1e-6:
+            count += 1
+    return count
+
+
+def feed_rows(strip_cuts, crossing, stripe, spine_cuts):
+    """Each layer from the spine to the fingers: cuts or narrowest width, and its share of the current."""
+    rows = [("Contact", "strip", "cuts", strip_cuts["cont"], STRIP_SHARE),
+            ("Metal1", "strip", "um", STRIP, STRIP_SHARE),
+            ("Via1", "strip", "cuts", strip_cuts["via1"], STRIP_SHARE),
+            ("Metal2", "column", "um", STRIP, STRIP_SHARE),
+            ("Via2", "crossing", "cuts", crossing, 2.5 * STRIP_SHARE)]
+    rows += [(layer, "stripe", "um", stripe, STRIPE_SHARE / 3) for layer in ("Metal3", "Metal4", "Metal5")]
+    rows += [(layer, "spine", "um", SPINE, 1 / 3) for layer in ("Metal3", "Metal4", "Metal5")]
+    rows += [("Via3", "spine", "cuts", spine_cuts["via3"], 1 / 3), ("Via4", "spine", "cuts", spine_cuts["via4"], 2 / 3)]
+    return rows
 
 
 if __name__ == "__main__":

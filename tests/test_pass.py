@@ -99,3 +99,43 @@ def test_well_clears_the_cell_edge(drawn):
     (x0, y0), (x1, y1) = drawn.bounding_box()
     (wx0, wy0), (wx1, wy1) = shapes(drawn, (31, 0))[0].bounding_box()
     assert min(wx0 - x0, wy0 - y0, x1 - wx1, y1 - wy1) >= 1.8 - 1e-6
+
+
+# straps from the macro's pins
+
+MACRO = """\
+.subckt ldo VIN VSS VOUT VREF
+X0 VOUT__1 vgate VIN__1 vwell sg13_lv_pmos w=1u l=0.13u
+Rw0 VIN VIN__1 0.25
+Rw1 VOUT VOUT__1 0.5
+.ends ldo
+"""
+LEAF = """\
+.subckt ldo_pass vin vss vgate vwell vout
+X0 vout__1 vgate vin__1 vwell sg13_lv_pmos w=1u l=0.13u
+Rw0 vin vin__1 0.1
+Rw1 vout vout__1 {vout}
+.ends ldo_pass
+"""
+
+
+def test_top_feed_is_the_macro_less_the_leaf(tmp_path):
+    top = pass_drop.top_feed(tmp_path, MACRO + LEAF.format(vout=0.2))
+    assert top["vin"] == pytest.approx(0.15)
+    assert top["vout"] == pytest.approx(0.3)
+
+
+def test_a_macro_feed_below_the_leaf_fails(tmp_path):
+    with pytest.raises(MeasureError, match="vout"):
+        pass_drop.top_feed(tmp_path, MACRO + LEAF.format(vout=0.9))
+
+
+def test_top_feed_without_the_macro_fails(tmp_path):
+    with pytest.raises(MeasureError, match="ldo"):
+        pass_drop.top_feed(tmp_path, LEAF.format(vout=0.2))
+
+
+def test_includes_are_read_in_place(tmp_path):
+    (tmp_path / "leaf.spice").write_text(LEAF.format(vout=0.2))
+    (tmp_path / "all.spice").write_text(MACRO + ".include leaf.spice\n")
+    assert ".subckt ldo_pass" in pass_drop.netlist_text(tmp_path / "all.spice")
