@@ -24,24 +24,24 @@ XRD drain vout Rparasitic r=0.2254
 
 * lines between leaves
 XRG gate_core gate_pass Rparasitic r=20
-XCG gate_pass vss cparasitic c=5.36f
+XCG gate_pass vss cparasitic c=5.15f
 XRW well_core well_pass Rparasitic r=20
-XCWL well_pass vss cparasitic c=3.33f
-XCEA ib_ea vss cparasitic c=21.26f
-XCBUF ib_buf vss cparasitic c=18.04f
-XCMLG ib_mlg vss cparasitic c=29.23f
-XCREF vref vss cparasitic c=5.54f
-XCS sense vss cparasitic c=8.94f
+XCWL well_pass vss cparasitic c=3.26f
+XCEA ib_ea vss cparasitic c=21.29f
+XCBUF ib_buf vss cparasitic c=17.57f
+XCMLG ib_mlg vss cparasitic c=29.17f
+XCREF vref vss cparasitic c=5.41f
+XCS sense vss cparasitic c=8.84f
 * the VOUT strap and the sense line, all put on the sense side
 
 * coupling from VIN
 XKG vin gate_pass cparasitic c=1.15f
 XKW vin well_pass cparasitic c=0.11f
 XKEA vin ib_ea cparasitic c=0.15f
-XKBUF vin ib_buf cparasitic c=0.41f
+XKBUF vin ib_buf cparasitic c=0.09f
 XKMLG vin ib_mlg cparasitic c=1.40f
 XKREF vin vref cparasitic c=0.83f
-XKS vin sense cparasitic c=2.64f
+XKS vin sense cparasitic c=2.54f
 
 * n-wells to substrate, which the extraction leaves out
 XCWC well_core vss cparasitic c=30f

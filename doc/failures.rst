@@ -239,3 +239,6 @@ The netlists held no resistance between the macro's pins and MP (cells/ldo.spice
 
 The macro's LEF listed every shape of a pin's net as the pin, down to GatPoly (5,602 rectangles), with no use on VIN and VOUT and no direction (signoff lef check, by reading).
    The pins are now drawn as pin shapes on the metal's pin datatype round their labels, and Magic writes them alone with ``lef write -hide``. Magic's obstruction types are locked in the kit's technology and need ``tech unlock`` before they can be painted, and ``-hide`` does not cut a pin out of a painted obstruction, so ``layout/lef.tcl`` paints them over the whole macro and clears each pin's own layer round it by that layer's spacing. TopMetal1 over the channel and all of TopMetal2 are now obstructed.
+
+The load quad, mirror_n, the tail mirror and the floor were called common-centroid but were not (layout/ldo_core.py group print).
+   XM3 sat at 16.53 um against XM4 at 19.005 um, 3.9 fingers apart, and mirror_n's two devices 1.17 fingers apart; mirror_p was 0.29 fingers off. With drain pairs sharing diffusion, no order of 3 and 4 fingers or of 2 and 5 puts two devices on one centroid, so the small groups are now searched over finger order and orientation and take one diffusion break each, and the larger ones over pair orders with a rail dummy between pairs where parity needs one (two in mirror_p). Every group now holds its centroids within a tenth of a finger, which the layout test checks from the script's group print. The core grew from 93.5 x 207.1 um to 97.2 x 207.9 um, and the macro to 52,511 um2.

@@ -1,5 +1,8 @@
 """Drawing helpers shared by the layout scripts: fingers, contacts, ties, rhigh and cmim."""
 
+import itertools
+import random
+
 import gdstk
 
 LAYER = {
@@ -152,6 +155,104 @@ def centroid(side_a, side_b, rail):
     return fingers, DEV[half_a[0]]["d"] if half_a else rail
 
 
+def common_centroid(names, rail, seed=1, steps=40000):
+    """Fingers of a matched group with one centroid, as islands of (fingers, first diffusion).
+
+    Small groups are searched whole, finger order and orientation, for the
+    narrowest group, end dummies included, that holds every centroid within a
+    tenth of a finger. Larger groups stay in one
+    diffusion of drain pairs with a single finger at each end whose drain net has
+    an odd count, and the pairs are ordered by a seeded search.
+    """
+    fingers = [name for name in names for _ in range(DEV[name]["fingers"])]
+    if len(fingers) <= 8:
+        return small_centroid(fingers, rail)
+    return paired_centroid(names, fingers, rail, random.Random(seed), steps)
+
+
+def spread(positions):
+    centres = {}
+    for name, x in positions:
+        centres.setdefault(name, []).append(x)
+    means = [sum(xs) / len(xs) for xs in centres.values()]
+    return max(means) - min(means)
+
+
+def small_centroid(fingers, rail):
+    length = DEV[fingers[0]]["l"]
+    pitch = length + INNER_DIFF
+    best = None
+    for order in sorted(set(itertools.permutations(fingers))):
+        for turn in itertools.product((False, True), repeat=len(order)):
+            sides = [(rail, DEV[name]["d"]) if flip else (DEV[name]["d"], rail) for name, flip in zip(order, turn)]
+            islands = [([order[0]], sides[0][0])]
+            for k in range(1, len(order)):
+                if sides[k - 1][1] == sides[k][0]:
+                    islands[-1][0].append(order[k])
+                else:
+                    islands.append(([order[k]], sides[k][0]))
+            # end dummies join an end on the rail, else stand alone
+            counts = [len(names) for names, _ in islands]
+            counts[0] += sides[0][0] == rail
+            counts[-1] += sides[-1][1] == rail
+            counts += [1] * ((sides[0][0] != rail) + (sides[-1][1] != rail))
+            width = sum(2 * END_DIFF + n * length + (n - 1) * INNER_DIFF for n in counts)
+            width += (len(counts) - 1) * ISLAND_GAP
+            x, positions = 0.0, []
+            for names, _ in islands:
+                for name in names:
+                    positions.append((name, x))
+                    x += pitch
+                x += 2 * END_DIFF + ISLAND_GAP - INNER_DIFF
+            off = spread(positions) / pitch
+            key = (off > 0.1, round(width, 6), round(off, 6))
+            if best is None or key < best[0]:
+                best = (key, islands)
+    return best[1]
+
+
+def paired_centroid(names, fingers, rail, rng, steps):
+    drains = sorted({DEV[name]["d"] for name in names})
+    odd = [net for net in drains if sum(DEV[f]["d"] == net for f in fingers) % 2]
+    assert len(odd) <= 2, "more odd drain nets than ends"
+    pools = {net: [f for f in fingers if DEV[f]["d"] == net] for net in drains}
+    ends = []
+    for net in odd:
+        ends.append(pools[net].pop())
+    pairs = [pool[k:k + 2] for pool in pools.values() for k in range(0, len(pool), 2)]
+
+    # a rail dummy between two pairs, where the pairs alone cannot share a centroid
+    inner = f"DUMMY_{names[0]}_inner"
+    DEV[inner] = dict(DEV[names[0]], d=rail, g=rail, s=rail, fingers=1)
+
+    def layout(units):
+        order = ends[:1] + [name for unit in units for name in unit] + ends[1:]
+        placed = [(name, k) for k, name in enumerate(order) if name != inner]
+        return order, spread(placed)
+
+    for dummies in range(3):
+        units = [list(pair) for pair in pairs] + [[inner]] * dummies
+        rng.shuffle(units)
+        order, cost = layout(units)
+        for _ in range(steps):
+            trial = [list(unit) for unit in units]
+            i, j = rng.randrange(len(trial)), rng.randrange(len(trial))
+            if rng.random() < 0.5 or inner in trial[i] + trial[j]:
+                trial[i], trial[j] = trial[j], trial[i]
+            elif DEV[trial[i][0]]["d"] == DEV[trial[j][0]]["d"]:
+                a, b = rng.randrange(2), rng.randrange(2)
+                trial[i][a], trial[j][b] = trial[j][b], trial[i][a]
+            else:
+                trial[i].reverse()
+            trial_order, trial_cost = layout(trial)
+            if trial_cost <= cost and trial_order[0] != inner and trial_order[-1] != inner:
+                units, order, cost = trial, trial_order, trial_cost
+        if cost <= 0.1:
+            break
+    start = DEV[ends[0]]["d"] if ends else rail
+    return [(order, start)]
+
+
 def single(name):
     dev = DEV[name]
     return Island([name] * dev["fingers"], dev["d"])
@@ -173,10 +274,10 @@ def turn_units(fingers, start):
 class Island:
     """One diffusion with its gates: fingers left to right, diffusion nets in between."""
 
-    def __init__(self, fingers, start, dummies=None, shared=False, group=None):
+    def __init__(self, fingers, start, dummies=None, shared=False, group=None, ends=(True, True)):
         self.fingers = list(fingers)
         self.nets = chain(self.fingers, start)
-        self.shared, self.group = shared, group
+        self.shared, self.group, self.ends = shared, group, ends
         first = DEV[self.fingers[0]]
         self.kind, self.w, self.l, self.bulk = first["kind"], first["w"], first["l"], first["b"]
         self.rail = dummies
@@ -258,16 +359,17 @@ class Row:
                 continue
             dummy = "DUMMY_" + island.fingers[0]
             DEV[dummy] = dict(DEV[island.fingers[0]], d=rail, g=rail, s=rail, fingers=1)
-            left_shared = island.nets[0] == rail
-            right_shared = island.nets[-1] == rail
-            if not left_shared:
-                placed.append((Island([dummy], rail), (0,)))
+            left, right = island.ends
+            left_shared = left and island.nets[0] == rail
+            right_shared = right and island.nets[-1] == rail
+            if left and not left_shared:
+                placed.append((Island([dummy], rail, group=island.group), (0,)))
             core = ([dummy] if left_shared else []) + fingers + ([dummy] if right_shared else [])
-            new = Island(core, rail if left_shared else island.nets[0])
+            new = Island(core, rail if left_shared else island.nets[0], group=island.group)
             dummies = ((0,) if left_shared else ()) + ((len(core) - 1,) if right_shared else ())
             placed.append((new, dummies))
-            if not right_shared:
-                placed.append((Island([dummy], rail), (0,)))
+            if right and not right_shared:
+                placed.append((Island([dummy], rail, group=island.group), (0,)))
         return placed
 
 

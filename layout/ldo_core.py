@@ -5,8 +5,9 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (CONT, DEV, Drawing, Island, Row, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA,
-                  GATE_CONT_LIFT, ISLAND_GAP, centroid, cmim, device_table, rhigh, single, stack_down, stubs, tap)
+from draw import (CONT, DEV, Drawing, INNER_DIFF, Island, Row, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA,
+                  GATE_CONT_LIFT, ISLAND_GAP, centroid, cmim, common_centroid, device_table, rhigh, single,
+                  stack_down, stubs, tap)
 
 # devices: type, drain gate source bulk, fingers, finger width and length (um)
 # Every gate runs vertically, the orientation planned for MP's fingers.
@@ -58,8 +59,16 @@ CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "
 PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell".split()
 PIN_ABOVE = 2.0
 PROBED = "vea na nrep da db tail dn itail itail_f d29 nl nc pl".split()
+COMMON_CENTROID = ["pair", "load quad", "mirror_p", "mirror_n", "follower", "tail mirror", "floor"]
 
 device_table(DEVICES)
+
+
+def matched(names, rail, group, shared=False):
+    """A common-centroid group as islands, end dummies only at its outer ends."""
+    parts = common_centroid(names, rail)
+    return [Island(fingers, start, dummies=rail, shared=shared, group=group, ends=(k == 0, k == len(parts) - 1))
+            for k, (fingers, start) in enumerate(parts)]
 
 
 def build(path):
@@ -69,12 +78,12 @@ def build(path):
 
     # matched groups in common centroid, interdigitated mirrors
     pair = centroid(["XM1"], ["XM2"], "tail")
-    quad = centroid(["XM3", "XM3X"], ["XM4", "XM4X"], "vin")
-    mirror_p = centroid(["XM5"], ["XM6"], "vin")
-    mirror_n = centroid(["XM8"], ["XM7"], "vss")
+    quad = matched(["XM3", "XM3X", "XM4", "XM4X"], "vin", "load quad", shared=True)
+    mirror_p = matched(["XM5", "XM6"], "vin", "mirror_p")
+    mirror_n = matched(["XM8", "XM7"], "vss", "mirror_n")
     follower = centroid(["XM15"], ["XM16"], "vwell")
-    tail_mirror = centroid(["XMR"], ["XMT"], "vss")
-    floor = centroid(["XM18"], ["XM19"], "vss")
+    tail_mirror = matched(["XMR", "XMT"], "vss", "tail mirror")
+    floor = matched(["XM18", "XM19"], "vss", "floor")
     line = centroid(["XM36"], ["XM37"], "vin")
 
     shaper_line = centroid(["XM34"], ["XM35"], "vss")
@@ -96,14 +105,13 @@ def build(path):
         Row("line", [Island(*line, dummies="vin"), single("XM33"), single("XMR2"),
                      single("XMR3")], "ntap_vin"),
         Row("shaper", [Island(*shaper_line, dummies="vss"), single("XM32")], "ptap"),
-        Row("tail", [single("XMR4"), Island(*tail_mirror, dummies="vss")], "ptap"),
+        Row("tail", [single("XMR4"), *tail_mirror], "ptap"),
         Row("reference", [single("XMREF")], "ptap"),
         Row("pair", [Island(*pair, dummies="vss", shared=True, group="pair"), single("XMR1")], "ptap"),
-        Row("loads", [Island(*quad, dummies="vin", shared=True, group="load quad")], "ntap_vin"),
-        Row("mirrors", [Island(*mirror_p, dummies="vin"), single("XM17"), single("XM38")], "ntap_vin"),
-        Row("replicas", [replicas, Island(*follower, dummies="vwell")], "ntap_vwell"),
-        Row("sinks", [Island(*mirror_n, dummies="vss"), sink_mirror, buffer_diode,
-                      Island(*floor, dummies="vss")], "ptap"),
+        Row("loads", quad, "ntap_vin"),
+        Row("mirrors", [*mirror_p, single("XM17"), single("XM38")], "ntap_vin"),
+        Row("replicas", [replicas, Island(*follower, dummies="vwell", group="follower")], "ntap_vwell"),
+        Row("sinks", [*mirror_n, sink_mirror, buffer_diode, *floor], "ptap"),
     ]
 
     # every finger of the table placed once
@@ -120,7 +128,7 @@ def build(path):
 
     # place rows bottom up: tap, diffusion tracks, devices, gate tracks
     tracks = {}
-    groups = []
+    groups = {}
     y = 0.0
     wells = []
     row_boxes = []
@@ -145,7 +153,7 @@ def build(path):
         for island, dummies in placed:
             island.draw(draw, x, top, pins, dummies)
             if island.group:
-                groups.append(island)
+                groups.setdefault(island.group, []).append(island)
             x += island.width() + ISLAND_GAP
         width = x - ISLAND_GAP
         gate_y0 = top + GATE_CONT_LIFT + CONT + 1.0
@@ -240,7 +248,7 @@ def build(path):
     pin_y = row_boxes[-1][4] + PIN_ABOVE
     columns = {}
     trunk_x = {}
-    keep_clear = [island.box for island in groups if island.group in ("pair", "load quad")]
+    keep_clear = [island.box for name in ("pair", "load quad") for island in groups[name]]
     for net in sorted(tracks, key=lambda n: (n not in ("vea", "na"), n)):
         ys = [t[0] for t in tracks[net]] + [p[1][1] for p in remote if p[0] == net]
         if len(ys) < 2 and net not in PORTS:
@@ -299,23 +307,30 @@ def build(path):
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(path)
-    for island in groups:
-        print(finger_map(island, crossings))
+    for name, islands in groups.items():
+        print(finger_map(name, islands, crossings))
     return cell.bounding_box(), pins
 
 
-def finger_map(island, crossings):
-    """One matched group: its fingers left to right (D a dummy), each device's centroid, and what crosses it."""
-    labels = ["D" if name.startswith("DUMMY_") else name.removeprefix("XM") for name in island.fingers]
-    centres = {}
-    for name, x in zip(island.fingers, island.gate_x):
-        if not name.startswith("DUMMY_"):
-            centres.setdefault(name, []).append(x)
-    x0, y0, x1, y1 = island.box
+def finger_map(name, islands, crossings):
+    """One matched group: its fingers left to right (D a dummy, | a diffusion break), the finger pitch, each
+    device's centroid, and what crosses it."""
+    labels, centres = [], {}
+    for island in islands:
+        labels += (["|"] if labels else []) + ["D" if finger.startswith("DUMMY_") else finger.removeprefix("XM")
+                                               for finger in island.fingers]
+        for finger, x in zip(island.fingers, island.gate_x):
+            if not finger.startswith("DUMMY_"):
+                centres.setdefault(finger, []).append(x)
+    x0 = min(island.box[0] for island in islands)
+    x1 = max(island.box[2] for island in islands)
+    y0 = min(island.box[1] for island in islands)
+    y1 = max(island.box[3] for island in islands)
     over = sorted({net for net, a, b, c, d in crossings if a < x1 and c > x0 and b < y1 and d > y0})
-    where = " ".join(f"{name}={sum(xs) / len(xs) - x0:.3f}" for name, xs in centres.items())
-    return f"group {island.group}: {' '.join(labels)} | centroid {where} | crossed by {' '.join(over) or 'none'}"
-
+    pitch = islands[0].l + INNER_DIFF
+    where = " ".join(f"{finger}={sum(xs) / len(xs) - x0:.3f}" for finger, xs in centres.items())
+    return (f"group {name}: {' '.join(labels)} | pitch {pitch:.3f} | centroid {where} | "
+            f"crossed by {' '.join(over) or 'none'}")
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ldo_core.gds"
