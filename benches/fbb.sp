@@ -16,18 +16,12 @@ VSHORT ctl 0 dc 0 pwl(0 0 270u 0 270.1u 1)
 SSHORT vout 0 ctl 0 short_switch
 .model short_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1g
 
-* copy of the pass device, off, with its source at VIN, its drain at 0.8 V and
-* its well swept below VIN: the static source-to-well diode curve
-VPS ps 0 {vdd}
-VPD pd 0 0.8
-VSB ps pb_src 0
-VPB pb_src pb 0
-XPROBE pd ps ps pb sg13_lv_pmos w=300u l=0.13u ng=60
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* current out of the pass device's well into its line
+save all @r.xldo.xbody.xrw.r1[i]
 alter RL r = 1e12
 foreach il 0 1u 10u 100u 1m 5m
   alter IL dc = $il
@@ -37,7 +31,8 @@ foreach il 0 1u 10u 100u 1m 5m
   let vbias = v(vin) - v(xldo.xbody.xbias.rs)
   wrdata op_$il vout vref vea vin vbias
   let vsb = v(vin) - v(xldo.xbody.well_pass)
-  wrdata fbb_$il vsb
+  let well = -@r.xldo.xbody.xrw.r1[i]
+  wrdata fbb_$il vsb well
 end
 
 * start-up into 100 uA, a step to 5 mA at 250 us and a short at 270 us
@@ -45,12 +40,7 @@ alter IL dc = 0
 alter RL r = 8k
 tran 50n 300u 0 50n
 let vsb = v(vin) - v(xldo.xbody.well_pass)
-wrdata fbb_tran vsb
-
-* forward current out of the well, against V_SB
-dc VSB 0 0.8 0.01
-let vsb = v(ps) - v(pb)
-let diode = -i(VPB)
-wrdata fbb_diode vsb diode
+let well = -@r.xldo.xbody.xrw.r1[i]
+wrdata fbb_tran vsb well
 .endc
 .end

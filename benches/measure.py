@@ -18,6 +18,10 @@ BIAS_DESIGN = 50e-9
 # current limit onset
 ONSET_DROP = 0.020
 
+# forward bias: the short's settled window and how still V_SB must be in it
+SHORT_SETTLED = 20e-6
+SETTLED_VSB = 1e-3
+
 # ripple and start-up
 RIPPLE_HZ = 50e3
 SETTLE_BAND = 0.01
@@ -530,32 +534,46 @@ def ripple_figures(folder):
             "psr_tran_db": worst(rejections, "min")}
 
 
-def diode_at(curve_vsb, curve_current, vsb):
-    """Static diode current at a forward bias, from a swept curve."""
-    order = np.argsort(curve_vsb)
-    curve_vsb, curve_current = curve_vsb[order], curve_current[order]
-    if vsb < curve_vsb[0] or vsb > curve_vsb[-1]:
-        raise MeasureError(f"V_SB {vsb:.3f} V is outside the diode curve")
-    return float(np.interp(vsb, curve_vsb, curve_current))
+def settled_average(time, vsb, current, start, stop, drift=SETTLED_VSB):
+    """Average well current over a window in which V_SB holds still.
+
+    The well's charging current averages to C_well times the change of V_SB
+    over the window, under 0.1 nA for 1 mV over 10 us, so what is left is the
+    junctions' current.
+    """
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than 2 points from {start:g} to {stop:g} s")
+    moved = float(np.ptp(vsb[keep]))
+    if moved > drift:
+        raise MeasureError(f"V_SB moves {moved * 1e3:.1f} mV from {start:g} to {stop:g} s, not settled")
+    return window_average(time, current, start, stop)
 
 
-def fbb_figures(folder, short_at=270e-6):
+def fbb_figures(folder, short_at=270e-6, settled_from=SHORT_SETTLED):
     points = checked_points(folder, LOADS)
-    steady = [scalar(read_table(os.path.join(folder, f"fbb_{load}"), ["vsb"]), "vsb") for load in LOADS]
-    swing = read_table(os.path.join(folder, "fbb_tran"), ["time", "vsb"])
-    curve = read_table(os.path.join(folder, "fbb_diode"), ["vsb", "diode"])
-    # the diode current is taken from the static curve, so the well's
-    # charging current in the transients is not counted as diode current
-    shorted = swing["time"] >= short_at
+    steady = {load: read_table(os.path.join(folder, f"fbb_{load}"), ["vsb", "well"]) for load in LOADS}
+    vsb_steady = [scalar(steady[load], "vsb") for load in LOADS]
+    well_steady = [scalar(steady[load], "well") for load in LOADS]
+    swing = read_table(os.path.join(folder, "fbb_tran"), ["time", "vsb", "well"])
+    time = swing["time"]
+    shorted = time >= short_at
     if not shorted.any() or shorted.all():
         raise MeasureError("the transient does not reach the short, or starts in it")
+    if time[-1] < short_at + settled_from:
+        raise MeasureError(f"the short lasts {(time[-1] - short_at) * 1e6:.1f} us, "
+                           f"under the {settled_from * 1e6:.0f} us it takes to settle")
+    # the well's line current at the short's end, once V_SB has settled
+    well_short = settled_average(time, swing["vsb"], swing["well"], short_at + settled_from, time[-1])
     vsb_short = float(np.max(swing["vsb"][shorted]))
-    vsb = worst(steady + [float(np.max(swing["vsb"][~shorted])), vsb_short], "max")
+    vsb = worst(vsb_steady + [float(np.max(swing["vsb"][~shorted])), vsb_short], "max")
     return {"ibias_na": least_bias_na(points),
-            "vsb_5ma_mv": steady[LOADS.index("5m")] * 1e3,
+            "vsb_5ma_mv": vsb_steady[LOADS.index("5m")] * 1e3,
             "vsb_short_mv": vsb_short * 1e3,
             "vsb_mv": vsb * 1e3,
-            "diode_na": diode_at(curve["vsb"], curve["diode"], max(vsb, 0.0)) * 1e9}
+            "diode_5ma_na": well_steady[LOADS.index("5m")] * 1e9,
+            "diode_short_na": well_short * 1e9,
+            "diode_na": worst(well_steady + [well_short], "max") * 1e9}
 
 
 def inner_figures(folder):

@@ -226,3 +226,19 @@ A far pole at the end of a chain blew up the model's .ac (model deck, 1 uA).
 
 The model's loop gain at 10 uA rose to 218 dB above 10 kHz with all loads in one deck (model deck, tt).
    With the eight operating points as eight copies of the model in one matrix, ngspice's .ac lost the light loads' response, while the same copy alone matched the fitted equations. Each operating point now has a deck of its own.
+
+
+Inner loop, forward bias and planted faults
+-------------------------------------------
+
+The inner-loop bench held vea with an ideal source (inner bench, every corner).
+   A behavioural servo stood in for the amplifier, so inner_pm was measured with vea at zero impedance and its wiring and the amplifier's output resistance shorted. The bench now runs the whole regulator with the amplifier and shaper from their schematics on the bias and the 100 kOhm reference, closes the main loop at DC through 1 GH and opens only the inner loop at the feedback device's gate. inner_pm moved from 81.9 to 79.9 degrees at tt and from 71.8 to 70.5 at slow_cold.
+
+A 1 F hold on the amplifier's input left the inner loop's AC solution as noise (inner bench, slow_hot, 1 and 10 uA).
+   The loop gain jumped between exactly -1 and values of 30 dB from one frequency point to the next, and inner_pm read -720 degrees. Without the hold the input sits on its own capacitance above a few tens of Hz, and the curves are smooth at every corner.
+
+The forward-bias diode current came from a probe device with the kit's default junction areas (fbb bench, fast_hot).
+   The probe's static curve was read at the largest V_SB of the run, which is a spike of a few hundred ns as the short begins, and gave 32 uA. The bench now reads the current in the line to the pass device's well and averages it over the last 10 us of the short, where V_SB has settled. The drawn array then carries 9.5 nA at fast_hot and 21 nA at slow_hot.
+
+The planted fault vea_long_way is lost rather than missed (loop bench, slow_cold).
+   At 1.32 V the faulted regulator's zero-load operating point is reached only by ngspice's transient fallback, and at 1.0 V it has no loop gain, so both runs give no figure. The DC netlists of the faulted and clean core are the same, so this is the solver's path. The loads that do converge miss ea_pole (2.88 at 5 mA and 1.32 V, against 4.20 clean). The fault stays a listed miss.

@@ -298,15 +298,6 @@ def test_overshoot_of_a_still_node_is_zero():
     assert measure.overshoot_pct(time, np.full(1001, 1.2) + 1e-5 * (time > 5e-4), 1e-4) == 0.0
 
 
-def test_diode_current_from_its_curve():
-    vsb = np.linspace(0, 0.8, 81)
-    current = 1e-15 * np.exp(vsb / 0.03)
-    assert measure.diode_at(vsb, current, 0.5) == pytest.approx(1e-15 * math.exp(0.5 / 0.03), rel=0.05)
-    assert measure.diode_at(vsb[::-1], current[::-1], 0.5) == pytest.approx(measure.diode_at(vsb, current, 0.5))
-    with pytest.raises(MeasureError):
-        measure.diode_at(vsb, current, 0.9)
-
-
 # open reference
 
 def write_open_case(folder, outputs, drop=12e-6, vbias=0.075):
@@ -657,27 +648,79 @@ def test_run_deck_needs_the_regulator(tmp_path):
 
 # fbb bench
 
-def write_fbb_case(folder, swing, short_at=270e-6):
+def well_swing(time, short_at=270e-6, diode=2e-6, vsb=0.55):
+    """V_SB and the well line's current through a short: a charging spike that dies in 1 us, then the diode."""
+    after = np.clip(time - short_at, 0, None) / 1e-6
+    shorted = time >= short_at
+    swing_vsb = np.where(shorted, vsb - 0.3 * np.exp(-after), 0.25)
+    swing_well = np.where(shorted, diode + 1e-3 * np.exp(-after), 1e-9)
+    return swing_vsb, swing_well
+
+
+def write_fbb_case(folder, swing=well_swing, short_at=270e-6, end=300e-6, well_5ma=1e-9, steady=True):
     for load in measure.LOADS:
         write_point(folder, load, GOOD)
-        write_table(folder / f"fbb_{load}", {"vin": [1.2], "vsb": [0.3 if load == "5m" else 0.05]})
-    time = np.linspace(0, 300e-6, 301)
-    write_table(folder / "fbb_tran", {"time": time, "vsb": swing(time)})
-    write_table(folder / "fbb_diode", {"vsb": np.linspace(0, 0.8, 81), "diode": np.linspace(0, 8e-6, 81)})
+        if steady:
+            write_table(folder / f"fbb_{load}", {"vsb": [0.3 if load == "5m" else 0.05],
+                                                 "well": [well_5ma if load == "5m" else 1e-12]})
+    time = np.linspace(0, end, int(round(end / 50e-9)) + 1)
+    vsb, well = swing(time)
+    write_table(folder / "fbb_tran", {"time": time, "vsb": vsb, "well": well})
     return measure.fbb_figures(str(folder), short_at=short_at)
+
+
+def test_fbb_diode_current_is_the_settled_well_current(tmp_path):
+    figures = write_fbb_case(tmp_path)
+    assert figures["diode_short_na"] == pytest.approx(2000, rel=0.01)
+    assert figures["diode_na"] == pytest.approx(2000, rel=0.01)
+    assert figures["vsb_short_mv"] == pytest.approx(550, rel=1e-3)
+    assert figures["vsb_mv"] == pytest.approx(550, rel=1e-3)
+
+
+@pytest.mark.parametrize("well_5ma, short, largest", [(3e-6, 2e-6, 3e-6), (2e-6, 3e-6, 3e-6)])
+def test_fbb_diode_current_is_the_largest_of_steady_and_short(tmp_path, well_5ma, short, largest):
+    figures = write_fbb_case(tmp_path, lambda t: well_swing(t, diode=short), well_5ma=well_5ma)
+    assert figures["diode_5ma_na"] == pytest.approx(well_5ma * 1e9)
+    assert figures["diode_na"] == pytest.approx(largest * 1e9, rel=0.01)
 
 
 @pytest.mark.parametrize("before, during", [(0.40, 0.55), (0.55, 0.40)])
 def test_fbb_short_entry_is_reported_apart(tmp_path, before, during):
-    figures = write_fbb_case(tmp_path, lambda t: np.where(t >= 270e-6, during, before))
+    def swing(time):
+        return np.where(time >= 270e-6, during, before), np.full(len(time), 1e-9)
+    figures = write_fbb_case(tmp_path, swing)
     assert figures["vsb_short_mv"] == pytest.approx(during * 1e3)
     assert figures["vsb_mv"] == pytest.approx(max(before, during) * 1e3)
-    assert figures["diode_na"] == pytest.approx(max(before, during) * 1e4)
+
+
+def test_fbb_well_still_moving_fails(tmp_path):
+    def swing(time):
+        vsb, well = well_swing(time)
+        return vsb + 500 * np.clip(time - 270e-6, 0, None), well
+    with pytest.raises(MeasureError, match="not settled"):
+        write_fbb_case(tmp_path, swing)
+
+
+def test_fbb_short_too_brief_fails(tmp_path):
+    with pytest.raises(MeasureError, match="settle"):
+        write_fbb_case(tmp_path, end=280e-6)
 
 
 def test_fbb_without_the_short_fails(tmp_path):
     with pytest.raises(MeasureError, match="short"):
-        write_fbb_case(tmp_path, lambda t: 0.3 + 0 * t, short_at=400e-6)
+        write_fbb_case(tmp_path, short_at=400e-6)
+
+
+def test_fbb_missing_steady_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        write_fbb_case(tmp_path, steady=False)
+
+
+def test_fbb_table_without_the_well_current_fails(tmp_path):
+    write_fbb_case(tmp_path)
+    write_table(tmp_path / "fbb_tran", {"time": np.linspace(0, 300e-6, 11), "vsb": np.zeros(11)})
+    with pytest.raises(MeasureError, match="well"):
+        measure.fbb_figures(str(tmp_path))
 
 
 # restart bench
