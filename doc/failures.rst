@@ -238,7 +238,7 @@ A 1 F hold on the amplifier's input left the inner loop's AC solution as noise (
    The loop gain jumped between exactly -1 and values of 30 dB from one frequency point to the next, and inner_pm read -720 degrees. Without the hold the input sits on its own capacitance above a few tens of Hz, and the curves are smooth at every corner.
 
 The forward-bias diode current came from a probe device with the kit's default junction areas (fbb bench, fast_hot).
-   The probe's static curve was read at the largest V_SB of the run, which is a spike of a few hundred ns as the short begins, and gave 32 uA. The bench now reads the current in the line to the pass device's well and averages it over the last 10 us of the short, where V_SB has settled. The drawn array then carries 9.5 nA at fast_hot and 21 nA at slow_hot.
+   The probe's static curve was read at the largest V_SB of the run, which is a spike of about 6 ns as the short begins, and gave 32 uA. The bench now reads the current in the line to the pass device's well and averages it over the last 10 us of the short, where V_SB has settled. The drawn array then carries 9.5 nA at fast_hot and 21 nA at slow_hot.
 
 The planted fault vea_long_way is lost rather than missed (loop bench, slow_cold).
    At 1.32 V the faulted regulator's zero-load operating point is reached only by ngspice's transient fallback, and at 1.0 V it has no loop gain, so both runs give no figure. The DC netlists of the faulted and clean core are the same, so this is the solver's path. The loads that do converge miss ea_pole (2.88 at 5 mA and 1.32 V, against 4.20 clean). The fault stays a listed miss.
