@@ -226,3 +226,11 @@ A far pole at the end of a chain blew up the model's .ac (model deck, 1 uA).
 
 The model's loop gain at 10 uA rose to 218 dB above 10 kHz with all loads in one deck (model deck, tt).
    With the eight operating points as eight copies of the model in one matrix, ngspice's .ac lost the light loads' response, while the same copy alone matched the fitted equations. Each operating point now has a deck of its own.
+
+
+Zero-load state at the cold corners
+-----------------------------------
+
+A transient from the zero-load operating point ran off it at slow_cold and at tt, -20 C (quiescent bench, extracted).
+   The pass gate fell from 0.838 V to 0.767 V within 2 ms and the generator's ng from 0.892 V to 0.829 V, then the amplifier railed and VOUT climbed for seconds, while a 10 us ramp of the input reached the same node voltages and held them. Every one of these operating points came by ngspice's source stepping, and source stepping ends by setting the diagonal gmin of every node to the gmin option without setting it back, so the transient that follows runs with 1e-12 S from every node to ground, a hundred times the 1e14 Ohm shunt that the operating point was solved with. The pass gate has 306 nodes in the extraction (each finger's inner gate), so it lost 0.26 nA to ground, and the generator's ng lost 31 pA over its 35 nodes. At the cold corners the buffer holds the gate at zero load with less than that. A three-resistor deck shows the same thing: a 1e11 Ohm divider reads 0.4998 V at the operating point and 0.4760 V in the transient after source stepping.
+   The regulator's configuration now sets gmin to 0. What source stepping leaves on the diagonal is then at most the shunt itself (true gmin stepping, which runs first, sets it to 1e-14 S). The same 2 ms transient holds the gate within 11 uV, and the quiescent bench settles at slow_cold (0.275 uA) and at tt, -20 C (0.394 uA).
