@@ -111,17 +111,36 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)|aborted|no convergence|iteration 
                            r"could not find|cannot open|unknown (subckt|model|parameter)", re.I | re.M)
 
 
+# When source stepping fails, ngspice runs a transient in place of the operating
+# point and says only this. Such a point can be far from any DC solution (VOUT at
+# 41 mV at slow_cold), so no figure may rest on it.
+FALLBACK = "Transient op finished"
+
+
 class RunError(MeasureError):
     """Raised when a simulator or compiler run fails, as against a figure that cannot be had."""
 
 
+def check_log(path):
+    """An ngspice log that exists and has no operating point from the transient fallback."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, errors="replace") as handle:
+        if any(FALLBACK in line for line in handle):
+            raise MeasureError(f"{os.path.basename(path)}: an operating point came from ngspice's transient fallback")
+
+
 def run_logged(command, folder, log):
-    """A tool run in folder with its output in log; an exit status or an error line fails it."""
+    """A tool run in folder with its output in log; an exit status, an error line or the op fallback fails it."""
     log = Path(folder, log)
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0 or NGSPICE_ERROR.search(log.read_text(errors="replace")):
         raise RunError(f"{' '.join(command)} failed, see {log.name}")
+    try:
+        check_log(log)
+    except MeasureError as error:
+        raise RunError(str(error)) from None
 
 
 def run_deck(deck_text, folder, name, header, netlist):
@@ -705,6 +724,7 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        check_log(os.path.join(folder, "run.log"))
         figures = BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"guard: {error}", file=sys.stderr)

@@ -84,6 +84,7 @@ def test_table_without_an_output_fails():
 
 def test_main_prints_the_figure_and_fails_on_a_dead_bias(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
     live = rising(48e-9, 10e-6, 4e-6)
     write_outputs(tmp_path, live, live, live)
     assert measure.main(["measure.py", "bias"]) == 0

@@ -730,3 +730,59 @@ def test_restart_without_its_table_fails(tmp_path):
     write_point(tmp_path, "full", GOOD)
     with pytest.raises(MeasureError, match="missing"):
         measure.restart_figures(str(tmp_path))
+
+
+# transient fallback of the operating point
+
+LOGS = os.path.join(CASES, "logs")
+
+
+def test_log_with_the_fallback_fails():
+    with pytest.raises(MeasureError, match="transient fallback"):
+        measure.check_log(os.path.join(LOGS, "fallback.log"))
+
+
+def test_log_without_the_fallback_passes():
+    measure.check_log(os.path.join(LOGS, "clean.log"))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.check_log(str(tmp_path / "run.log"))
+
+
+def quiescent_run(folder, log):
+    write_point(folder, "0", GOOD)
+    time = np.linspace(0, 2e-3, 201)
+    write_table(folder / "quiescent", {"time": time, "i_in": np.full(201, -0.5e-6), "vout": np.full(201, 0.8)})
+    if log:
+        (folder / "run.log").write_text(open(os.path.join(LOGS, log)).read())
+
+
+def test_bench_prints_its_figures_after_a_clean_run(tmp_path, capsys, monkeypatch):
+    quiescent_run(tmp_path, "clean.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "quiescent"]) == 0
+    assert "iq_ua = 0.5\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log, reason", [("fallback.log", "transient fallback"), (None, "missing")])
+def test_bench_on_a_fallback_or_without_its_log_prints_nothing(tmp_path, capsys, monkeypatch, log, reason):
+    quiescent_run(tmp_path, log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "quiescent"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert reason in output.err
+
+
+def test_command_run_on_a_fallback_fails(tmp_path):
+    script = f"print(open({os.path.join(LOGS, 'fallback.log')!r}).read())"
+    with pytest.raises(measure.RunError, match="transient fallback"):
+        measure.run_logged([sys.executable, "-c", script], str(tmp_path), "run.log")
+
+
+def test_command_run_without_the_fallback_passes(tmp_path):
+    script = f"print(open({os.path.join(LOGS, 'clean.log')!r}).read())"
+    measure.run_logged([sys.executable, "-c", script], str(tmp_path), "run.log")
+    assert "Source stepping completed" in (tmp_path / "run.log").read_text()
