@@ -18,6 +18,9 @@ BIAS_DESIGN = 50e-9
 # current limit onset
 ONSET_DROP = 0.020
 
+# zero-load hold
+HOLD_CASES = ["ramp", "release"]
+
 # ripple and start-up
 RIPPLE_HZ = 50e3
 SETTLE_BAND = 0.01
@@ -648,6 +651,29 @@ def refopen_figures(folder):
             "vout_open_v": worst(outputs, "max")}
 
 
+def hold_figures(folder, window=0.5):
+    """Output error and slope over the last window of each held run, current and ceiling ratio after the ramp."""
+    errors, slopes = [], []
+    for case in HOLD_CASES:
+        table = read_table(os.path.join(folder, f"hold_{case}"),
+                           ["time", "vout", "vref", "i_in", "i_held", "i_ceiling"])
+        time, vout = table["time"], table["vout"]
+        stop = time[-1]
+        start = stop - window
+        if start <= time[0]:
+            raise MeasureError(f"{case}: the run is shorter than {window} s")
+        last = time >= start
+        errors.append(max(vout[last] - table["vref"][last], key=abs))
+        slopes.append((np.interp(stop, time, vout) - np.interp(start, time, vout)) / window)
+        if case == "ramp":
+            supply, held, ceiling = (window_average(time, table[name], start, stop)
+                                     for name in ("i_in", "i_held", "i_ceiling"))
+    if held <= 0 or ceiling <= 0:
+        raise MeasureError(f"MP carries {held * 1e9:.3g} nA held and {ceiling * 1e9:.3g} nA at the ceiling")
+    return {"hold_err_mv": max(errors, key=abs) * 1e3, "hold_slope_mv_s": max(slopes, key=abs) * 1e3,
+            "iq_ua": supply * 1e6, "low_over_ceiling": held / ceiling}
+
+
 def noise_figures(folder):
     points = checked_points(folder, ["1m"])
     spectrum = read_table(os.path.join(folder, "noise"), ["frequency", "onoise_spectrum"])
@@ -715,7 +741,7 @@ BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
            "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures,
-           "noise": noise_figures, "bias": bias_figures, "mlg": mlg_figures}
+           "noise": noise_figures, "bias": bias_figures, "mlg": mlg_figures, "hold": hold_figures}
 
 
 def main(argv):

@@ -786,3 +786,59 @@ def test_command_run_without_the_fallback_passes(tmp_path):
     script = f"print(open({os.path.join(LOGS, 'clean.log')!r}).read())"
     measure.run_logged([sys.executable, "-c", script], str(tmp_path), "run.log")
     assert "Source stepping completed" in (tmp_path / "run.log").read_text()
+
+
+# zero-load hold
+
+def write_hold(folder, case, offset=1e-3, slope=0.2e-3, stop=2.5, i_in=0.3e-6, held=2e-9, ceiling=0.5e-9):
+    time = np.concatenate([[0, 1e-5, 1e-3], np.linspace(0.01, stop, 250)])
+    vout = 0.8 + offset + slope * (time - stop)
+    write_table(os.path.join(folder, f"hold_{case}"),
+                {"time": time, "vout": vout, "vref": np.full(len(time), 0.8), "i_in": np.full(len(time), i_in),
+                 "i_held": np.full(len(time), held), "i_ceiling": np.full(len(time), ceiling),
+                 "vgate": np.full(len(time), 0.84), "ng": np.full(len(time), 0.89)})
+
+
+def test_hold_figures_of_a_known_drift(tmp_path):
+    write_hold(tmp_path, "ramp", offset=2e-3, slope=0.3e-3)
+    write_hold(tmp_path, "release", offset=1e-3, slope=-0.1e-3, held=5e-9)
+    figures = measure.hold_figures(str(tmp_path))
+    assert figures["hold_err_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["hold_slope_mv_s"] == pytest.approx(0.3)
+    assert figures["iq_ua"] == pytest.approx(0.3)
+    assert figures["low_over_ceiling"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_hold_takes_the_worst_case_in_both_orders(tmp_path, first, second):
+    write_hold(tmp_path, "ramp", offset=first, slope=first / 10)
+    write_hold(tmp_path, "release", offset=second, slope=second / 10)
+    figures = measure.hold_figures(str(tmp_path))
+    assert figures["hold_err_mv"] == pytest.approx(-5.0, abs=1e-6)
+    assert figures["hold_slope_mv_s"] == pytest.approx(-0.5)
+
+
+def test_hold_error_is_the_worst_over_the_window(tmp_path):
+    write_hold(tmp_path, "ramp", offset=0, slope=-4e-3)
+    write_hold(tmp_path, "release", offset=0, slope=0)
+    assert measure.hold_figures(str(tmp_path))["hold_err_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_hold_shorter_than_its_window_fails(tmp_path):
+    write_hold(tmp_path, "ramp", stop=0.4)
+    write_hold(tmp_path, "release")
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.hold_figures(str(tmp_path))
+
+
+def test_hold_with_a_backward_ceiling_fails(tmp_path):
+    write_hold(tmp_path, "ramp", ceiling=-1e-10)
+    write_hold(tmp_path, "release")
+    with pytest.raises(MeasureError, match="ceiling"):
+        measure.hold_figures(str(tmp_path))
+
+
+def test_hold_without_its_release_fails(tmp_path):
+    write_hold(tmp_path, "ramp")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.hold_figures(str(tmp_path))
