@@ -641,14 +641,18 @@ def ringdown_figures(folder, kick_at=10e-6):
 def refopen_figures(folder):
     points = checked_points(folder, ["1m"])
     drop = scalar(read_table(os.path.join(folder, "pin"), ["ref_drop"]), "ref_drop")
-    outputs = []
+    return {"ibias_na": least_bias_na(points), "ref_drop_uv": drop * 1e6}
+
+
+def openref_figures(folder):
+    outputs, biases = [], []
     for load in ["0", "1m"]:
         table = read_table(os.path.join(folder, f"open_{load}"), ["vout_open", "vbias"])
-        if bias_current({"vbias": scalar(table, "vbias")}) < 0.5 * BIAS_DESIGN:
+        biases.append(bias_current({"vbias": scalar(table, "vbias")}))
+        if biases[-1] < 0.5 * BIAS_DESIGN:
             raise MeasureError(f"open reference at {load}: the bias did not start")
         outputs.append(scalar(table, "vout_open"))
-    return {"ibias_na": least_bias_na(points), "ref_drop_uv": drop * 1e6,
-            "vout_open_v": worst(outputs, "max")}
+    return {"ibias_na": worst(biases, "min") * 1e9, "vout_open_v": worst(outputs, "max")}
 
 
 def hold_figures(folder, window=0.5):
@@ -740,7 +744,7 @@ BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures,
            "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
-           "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures,
+           "fbb": fbb_figures, "refopen": refopen_figures, "openref": openref_figures, "core": core_figures,
            "noise": noise_figures, "bias": bias_figures, "mlg": mlg_figures, "hold": hold_figures}
 
 

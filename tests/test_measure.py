@@ -320,27 +320,34 @@ def write_open_case(folder, outputs, drop=12e-6, vbias=0.075):
 @pytest.mark.parametrize("outputs", [(0.9, 0.3), (0.3, 0.9)])
 def test_open_reference_takes_the_higher_output(tmp_path, outputs):
     write_open_case(tmp_path, outputs)
-    figures = measure.refopen_figures(str(tmp_path))
+    figures = measure.openref_figures(str(tmp_path))
     assert figures["vout_open_v"] == pytest.approx(0.9)
-    assert figures["ref_drop_uv"] == pytest.approx(12.0)
+    assert figures["ibias_na"] == pytest.approx(0.075 / 1.55e6 * 1e9)
 
 
-def test_open_reference_drop_keeps_its_sign(tmp_path):
+def test_reference_drop_keeps_its_sign(tmp_path):
     write_open_case(tmp_path, (0.1, 0.1), drop=-5e-6)
     assert measure.refopen_figures(str(tmp_path))["ref_drop_uv"] == pytest.approx(-5.0)
+
+
+def test_reference_drop_of_a_dead_point_fails(tmp_path):
+    write_open_case(tmp_path, (0.1, 0.1))
+    write_point(tmp_path, "1m", {**GOOD, "vout": 0.05})
+    with pytest.raises(MeasureError, match="no regulation"):
+        measure.refopen_figures(str(tmp_path))
 
 
 def test_open_reference_with_a_dead_bias_fails(tmp_path):
     write_open_case(tmp_path, (0.1, 0.1), vbias=0.0)
     with pytest.raises(MeasureError, match="bias"):
-        measure.refopen_figures(str(tmp_path))
+        measure.openref_figures(str(tmp_path))
 
 
 def test_open_reference_without_its_table_fails(tmp_path):
     write_open_case(tmp_path, (0.1, 0.1))
     os.remove(os.path.join(tmp_path, "open_1m"))
     with pytest.raises(MeasureError, match="missing"):
-        measure.refopen_figures(str(tmp_path))
+        measure.openref_figures(str(tmp_path))
 
 
 # limit onset
