@@ -22,6 +22,9 @@ ONSET_DROP = 0.020
 SHORT_SETTLED = 20e-6
 SETTLED_VSB = 1e-3
 
+# zero-load hold
+HOLD_CASES = ["ramp", "release"]
+
 # ripple and start-up
 RIPPLE_HZ = 50e3
 SETTLE_BAND = 0.01
@@ -115,17 +118,36 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)|aborted|no convergence|iteration 
                            r"could not find|cannot open|unknown (subckt|model|parameter)", re.I | re.M)
 
 
+# When source stepping fails, ngspice runs a transient in place of the operating
+# point and says only this. Such a point can be far from any DC solution (VOUT at
+# 41 mV at slow_cold), so no figure may rest on it.
+FALLBACK = "Transient op finished"
+
+
 class RunError(MeasureError):
     """Raised when a simulator or compiler run fails, as against a figure that cannot be had."""
 
 
+def check_log(path):
+    """An ngspice log that exists and has no operating point from the transient fallback."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, errors="replace") as handle:
+        if any(FALLBACK in line for line in handle):
+            raise MeasureError(f"{os.path.basename(path)}: an operating point came from ngspice's transient fallback")
+
+
 def run_logged(command, folder, log):
-    """A tool run in folder with its output in log; an exit status or an error line fails it."""
+    """A tool run in folder with its output in log; an exit status, an error line or the op fallback fails it."""
     log = Path(folder, log)
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0 or NGSPICE_ERROR.search(log.read_text(errors="replace")):
         raise RunError(f"{' '.join(command)} failed, see {log.name}")
+    try:
+        check_log(log)
+    except MeasureError as error:
+        raise RunError(str(error)) from None
 
 
 def run_deck(deck_text, folder, name, header, netlist):
@@ -637,14 +659,41 @@ def ringdown_figures(folder, kick_at=10e-6):
 def refopen_figures(folder):
     points = checked_points(folder, ["1m"])
     drop = scalar(read_table(os.path.join(folder, "pin"), ["ref_drop"]), "ref_drop")
-    outputs = []
+    return {"ibias_na": least_bias_na(points), "ref_drop_uv": drop * 1e6}
+
+
+def openref_figures(folder):
+    outputs, biases = [], []
     for load in ["0", "1m"]:
         table = read_table(os.path.join(folder, f"open_{load}"), ["vout_open", "vbias"])
-        if bias_current({"vbias": scalar(table, "vbias")}) < 0.5 * BIAS_DESIGN:
+        biases.append(bias_current({"vbias": scalar(table, "vbias")}))
+        if biases[-1] < 0.5 * BIAS_DESIGN:
             raise MeasureError(f"open reference at {load}: the bias did not start")
         outputs.append(scalar(table, "vout_open"))
-    return {"ibias_na": least_bias_na(points), "ref_drop_uv": drop * 1e6,
-            "vout_open_v": worst(outputs, "max")}
+    return {"ibias_na": worst(biases, "min") * 1e9, "vout_open_v": worst(outputs, "max")}
+
+
+def hold_figures(folder, window=0.5):
+    """Output error and slope over the last window of each held run, current and ceiling ratio after the ramp."""
+    errors, slopes = [], []
+    for case in HOLD_CASES:
+        table = read_table(os.path.join(folder, f"hold_{case}"),
+                           ["time", "vout", "vref", "i_in", "i_held", "i_ceiling"])
+        time, vout = table["time"], table["vout"]
+        stop = time[-1]
+        start = stop - window
+        if start <= time[0]:
+            raise MeasureError(f"{case}: the run is shorter than {window} s")
+        last = time >= start
+        errors.append(max(vout[last] - table["vref"][last], key=abs))
+        slopes.append((np.interp(stop, time, vout) - np.interp(start, time, vout)) / window)
+        if case == "ramp":
+            supply, held, ceiling = (window_average(time, table[name], start, stop)
+                                     for name in ("i_in", "i_held", "i_ceiling"))
+    if held <= 0 or ceiling <= 0:
+        raise MeasureError(f"MP carries {held * 1e9:.3g} nA held and {ceiling * 1e9:.3g} nA at the ceiling")
+    return {"hold_err_mv": max(errors, key=abs) * 1e3, "hold_slope_mv_s": max(slopes, key=abs) * 1e3,
+            "iq_ua": supply * 1e6, "low_over_ceiling": held / ceiling}
 
 
 def noise_figures(folder):
@@ -713,8 +762,8 @@ BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures,
            "ringdown": ringdown_figures, "psr": psr_figures, "regulation": regulation_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
-           "fbb": fbb_figures, "refopen": refopen_figures, "core": core_figures,
-           "noise": noise_figures, "bias": bias_figures, "mlg": mlg_figures}
+           "fbb": fbb_figures, "refopen": refopen_figures, "openref": openref_figures, "core": core_figures,
+           "noise": noise_figures, "bias": bias_figures, "mlg": mlg_figures, "hold": hold_figures}
 
 
 def main(argv):
@@ -723,6 +772,7 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        check_log(os.path.join(folder, "run.log"))
         figures = BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"guard: {error}", file=sys.stderr)

@@ -311,27 +311,34 @@ def write_open_case(folder, outputs, drop=12e-6, vbias=0.075):
 @pytest.mark.parametrize("outputs", [(0.9, 0.3), (0.3, 0.9)])
 def test_open_reference_takes_the_higher_output(tmp_path, outputs):
     write_open_case(tmp_path, outputs)
-    figures = measure.refopen_figures(str(tmp_path))
+    figures = measure.openref_figures(str(tmp_path))
     assert figures["vout_open_v"] == pytest.approx(0.9)
-    assert figures["ref_drop_uv"] == pytest.approx(12.0)
+    assert figures["ibias_na"] == pytest.approx(0.075 / 1.55e6 * 1e9)
 
 
-def test_open_reference_drop_keeps_its_sign(tmp_path):
+def test_reference_drop_keeps_its_sign(tmp_path):
     write_open_case(tmp_path, (0.1, 0.1), drop=-5e-6)
     assert measure.refopen_figures(str(tmp_path))["ref_drop_uv"] == pytest.approx(-5.0)
+
+
+def test_reference_drop_of_a_dead_point_fails(tmp_path):
+    write_open_case(tmp_path, (0.1, 0.1))
+    write_point(tmp_path, "1m", {**GOOD, "vout": 0.05})
+    with pytest.raises(MeasureError, match="no regulation"):
+        measure.refopen_figures(str(tmp_path))
 
 
 def test_open_reference_with_a_dead_bias_fails(tmp_path):
     write_open_case(tmp_path, (0.1, 0.1), vbias=0.0)
     with pytest.raises(MeasureError, match="bias"):
-        measure.refopen_figures(str(tmp_path))
+        measure.openref_figures(str(tmp_path))
 
 
 def test_open_reference_without_its_table_fails(tmp_path):
     write_open_case(tmp_path, (0.1, 0.1))
     os.remove(os.path.join(tmp_path, "open_1m"))
     with pytest.raises(MeasureError, match="missing"):
-        measure.refopen_figures(str(tmp_path))
+        measure.openref_figures(str(tmp_path))
 
 
 # limit onset
@@ -773,3 +780,115 @@ def test_restart_without_its_table_fails(tmp_path):
     write_point(tmp_path, "full", GOOD)
     with pytest.raises(MeasureError, match="missing"):
         measure.restart_figures(str(tmp_path))
+
+
+# transient fallback of the operating point
+
+LOGS = os.path.join(CASES, "logs")
+
+
+def test_log_with_the_fallback_fails():
+    with pytest.raises(MeasureError, match="transient fallback"):
+        measure.check_log(os.path.join(LOGS, "fallback.log"))
+
+
+def test_log_without_the_fallback_passes():
+    measure.check_log(os.path.join(LOGS, "clean.log"))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.check_log(str(tmp_path / "run.log"))
+
+
+def quiescent_run(folder, log):
+    write_point(folder, "0", GOOD)
+    time = np.linspace(0, 2e-3, 201)
+    write_table(folder / "quiescent", {"time": time, "i_in": np.full(201, -0.5e-6), "vout": np.full(201, 0.8)})
+    if log:
+        (folder / "run.log").write_text(open(os.path.join(LOGS, log)).read())
+
+
+def test_bench_prints_its_figures_after_a_clean_run(tmp_path, capsys, monkeypatch):
+    quiescent_run(tmp_path, "clean.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "quiescent"]) == 0
+    assert "iq_ua = 0.5\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log, reason", [("fallback.log", "transient fallback"), (None, "missing")])
+def test_bench_on_a_fallback_or_without_its_log_prints_nothing(tmp_path, capsys, monkeypatch, log, reason):
+    quiescent_run(tmp_path, log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "quiescent"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert reason in output.err
+
+
+def test_command_run_on_a_fallback_fails(tmp_path):
+    script = f"print(open({os.path.join(LOGS, 'fallback.log')!r}).read())"
+    with pytest.raises(measure.RunError, match="transient fallback"):
+        measure.run_logged([sys.executable, "-c", script], str(tmp_path), "run.log")
+
+
+def test_command_run_without_the_fallback_passes(tmp_path):
+    script = f"print(open({os.path.join(LOGS, 'clean.log')!r}).read())"
+    measure.run_logged([sys.executable, "-c", script], str(tmp_path), "run.log")
+    assert "Source stepping completed" in (tmp_path / "run.log").read_text()
+
+
+# zero-load hold
+
+def write_hold(folder, case, offset=1e-3, slope=0.2e-3, stop=2.5, i_in=0.3e-6, held=2e-9, ceiling=0.5e-9):
+    time = np.concatenate([[0, 1e-5, 1e-3], np.linspace(0.01, stop, 250)])
+    vout = 0.8 + offset + slope * (time - stop)
+    write_table(os.path.join(folder, f"hold_{case}"),
+                {"time": time, "vout": vout, "vref": np.full(len(time), 0.8), "i_in": np.full(len(time), i_in),
+                 "i_held": np.full(len(time), held), "i_ceiling": np.full(len(time), ceiling),
+                 "vgate": np.full(len(time), 0.84), "ng": np.full(len(time), 0.89)})
+
+
+def test_hold_figures_of_a_known_drift(tmp_path):
+    write_hold(tmp_path, "ramp", offset=2e-3, slope=0.3e-3)
+    write_hold(tmp_path, "release", offset=1e-3, slope=-0.1e-3, held=5e-9)
+    figures = measure.hold_figures(str(tmp_path))
+    assert figures["hold_err_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["hold_slope_mv_s"] == pytest.approx(0.3)
+    assert figures["iq_ua"] == pytest.approx(0.3)
+    assert figures["low_over_ceiling"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_hold_takes_the_worst_case_in_both_orders(tmp_path, first, second):
+    write_hold(tmp_path, "ramp", offset=first, slope=first / 10)
+    write_hold(tmp_path, "release", offset=second, slope=second / 10)
+    figures = measure.hold_figures(str(tmp_path))
+    assert figures["hold_err_mv"] == pytest.approx(-5.0, abs=1e-6)
+    assert figures["hold_slope_mv_s"] == pytest.approx(-0.5)
+
+
+def test_hold_error_is_the_worst_over_the_window(tmp_path):
+    write_hold(tmp_path, "ramp", offset=0, slope=-4e-3)
+    write_hold(tmp_path, "release", offset=0, slope=0)
+    assert measure.hold_figures(str(tmp_path))["hold_err_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_hold_shorter_than_its_window_fails(tmp_path):
+    write_hold(tmp_path, "ramp", stop=0.4)
+    write_hold(tmp_path, "release")
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.hold_figures(str(tmp_path))
+
+
+def test_hold_with_a_backward_ceiling_fails(tmp_path):
+    write_hold(tmp_path, "ramp", ceiling=-1e-10)
+    write_hold(tmp_path, "release")
+    with pytest.raises(MeasureError, match="ceiling"):
+        measure.hold_figures(str(tmp_path))
+
+
+def test_hold_without_its_release_fails(tmp_path):
+    write_hold(tmp_path, "ramp")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.hold_figures(str(tmp_path))
