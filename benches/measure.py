@@ -662,15 +662,23 @@ def refopen_figures(folder):
     return {"ibias_na": least_bias_na(points), "ref_drop_uv": drop * 1e6}
 
 
-def openref_figures(folder):
-    outputs, biases = [], []
-    for load in ["0", "1m"]:
-        table = read_table(os.path.join(folder, f"open_{load}"), ["vout_open", "vbias"])
-        biases.append(bias_current({"vbias": scalar(table, "vbias")}))
-        if biases[-1] < 0.5 * BIAS_DESIGN:
+def openref_figures(folder, window=0.5, settled=1e-3):
+    """Output with the pin open: at 1 mA from its operating point, at zero load where a transient has settled."""
+    point = read_table(os.path.join(folder, "open_1m"), ["vout_open", "vbias"])
+    run = read_table(os.path.join(folder, "open_0"), ["time", "vout_open", "vbias"])
+    time, vout = run["time"], run["vout_open"]
+    start = time[-1] - window
+    if start <= time[0]:
+        raise MeasureError(f"open reference at 0: the run is shorter than {window} s")
+    slope = (vout[-1] - np.interp(start, time, vout)) / window
+    if abs(slope) > settled:
+        raise MeasureError(f"open reference at 0: VOUT still moves by {slope * 1e3:.3g} mV/s")
+    biases = [bias_current({"vbias": scalar(point, "vbias")}), bias_current({"vbias": float(run["vbias"][-1])})]
+    for load, current in zip(["1m", "0"], biases):
+        if current < 0.5 * BIAS_DESIGN:
             raise MeasureError(f"open reference at {load}: the bias did not start")
-        outputs.append(scalar(table, "vout_open"))
-    return {"ibias_na": worst(biases, "min") * 1e9, "vout_open_v": worst(outputs, "max")}
+    return {"ibias_na": worst(biases, "min") * 1e9, "vout_open_slope_mv_s": slope * 1e3,
+            "vout_open_v": worst([scalar(point, "vout_open"), float(vout[-1])], "max")}
 
 
 def hold_figures(folder, window=0.5):

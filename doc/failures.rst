@@ -269,3 +269,4 @@ A transient from the zero-load operating point ran off it at slow_cold and at tt
 
 The open-reference bench gave its slow_cold figures from ngspice's transient fallback (refopen bench, extracted).
    With the reference pin open and no load, the output settles where the pass device's leakage at the gate's ceiling meets the generator's sink, and at slow_cold neither Newton nor gmin or source stepping finds that point. ngspice then ran its transient fallback (0.137 V), and the bench took it as the operating point, along with the reference pin's drop from an earlier, sound point in the same run. The benches now refuse any run whose log holds the fallback, and the open pin has a deck of its own (openref), so the drop keeps its figure. The open pin's zero-load point at slow_cold is still out of the solver's reach: a start from the end of a 0.1 s ramp (55.9 mV) and a continuation in the load both fail past 8 MOhm, and a 2.5 s ramp reaches 60.8 mV, still rising 2 mV/s.
+   The open pin's zero-load state now comes from a transient: a 10 us ramp and 3 s on 1 nF in place of 1 uF, judged where the output has stopped moving (below 1 mV/s, 1 pA into 1 nF). The state is a DC one, so the capacitor only sets how long the sub-nA currents take to reach it. At tt, slow_hot and fast_hot the transient ends within 0.5 mV of the operating point (86.7, 47.2 and 87.2 mV), and at slow_cold it settles at 343 mV, far above what the 2.5 s ramp on 1 uF had reached.

@@ -300,20 +300,43 @@ def test_overshoot_of_a_still_node_is_zero():
 
 # open reference
 
-def write_open_case(folder, outputs, drop=12e-6, vbias=0.075):
+def write_open_case(folder, outputs, drop=12e-6, vbias=0.075, rise=0.0):
     write_point(folder, "1m", GOOD)
     write_table(os.path.join(folder, "pin"), {"vin": [1.2], "ref_drop": [drop]})
-    for load, vout in zip(["0", "1m"], outputs):
-        write_table(os.path.join(folder, f"open_{load}"), {"vin": [1.2], "vout_open": [vout], "vpin": [0.01],
-                                                            "vbias": [vbias]})
+    settled, loaded = outputs
+    write_table(os.path.join(folder, "open_1m"), {"vin": [1.2], "vout_open": [loaded], "vpin": [0.01],
+                                                  "vbias": [vbias]})
+    time = np.linspace(0, 3, 301)
+    vout = settled - 0.2 * np.exp(-time / 0.1) + rise * (time - 3)
+    write_table(os.path.join(folder, "open_0"), {"time": time, "vout_open": vout, "vpin": np.full(301, 0.01),
+                                                 "vbias": np.full(301, vbias)})
 
 
 @pytest.mark.parametrize("outputs", [(0.9, 0.3), (0.3, 0.9)])
 def test_open_reference_takes_the_higher_output(tmp_path, outputs):
     write_open_case(tmp_path, outputs)
     figures = measure.openref_figures(str(tmp_path))
-    assert figures["vout_open_v"] == pytest.approx(0.9)
+    assert figures["vout_open_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["ibias_na"] == pytest.approx(0.075 / 1.55e6 * 1e9)
+
+
+def test_open_reference_slope_keeps_its_sign(tmp_path):
+    write_open_case(tmp_path, (0.3, 0.1), rise=-0.5e-3)
+    assert measure.openref_figures(str(tmp_path))["vout_open_slope_mv_s"] == pytest.approx(-0.5, rel=1e-3)
+
+
+def test_open_reference_still_rising_fails(tmp_path):
+    write_open_case(tmp_path, (0.3, 0.1), rise=2e-3)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.openref_figures(str(tmp_path))
+
+
+def test_open_reference_too_short_fails(tmp_path):
+    write_open_case(tmp_path, (0.3, 0.1))
+    table = measure.read_table(os.path.join(tmp_path, "open_0"), ["time", "vout_open", "vpin", "vbias"])
+    write_table(os.path.join(tmp_path, "open_0"), {name: values[:10] for name, values in table.items()})
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.openref_figures(str(tmp_path))
 
 
 def test_reference_drop_keeps_its_sign(tmp_path):
