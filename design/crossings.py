@@ -35,7 +35,7 @@ BENCHES = {
     "ldo_buffer": ["inner"],
     "ldo_shaper": ["limit", "onset"],
     "ldo_pass, ldo_mlg": ["regulation", "dropout"],
-    "whole regulator": ["psr", "refopen"],
+    "whole regulator": ["psr", "refopen", "openref"],
 }
 
 ROW = re.compile(r"^row (?P<name>\S+), (?P<status>[^:]+): (?P<value>\S+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\)(?: at (?P<where>.*))?$")
