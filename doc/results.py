@@ -46,7 +46,7 @@ def source(row, records):
         raise SystemExit(f"results: row {row['name']} has a figure without signoff's netlist label")
     bench = row["figure"].split(".")[0]
     if bench == "inner":
-        words = "buffer schematic, extracted wiring"
+        words = "core schematics with extracted wiring, other leaves extracted"
     elif row.get("cell"):
         words = f"extracted {row['cell']}" + (", flat" if row["cell"] == "ldo" else "")
     else:
