@@ -55,22 +55,22 @@ The regulator is drawn whole. Each leaf has its own short gdstk script under `la
 
 | Cell | Script | Size (um) | Area (um2) | Drawn as |
 |---|---|---|---|---|
-| ldo_core | `layout/ldo_core.py` | 93.5 x 207.1 | 19,359 | devices in rows with their ties, nets on Metal2 tracks and Metal3 trunks, the MIM capacitors over the device rows, ports on Metal3 at the top edge; the input pair, the load quad, both replicas and the 1:1 sink mirror end in dummies that share their end diffusions |
+| ldo_core | `layout/ldo_core.py` | 97.2 x 207.9 | 20,203 | devices in rows with their ties, nets on Metal2 tracks and Metal3 trunks, the MIM capacitors over the device rows, ports on Metal3 at the top edge; the input pair, the load quad, both replicas and the 1:1 sink mirror end in dummies that share their end diffusions, and every matched group is common-centroid within a tenth of a finger |
 | ldo_bias | `layout/ldo_bias.py` | 165.5 x 62.4 | 10,333 | the rhigh resistor in one piece of ten segments with a dummy segment at each end, the mirrors interdigitated with dummies, the start-up beside them |
 | ldo_pass | `layout/ldo_pass.py` | 26.4 x 24.1 | 636 | MP as ten rows of 30 fingers of 1 um at 0.13 um, Metal3 to Metal5 stripes and side spines sized for 28.4 mA, its own n-well on vwell, a substrate ring |
 | ldo_mlg | `layout/ldo_mlg.py` | 152.4 x 25.0 | 3,814 | the pass replica inside a row between diffusion-sharing dummies, the follower pair in ABBA, the 2:30 output mirror interdigitated |
-| ldo | `layout/ldo.py` | 186.2 x 281.1 | 52,362 | the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right and the generator standing beside them: VIN, VOUT and VSS on TopMetal1 straps, the sense line on its own from the VOUT pin to the core, the gate and well lines short and clear of the VIN strap |
+| ldo | `layout/ldo.py` | 186.2 x 281.9 | 52,511 | the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right and the generator standing beside them: VIN, VOUT and VSS on TopMetal1 straps, each pass spine under a TopMetal1 plate with 168 TopVia1 cuts, the sense line on its own from the VOUT pin to the core, the gate and well lines short and clear of the VIN strap |
 
-The macro is 0.052 mm2. Its pins are labelled on metal in its top cell, and the LEF that Magic writes passes signoff's lef check.
+The macro is 0.053 mm2. Its pins are drawn as pin shapes round their labels in its top cell. Magic writes the LEF with only those shapes as pins and every metal layer up to TopMetal2 obstructed elsewhere, so that no route can land on the sense line, and signoff's lef check passes it. `layout/ldo.py` prints each layer of the VIN and VOUT paths from pin to fingers with its cuts or narrowest width and its current at 5 mA and at 28.4 mA (the largest short recorded) beside the kit's limit, and `tests/test_feed.py` fails on any value above its limit; the tightest is the Metal3 to Metal5 spines at 1.89 of 2 mA/um into the short.
 
-| Pin | Layer | Place |
-|---|---|---|
-| VIN | TopMetal1 | strap along the right edge, x 177 to 183 um, y 61 to 186 um |
-| VOUT | TopMetal1 | strap from the pass device down to the channel, x 128 to 133 um; the pin is at y 70.3 um, where the sense line meets it |
-| VREF | Metal4 | right edge, y 73.3 um |
-| VSS | TopMetal1 | strap along the left edge, x 0 to 5 um, y 0 to 74 um |
+| Pin | Use | Direction | Layer | Place (um) |
+|---|---|---|---|---|
+| VIN | POWER | INOUT | TopMetal1 | strap along the right edge, x 177 to 183, y 60.8 to 186.4 |
+| VOUT | POWER | OUTPUT | TopMetal1 | x 125.5 to 133.5, y 69.3 to 79.6, where the sense line meets the strap from the pass device |
+| VREF | ANALOG | INPUT | Metal4 | line from x 119.8 to the right edge, y 73.05 to 73.55 |
+| VSS | GROUND | INOUT | TopMetal1 | strap along the left edge, x 0 to 5, y 0 to 74.3 |
 
-Each drawn leaf has a configuration of kind analog with the four corners and one row of its own (`signoff/ldo_core.toml`, `ldo_bias.toml`, `ldo_pass.toml`, `ldo_mlg.toml`), and the macro has `signoff/ldo_macro.toml`, which checks it flat (drc, lvs, pex, lef and function at tt on the flat extraction). `signoff/ldo.toml` gives every leaf its layout, so every row of the regulator simulates the extracted leaves. The pass device is extracted with resistance in its own configuration, whose row pass_vsd_wiring holds the straps' share of the dropout (1.85 mV at slow_cold), and with capacitance only in the regulator's, because with resistance the regulator's rows took 53 minutes; that share adds to the dropout row. The wire loads between the leaves in `cells/ldo.spice` are the macro's extracted wiring less the leaves' own (`make wires`). The n-well junctions of the core and the pass device are not extracted and stay as estimates from the kit's junction values in `cells/ldo.spice`; the wells inside the bias (on rs) and the generator (on nx) are internal nets and are left out. `layout/ldo_core.py` prints each matched group's finger map and centroid and what crosses it, `layout/picture.py` draws a cell's picture from its GDS and `layout/wiring.py` lists the extracted wiring of each net.
+Each drawn leaf has a configuration of kind analog with the four corners and one row of its own (`signoff/ldo_core.toml`, `ldo_bias.toml`, `ldo_pass.toml`, `ldo_mlg.toml`), and the macro has `signoff/ldo_macro.toml`, which checks it flat (drc, lvs, pex, lef and function at tt on the flat extraction). `signoff/ldo.toml` gives every leaf its layout, so every row of the regulator simulates the extracted leaves. The pass device is extracted with resistance in its own configuration, whose row pass_vsd_wiring holds the wiring's share of its drop from the VIN pin to the VOUT pin, the macro's straps included, and with capacitance only in the regulator's, because with resistance the regulator's rows took 53 minutes. In its place `cells/ldo.spice` carries the resistance from each pin to MP's fingers, reduced from the macro's extraction with resistance at equal finger currents (0.193 Ohm on VIN, 0.225 Ohm on VOUT, array included), so the dropout row holds the wiring's drop as one resistor a side. The wire loads between the leaves in `cells/ldo.spice` are the macro's extracted wiring less the leaves' own, and the share of each that couples to VIN is written between vin and the net (`make wires`). The n-well junctions of the core and the pass device are not extracted and stay as estimates from the kit's junction values in `cells/ldo.spice`; the wells inside the bias (on rs) and the generator (on nx) are internal nets and are left out. `layout/ldo_core.py` prints each matched group's finger map and centroid and what crosses it, `layout/picture.py` draws a cell's picture from its GDS and `layout/wiring.py` lists the extracted wiring of each net.
 
 ![ldo macro layout](doc/img/ldo.png)
 
@@ -163,7 +163,7 @@ The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, 
 | Folder | Contents |
 |---|---|
 | `cells/` | the subcircuits |
-| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the buffer's schematic with the core's extracted wiring; `benches/budget.py` runs the error budget and its two decks; `benches/model.py` builds, runs and compares the model |
+| `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the whole regulator with the core opened into its schematics and their extracted wiring; `benches/budget.py` runs the error budget and its two decks; `benches/model.py` builds, runs and compares the model |
 | `benches/blocks/` | block benches run outside signoff |
 | `layout/` | one gdstk script a drawn cell, the macro's script, the shared drawing helpers (`draw.py`), Magic's LEF script, the wire-load writer, the picture and a wiring report |
 | `model/` | the Verilog-A model, its block benches and their fit (`extract.py`) |
