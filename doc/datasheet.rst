@@ -54,26 +54,33 @@ VOUT is also the sense input. Inside the macro the sense line runs as its own wi
 Layout
 ------
 
-The macro is 186.2 by 281.1 um (0.052 mm2), drawn by ``layout/ldo.py`` from the four leaves, each drawn by its own script: the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right, and the minimum-load generator standing beside them. ``make layout`` writes the GDS and has Magic write the LEF from it. Neither is committed.
+The macro is 186.2 by 281.9 um (0.053 mm2), drawn by ``layout/ldo.py`` from the four leaves, each drawn by its own script: the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right, and the minimum-load generator standing beside them. ``make layout`` writes the GDS and has Magic write the LEF from it. Neither is committed.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
+     - LEF use and direction
      - Layer
      - Place (um, from the lower left corner)
    * - VIN
+     - POWER, INOUT
      - TopMetal1
-     - strap, x 177 to 183, y 61 to 186
+     - strap, x 177 to 183, y 60.8 to 186.4
    * - VOUT
+     - POWER, OUTPUT
      - TopMetal1
-     - strap, x 128 to 133, from the pass device down to the channel; the pin is at y 70.3, where the sense line joins
+     - x 125.5 to 133.5, y 69.3 to 79.6, where the sense line joins the strap from the pass device
    * - VREF
+     - ANALOG, INPUT
      - Metal4
-     - right edge, y 73.3
+     - line from x 119.8 to the right edge, y 73.05 to 73.55
    * - VSS
+     - GROUND, INOUT
      - TopMetal1
-     - strap, x 0 to 5, y 0 to 74
+     - strap, x 0 to 5, y 0 to 74.3
+
+The LEF lists only these shapes as pins, and every metal layer up to TopMetal2 is an obstruction over the rest of the macro, so a router reaches VOUT only at the pin and never the sense line.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +89,8 @@ The macro is 186.2 by 281.1 um (0.052 mm2), drawn by ``layout/ldo.py`` from the 
      - Size (um)
      - Area (um2)
    * - ldo_core
-     - 93.5 x 207.1
-     - 19,359
+     - 97.2 x 207.9
+     - 20,203
    * - ldo_bias
      - 165.5 x 62.4
      - 10,333
@@ -94,13 +101,13 @@ The macro is 186.2 by 281.1 um (0.052 mm2), drawn by ``layout/ldo.py`` from the 
      - 152.4 x 25.0
      - 3,814
    * - ldo (macro)
-     - 186.2 x 281.1
-     - 52,362
+     - 186.2 x 281.9
+     - 52,511
 
 .. image:: img/ldo.png
    :alt: ldo macro layout
 
-The pass device's straps, contacts and vias add 1.85 mV to its V_SD at 5 mA at slow_cold and 1.79 mV at slow_hot (the pass_vsd_wiring row, extracted with resistance in the pass device's own configuration). The regulator's rows extract the pass device with capacitance only, so that drop is not in their dropout figure and must be added to it.
+The pass device is fed by a TopMetal1 plate with 168 TopVia1 cuts on each spine, and every layer from the pins to its fingers is sized for the 28.4 mA short at the kit's current limits. From the VIN pin to the VOUT pin the wiring adds 2.39 mV to its V_SD at 5 mA at slow_cold and 2.32 mV at slow_hot (the pass_vsd_wiring row, extracted with resistance in the pass device's own configuration). The regulator's rows carry this wiring as the resistance from each pin to the fingers, 0.193 Ohm on VIN and 0.225 Ohm on VOUT, taken from the macro's extraction, so their dropout figure includes it.
 
 Operating conditions
 --------------------
@@ -234,7 +241,7 @@ At start-up the current limit charges the output capacitor at about 20 mA, so VO
 n-well forward bias
 -------------------
 
-The buffer drives the pass device's n-well from its source node, so the well is forward-biased by V_SB = V_SG(MP) - V_SG(buffer output device), which grows with the load. The fbb testbench reads V_SB at six DC loads and through a start-up into 100 uA followed by a step to 5 mA, and takes the diode current from a copy of the pass device swept against V_SB, at the largest V_SB of the run. The specification asks for the hot corners, where the diode conducts most.
+The buffer drives the pass device's n-well from its source node, so the well is forward-biased by V_SB = V_SG(MP) - V_SG(buffer output device), which grows with the load. The fbb testbench reads V_SB at six DC loads and through a start-up into 100 uA followed by a step to 5 mA, and through a short at the output. The largest V_SB is a spike of a few nanoseconds as the short begins. The diode current is the current into the drawn pass device's well line, the largest of the DC loads and of its average over the short once V_SB has settled (it moves less than 1 mV there), so the well's charging current is not counted. The specification asks for the hot corners, where the diode conducts most.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin fbb

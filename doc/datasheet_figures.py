@@ -42,7 +42,7 @@ ELECTRICAL = [
     ("limit_onset", "Limit onset", "load at 20 mV below the output at 1 mA"),
     ("limit_onset_mismatch", "Limit onset, mismatch", "30 samples"),
     ("fbb_vsb", "n-well forward bias", "largest over DC loads, start-up and load step"),
-    ("fbb_diode", "Source-to-well diode current", "at that forward bias"),
+    ("fbb_diode", "Source-to-well diode current", "current into the pass device's well line, largest over DC loads and the settled short"),
     ("reference_open", "Output with VREF open", "zero load and 1 mA"),
     ("reference_load", "Drop across the 100 kOhm source", "1 mA"),
     ("noise_10k", "Output noise density", "10 kHz, 1 mA"),

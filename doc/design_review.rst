@@ -238,7 +238,7 @@ The landing of the drawn core, the model and the datasheet was read and run outs
      - A short at the output lifted V_SB of MP to 0.55 V at entry, while the fbb rows reported 322 mV.
      - low
      - The fbb bench shorts the output through 10 mOhm at 270 us, after the load step, and reports V_SB at the short's entry apart and in the worst figure.
-     - fbb_vsb and fbb_diode: the short's entry sets the worst V_SB at both hot corners, 450 mV at slow_hot and 650 mV at fast_hot, where the well's diode then carries 32 uA.
+     - fbb_vsb and fbb_diode: the short's entry sets the worst V_SB at both hot corners, 450 mV at slow_hot and 650 mV at fast_hot, for about 6 ns; the current in the pass device's well line over the settled short is reported as fbb_diode (see Z6).
    * - C2
      - A brown-out to 0.5 V never stopped the bias, so no restart from a dead bias was run.
      - low
@@ -252,5 +252,50 @@ The landing of the drawn core, the model and the datasheet was read and run outs
    * - P4
      - 1 mV of metal at 5 mA is 0.2 Ohm, which contacts and Via1 use up alone, a capacitance-only extraction never shows it, and straps for 25 mA fall short of the 28.4 mA short recorded at a crossing.
      - medium
-     - The pass array's straps, contacts and vias are sized for 28.4 mA against the kit's current limits, and its own configuration extracts it with resistance. Its row pass_vsd_wiring holds the drop from the VIN pin to the VOUT pin within 3 mV of the schematic: 1.85 mV at slow_cold and 1.79 mV at slow_hot. The regulator's configuration extracts the pass array with capacitance only (a whole run with resistance took 53 minutes for its rows, against 16 minutes without), so the regulator's dropout row does not hold this drop, and the two figures add.
-     - pass_vsd and pass_vsd_wiring in the pass device's configuration; its layout fault pass_few_cuts (3.04 mV at slow_cold) fails pass_vsd_wiring.
+     - The pass array's straps, contacts and vias are sized for 28.4 mA against the kit's current limits, and its own configuration extracts it with resistance. Its row pass_vsd_wiring holds the drop from the VIN pin to the VOUT pin, the macro's straps included, within 3 mV of the schematic: 2.39 mV at slow_cold and 2.32 mV at slow_hot. The regulator's configuration extracts the pass array with capacitance only (a whole run with resistance took 53 minutes for its rows, against 16 minutes without), and ``cells/ldo.spice`` carries instead the pin-to-finger resistance of each side from the macro's extraction with resistance (see Z4), so the dropout row holds the wiring's drop as one resistor a side.
+     - pass_vsd and pass_vsd_wiring in the pass device's configuration; its layout fault pass_few_cuts (3.58 mV at slow_cold) fails pass_vsd_wiring.
+
+Review of the drawn regulator
+-----------------------------
+
+The drawn regulator was read and run outside CI once more: the macro's GDS and LEF against the kit's current limits, the flat extraction net by net, the matched groups' centroids, zero-load transients of seconds at the cold corners, and the planted layout fault's own runs. Figures are from the whole CI run behind the README's results table unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench or run that shows it
+   * - Z1
+     - At slow_cold and at tt, -20 C a transient started from the zero-load operating point left it at once (the pass gate fell 70 mV in 1.5 ms and VOUT then climbed 4.2 mV/s), while a 10 us ramp and a release from 5 mA reached the same node voltages and held them. The quiescent bench refused both corners and the loop bench found no 0 dB crossing at tt, -20 C.
+     - medium
+     - ngspice's source stepping leaves the gmin option on the diagonal of every node for the rest of the run, so the transient after a source-stepped operating point ran with 1e-12 S on each of the pass gate's 306 extracted nodes (0.26 nA). The regulator's configuration sets gmin to 1e-13 S (26 pA); 0 did the same job but doubled the run time and lost the zero-load point at slow_cold and 1.32 V. The open pin's zero-load state, which no solver reaches at slow_cold, comes from a settled transient on 1 nF.
+     - hold_error and hold_slope at every corner (2.5 s at zero load after a ramp and after a release from 5 mA); iq_corners from the same runs; the quiescent bench at -20 C (``signoff sim signoff/ldo.toml quiescent --corner slow_cold,tt --at temp=-20``) and the loop bench at tt, -20 C (82.1 degrees), run outside CI.
+   * - Z2
+     - The planted layout fault vea_long_way was not caught, and its pending reason was untrue: at slow_cold the faulted loop bench's zero-load point came from ngspice's transient fallback, which signoff only notes.
+     - high
+     - Every deck bench's post and every command bench's own ngspice run refuse a log that holds "Transient op finished" (``measure.check_log``, with tests of a log with the line, one without and a missing log). With the solver mended (Z1) the faulted regulator gives its figures at slow_cold, and ea_pole there falls to 2.89 at 1.32 V (4.20 clean), so the fault is caught. No second slip in the core was found that a designer could make and that moves a row: the tightest core node after vea, the buffer's node A, needs about +85 fF before buffer_peaking misses, and +20 fF on the amplifier's db node moves ea_pole from 4.20 to 4.15.
+     - the faults check (vea_long_way against ea_pole); the guard's tests in ``tests/test_measure.py``.
+   * - Z3
+     - Three TopVia1 cuts a side carried all of MP's current, 1.67 mA a cut at 5 mA against the kit's 1.4 mA and 9.5 mA into the 28.4 mA short.
+     - high
+     - Each pass spine carries a TopMetal1 plate with 168 TopVia1 cuts, and every layer from pin to fingers is sized for 28.4 mA. The tightest are the Metal3 to Metal5 spines at 1.89 of 2 mA/um and the Metal1 strips at 0.90 of 1 mA/um into the short.
+     - ``layout/ldo.py`` prints each layer of the VIN and VOUT paths with its current at 5 mA and 28.4 mA beside the kit's limit; ``tests/test_feed.py`` fails on any value over its limit.
+   * - Z4
+     - The top level added about 0.73 Ohm a side, and no netlist held it; pass_vsd_wiring measured between the spines.
+     - medium
+     - The macro is extracted with resistance, and ``layout/wire_loads.py`` writes the resistance from each pin to MP's fingers into ``cells/ldo.spice`` (0.193 Ohm on VIN, 0.225 Ohm on VOUT, array included), with the couplings from VIN written as couplings. pass_vsd_wiring measures pin to pin.
+     - pass_vsd_wiring (2.39 mV at slow_cold, ``signoff run signoff/ldo_pass.toml``) and its fault pass_few_cuts; the dropout row on the regulator.
+   * - Z5
+     - The LEF gave VIN and VOUT no use and no pin a direction, listed every shape of each net as its pin down to GatPoly, and left TopMetal2 and gaps open over the quiet nets.
+     - medium
+     - Pins are drawn as pin shapes round their labels and Magic writes only those (``lef write -hide``), with use and direction from Magic's port settings; every metal up to TopMetal2 is obstructed elsewhere. The load quad, mirror_n, the tail mirror and the floor are now drawn common-centroid, as their comments said.
+     - signoff's lef check; ``tests/test_lef.py`` (each pin's use, direction and layers, and an open TopMetal2); ``tests/test_layout.py`` holds every group that the core script calls common-centroid within a tenth of a finger.
+   * - Z6
+     - The inner-loop bench held vea with an ideal source and servo, and fbb_diode (32 uA) came from a probe device with the kit's default junction areas.
+     - medium
+     - The inner-loop bench runs the whole regulator with the amplifier and the shaper from their schematics on the bias and the 100 kOhm reference, closes the main loop at DC through 1 GH and opens only the inner loop. fbb_diode is the current in the pass device's well line averaged over the settled short.
+     - inner_pm at every corner; fbb_diode at the hot corners, with the measurement's tests in ``tests/test_measure.py``.
