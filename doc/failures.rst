@@ -257,7 +257,7 @@ The forward-bias diode current came from a probe device with the kit's default j
    The probe's static curve was read at the largest V_SB of the run, which is a spike of about 6 ns as the short begins, and gave 32 uA. The bench now reads the current in the line to the pass device's well and averages it over the last 10 us of the short, where V_SB has settled. The drawn array then carries 9.5 nA at fast_hot and 21 nA at slow_hot.
 
 The planted fault vea_long_way is lost rather than missed (loop bench, slow_cold).
-   At 1.32 V the faulted regulator's zero-load operating point is reached only by ngspice's transient fallback, and at 1.0 V it has no loop gain, so both runs give no figure. The DC netlists of the faulted and clean core are the same, so this is the solver's path. The loads that do converge miss ea_pole (2.88 at 5 mA and 1.32 V, against 4.20 clean). A plain capacitor added to the clean extraction does the same at 1.32 V (45 fF on vea, or 25 fF on each of da and db), so any layout fault that the loop bench judges at slow_cold met it. Both were the gmin that source stepping leaves behind (see Zero-load state at the cold corners below). With gmin at 0 the faulted loop bench gives its figures at slow_cold with no fallback, and ea_pole reads 2.89 at 1.32 V (5.84 at 1.0 V), so the fault is caught.
+   At 1.32 V the faulted regulator's zero-load operating point is reached only by ngspice's transient fallback, and at 1.0 V it has no loop gain, so both runs give no figure. The DC netlists of the faulted and clean core are the same, so this is the solver's path. The loads that do converge miss ea_pole (2.88 at 5 mA and 1.32 V, against 4.20 clean). A plain capacitor added to the clean extraction does the same at 1.32 V (45 fF on vea, or 25 fF on each of da and db), so any layout fault that the loop bench judges at slow_cold met it. Both were the gmin that source stepping leaves behind (see Zero-load state at the cold corners below). With gmin mended the faulted loop bench gives its figures at slow_cold with no fallback, and ea_pole reads 2.89 at 1.32 V (the faults check of the CI run behind the README's results), so the fault is caught.
 
 
 Zero-load state at the cold corners

@@ -84,62 +84,66 @@ The regulator has no logic, so there is no OpenROAD flow, no logic bench and no 
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit ef7272e with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. Every leaf of the regulator is simulated from its extracted layout (capacitance only), with the wire capacitance between the leaves from the macro's extraction; signoff labels these figures "configured" in its values.csv, its word for the netlists as the configuration gives them, which here are the extractions. The specification asks for iq and vout_error on the schematic; we judge them on the extracted regulator, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs on the buffer's schematic with the extracted wiring of its nodes. follower_offset, bias_current, pass_vsd, pass_vsd_wiring, low_over_ceiling and macro_function_tt are the rows of the leaves' and the macro's own configurations (kind analog, labelled "layout" by signoff). The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json` files, with signoff's own verdicts and its own source label beside our words. The model rows compare the Verilog-A model with the extracted transistors at the same corner; their source column names the transistors' side.
+Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 462f15c with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. Every leaf of the regulator is simulated from its extracted layout (capacitance only), with the wire capacitance between the leaves and the resistance from each pin to the pass device's fingers from the macro's extraction; signoff labels these figures "configured" in its values.csv, its word for the netlists as the configuration gives them, which here are the extractions. The specification asks for iq and vout_error on the schematic; we judge them on the extracted regulator, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs the whole regulator with the core opened into the schematics of the amplifier, the shaper and the buffer, loaded with the core's extracted wiring. No figure rests on an operating point that ngspice reached by its transient fallback: every bench refuses a run whose log shows one. follower_offset, bias_current, pass_vsd, pass_vsd_wiring, low_over_ceiling and macro_function_tt are the rows of the leaves' and the macro's own configurations (kind analog, labelled "layout" by signoff). The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json` files, with signoff's own verdicts and its own source label beside our words. The model rows compare the Verilog-A model with the extracted transistors at the same corner; their source column names the transistors' side.
 
 | Row | Limit | Unit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| psr | ≥ 40 | dB | 45.23 | 42.73 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| psr | ≥ 40 | dB | 45.21 | 42.71 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
 | iq | ≤ 2.5 | uA | 0.7327 | 0.7327 | tt | met | extracted regulator (signoff: configured) |
-| dropout | ≤ 16 | mV | 1.958 | 2.872 | slow_hot | met | extracted regulator (signoff: configured) |
-| pm | ≥ 45 | deg | 83.48 | 82.56 | slow_cold | met | extracted regulator (signoff: configured) |
-| undershoot | ≤ 60 | mV | 1.4 | 3.261 | slow_hot | met | extracted regulator (signoff: configured) |
-| vout_error | ≥ -20 and ≤ 20 | mV |  | 5.48 | tt, 3sigma of 30 samples | met | extracted regulator (signoff: configured) |
-| startup | ≤ 500 | us | 56.21 | 75.25 | slow_cold | met | extracted regulator (signoff: configured) |
-| function_tt | ≥ -10 and ≤ 10 | mV | 0.7035 | 0.7035 | tt | met | extracted regulator (signoff: configured) |
+| dropout | ≤ 16 | mV | 1.966 | 2.886 | slow_hot | met | extracted regulator (signoff: configured) |
+| pm | ≥ 45 | deg | 83.63 | 82.67 | slow_cold | met | extracted regulator (signoff: configured) |
+| undershoot | ≤ 60 | mV | 1.405 | 3.277 | slow_hot | met | extracted regulator (signoff: configured) |
+| vout_error | ≥ -20 and ≤ 20 | mV |  | 6.374 | tt, 3sigma of 30 samples | met | extracted regulator (signoff: configured) |
+| startup | ≤ 500 | us | 56.9 | 73.52 | slow_cold | met | extracted regulator (signoff: configured) |
+| function_tt | ≥ -10 and ≤ 10 | mV | 0.7021 | 0.7021 | tt | met | extracted regulator (signoff: configured) |
 | function | ≤ 20 | mV | 2.444 | 4.095 | fast_hot | met | extracted regulator (signoff: configured) |
-| buffer_peaking | ≤ 2.3 | dB | 0.00244 | 0.7262 | slow_cold | met | extracted regulator (signoff: configured) |
-| bias_startup | ≤ 100 | us | 16.15 | 17.81 | slow_hot | met | extracted regulator (signoff: configured) |
-| model_agreement | ≤ 3 | dB | 0.005674 | 0.08152 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
-| psr_1meg | ≥ 40 | dB | 39.89 | 39.89 | tt vdd=1.1 | missed (stretch) | extracted regulator (signoff: configured) |
+| buffer_peaking | ≤ 2.3 | dB | 0.01378 | 0.7568 | slow_cold | met | extracted regulator (signoff: configured) |
+| bias_startup | ≤ 100 | us | 16.2 | 17.77 | slow_hot | met | extracted regulator (signoff: configured) |
+| model_agreement | ≤ 3 | dB | 0.005505 | 0.02472 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| psr_1meg | ≥ 40 | dB | 39.77 | 39.77 | tt vdd=1.1 | missed (stretch) | extracted regulator (signoff: configured) |
 | iq_1ua | ≤ 1 | uA | 0.7327 | 0.7327 | tt | met (stretch) | extracted regulator (signoff: configured) |
-| psr_transient | ≥ 40 | dB | 45.78 | 43.2 | slow_hot vdd=1.1 | met (stretch) | extracted regulator (signoff: configured) |
-| fbb_vsb | reported | mV |  | 650.4 | fast_hot | measured (stretch) | extracted regulator (signoff: configured) |
-| fbb_diode | reported | nA |  | 3.203e+04 | fast_hot | measured (stretch) | extracted regulator (signoff: configured) |
-| pm_slow_high_input | ≥ 45 | deg |  | 77.95 | slow_cold vdd=1.32 | met | extracted regulator (signoff: configured) |
-| inner_pm | ≥ 45 | deg | 81.9 | 71.84 | slow_cold | met | buffer schematic, extracted wiring (signoff: configured) |
-| ea_gain_5ma | ≥ 48 | dB | 44.39 | 42.02 | fast_hot vdd=1.1 | missed, pending, out of reach | extracted regulator (signoff: configured) |
+| psr_transient | ≥ 40 | dB | 45.75 | 43.16 | slow_hot vdd=1.1 | met (stretch) | extracted regulator (signoff: configured) |
+| fbb_vsb | reported | mV |  | 664.5 | fast_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| fbb_diode | reported | nA |  | 19.88 | slow_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| pm_slow_high_input | ≥ 45 | deg |  | 78.33 | slow_cold vdd=1.32 | met | extracted regulator (signoff: configured) |
+| inner_pm | ≥ 45 | deg | 80.05 | 70.63 | slow_cold | met | core schematics with extracted wiring, other leaves extracted (signoff: configured) |
+| ea_gain_5ma | ≥ 48 | dB | 44.4 | 42.04 | fast_hot vdd=1.1 | missed, pending, out of reach | extracted regulator (signoff: configured) |
 | ea_pole | ≥ 3 | x |  | 4.198 | slow_cold vdd=1.32 | met | extracted regulator (signoff: configured) |
-| alpha | reported | V/V | 0.1912 | 0.3888 | fast_hot vdd=1.1 | measured (stretch) | extracted regulator (signoff: configured) |
-| current_limit | ≥ 6 and ≤ 25 | mA | 20.65 | 20.65 | tt | met | extracted regulator (signoff: configured) |
-| current_limit_low_input | ≥ 6 and ≤ 25 | mA |  | 22 | fast_hot vdd=1.0 | met | extracted regulator (signoff: configured) |
-| current_limit_settling | ≤ 50 | us | 0.8456 | 2.352 | fast_hot | met | extracted regulator (signoff: configured) |
-| limit_onset | ≥ 6.5 | mA | 16.21 | 11.64 | slow_hot | met | extracted regulator (signoff: configured) |
-| limit_onset_mismatch | ≥ 6.5 | mA |  | 10.58 | slow_cold sample 20 | met | extracted regulator (signoff: configured) |
-| restart | ≤ 500 | us | 49.11 | 62.41 | slow_hot | met | extracted regulator (signoff: configured) |
-| ring_down | ≤ 25 | % | 1.097 | 1.477 | slow_cold | met | extracted regulator (signoff: configured) |
-| vout_error_corners | ≥ -20 and ≤ 20 | mV |  | 6.418 | fast_hot, 3sigma of 30 samples | met | extracted regulator (signoff: configured) |
-| psr_low_input | ≥ 40 | dB | 37.33 | 31.01 | slow_hot vdd=1.0 | missed (stretch) | extracted regulator (signoff: configured) |
-| reference_open | ≤ 0.82 | V | 0.08666 | 0.1374 | slow_cold | met | extracted regulator (signoff: configured) |
+| alpha | reported | V/V | 0.189 | 0.3857 | fast_hot vdd=1.1 | measured (stretch) | extracted regulator (signoff: configured) |
+| current_limit | ≥ 6 and ≤ 25 | mA | 20.2 | 20.2 | tt | met | extracted regulator (signoff: configured) |
+| current_limit_low_input | ≥ 6 and ≤ 25 | mA |  | 21.39 | fast_hot vdd=1.0 | met | extracted regulator (signoff: configured) |
+| current_limit_settling | ≤ 50 | us | 0.8486 | 2.355 | fast_hot | met | extracted regulator (signoff: configured) |
+| limit_onset | ≥ 6.5 | mA | 15.9 | 11.38 | slow_hot | met | extracted regulator (signoff: configured) |
+| limit_onset_mismatch | ≥ 6.5 | mA |  | 11.52 | slow_cold sample 17 | met | extracted regulator (signoff: configured) |
+| restart | ≤ 500 | us | 50.22 | 64.21 | slow_hot | met | extracted regulator (signoff: configured) |
+| ring_down | ≤ 25 | % | 1.1 | 1.486 | slow_cold | met | extracted regulator (signoff: configured) |
+| vout_error_corners | ≥ -20 and ≤ 20 | mV |  | 7.269 | fast_hot, 3sigma of 30 samples | met | extracted regulator (signoff: configured) |
+| psr_low_input | ≥ 40 | dB | 37.27 | 30.95 | slow_hot vdd=1.0 | missed (stretch) | extracted regulator (signoff: configured) |
+| reference_open | ≤ 0.82 | V | 0.08667 | 0.3427 | slow_cold | met | extracted regulator (signoff: configured) |
 | reference_load | ≤ 100 | uV | 5.184 | 39.9 | fast_hot | met | extracted regulator (signoff: configured) |
-| model_psr_10ua | ≤ 3 | dB | 0.2107 | 1.532 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
-| model_psr_1meg | ≤ 3 | dB | 0.3304 | 0.3304 | tt vdd=1.1 | met | extracted regulator (signoff: configured) |
-| model_pm | ≤ 5 | deg | 1.269 | 1.704 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| hold_error | ≥ -8 and ≤ 8 | mV | 2.444 | 4.095 | fast_hot | met | extracted regulator (signoff: configured) |
+| hold_slope | ≥ -0.5 and ≤ 0.5 | mV/s | 0.0001662 | 0.0001662 | tt | met | extracted regulator (signoff: configured) |
+| iq_corners | reported | uA | 0.7327 | 9.126 | fast_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| mlg_low_ceiling | ≥ 1.5 and ≤ 3 | x | 4.403 | 5.644 | slow_cold | missed, pending | extracted regulator (signoff: configured) |
+| model_psr_10ua | ≤ 3 | dB | 0.2273 | 1.371 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_psr_1meg | ≤ 3 | dB | 0.267 | 0.267 | tt vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_pm | ≤ 5 | deg | 1.184 | 1.591 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
 | model_zero_load | ≥ -20 and ≤ 20 | mV | 2.438 | 4.184 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
-| model_psr | ≥ 40 | dB | 45.25 | 42.73 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
-| budget_dropout | ≤ 2 | mV | 0.002806 | 0.1421 | slow_hot | met | extracted regulator (signoff: configured) |
-| budget_psr_dc | ≤ 3 | dB | 0.6112 | 0.6214 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
-| budget_psr_10k | ≤ 3 | dB | 0.6768 | 0.7433 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
-| budget_offset | ≥ 0.7 and ≤ 1.3 | x | 0.8889 | 0.8889 | tt, sigma of 30 samples | met | extracted regulator (signoff: configured) |
+| model_psr | ≥ 40 | dB | 45.22 | 42.7 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| budget_dropout | ≤ 2 | mV | 0.005816 | 0.1562 | slow_hot | met | extracted regulator (signoff: configured) |
+| budget_psr_dc | ≤ 3 | dB | 0.5893 | 0.605 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| budget_psr_10k | ≤ 3 | dB | 0.655 | 0.727 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| budget_offset | ≥ 0.7 and ≤ 1.3 | x | 1.1 | 1.1 | tt, sigma of 30 samples | met | extracted regulator (signoff: configured) |
 | noise_10k | reported | nV/rtHz | 117.8 | 140.3 | slow_hot | measured (stretch) | extracted regulator (signoff: configured) |
-| noise_integrated | reported | uVrms | 35.75 | 42.23 | slow_hot | measured (stretch) | extracted regulator (signoff: configured) |
+| noise_integrated | reported | uVrms | 35.74 | 42.22 | slow_hot | measured (stretch) | extracted regulator (signoff: configured) |
 | follower_offset | ≥ -30 and ≤ 30 | mV | -13.48 | -18.74 | fast_hot | met | extracted ldo_core (signoff: layout) |
 | bias_current | ≥ 25 and ≤ 100 | nA |  | 93.55 | fast_hot | met | extracted ldo_bias (signoff: layout) |
-| pass_vsd | ≤ 150 | mV |  | 67.73 | slow_hot | met | extracted ldo_pass (signoff: layout) |
-| pass_vsd_wiring | ≥ -3 and ≤ 3 | mV |  | 1.848 | slow_cold | met | extracted ldo_pass (signoff: layout) |
+| pass_vsd | ≤ 150 | mV |  | 68.26 | slow_hot | met | extracted ldo_pass (signoff: layout) |
+| pass_vsd_wiring | ≥ -3 and ≤ 3 | mV |  | 2.39 | slow_cold | met | extracted ldo_pass (signoff: layout) |
 | low_over_ceiling | ≥ 1.5 |  | 4.389 | 3.146 | fast_hot | met | extracted ldo_mlg (signoff: layout) |
-| macro_function_tt | ≥ -10 and ≤ 10 | mV | 0.7035 | 0.7035 | tt | met | extracted ldo, flat (signoff: layout) |
+| macro_function_tt | ≥ -10 and ≤ 10 | mV | 0.6878 | 0.6878 | tt | met | extracted ldo, flat (signoff: layout) |
 
-The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, the restart from a dead bias, the error and PSR at the corners that the specification does not name, and the leaves' and the macro's own rows. The straps of the pass array add their pass_vsd_wiring figure (1.85 mV at slow_cold) to the dropout row, because the regulator's configuration extracts the pass array with capacitance only: the two together stay within the plan's 6 mV. The stretch row psr_1meg, met before the rest of the regulator was drawn, now misses by 0.1 dB (39.9 dB at tt). ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
+The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, the restart from a dead bias, the zero-load state held for seconds after a ramp and after a release from 5 mA (hold_error, hold_slope, with the quiescent current at every corner and the generator's ratio taken there), the error and PSR at the corners that the specification does not name, and the leaves' and the macro's own rows. The dropout row now holds the wiring from pin to pin (2.9 mV at worst), within the plan's 6 mV. The stretch row psr_1meg misses by 0.2 dB (39.8 dB at tt). ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). mlg_low_ceiling, the generator's I_LOW over the pass device's current at its ceiling, is 3.1 to 5.6 against the plan's 1.5 to 3, above the band but safe for regulation (the generator's own floor of 1.5 holds, and so does the zero-load output). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
 
 ## Use
 
@@ -154,7 +158,7 @@ make test   # what CI runs: the tables, pytest, the layout, then signoff run on 
             # configuration, on the macro's and on signoff/ldo.toml
 ```
 
-`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 23 minutes 23 s of wall time on 8 cores (`make test` 1,402 s), on a fresh clone of commit ef7272e with an empty HOME, of which the regulator's rows took 962 s and its four planted faults 355 s.
+`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (13 minutes). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 30 minutes 27 s of wall time on 8 cores (`make test` 1,826 s), on a fresh clone of commit 462f15c with an empty HOME, of which the macro's own configuration took 211 s for its row on the flat extraction with resistance, the regulator's rows 1,062 s and its four planted faults 443 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
