@@ -213,7 +213,7 @@ The output capacitor sets the dominant pole, and the loop's unity-gain frequency
 .. image:: img/loop.png
    :alt: loop gain and phase at six loads
 
-A smaller capacitor raises the unity-gain frequency at every load toward the amplifier's output pole and the gate pole, and the margin falls. A larger one lowers it and only helps. The ESR adds a zero at 1/(2 pi ESR COUT), above which the loop gain stops falling, so a large ESR pushes the crossover at 5 mA up to where those poles take the phase. For example, 300 mOhm on 1 uF puts the zero at 530 kHz, below the 1.6 MHz crossover at 5 mA, and the margin at tt drops to 46 degrees. Low-ESR ceramic capacitors are therefore the right choice. We ran the loop at each capacitor and at each ESR, at tt and at slow_cold, which has the least margin of the four corners.
+A smaller capacitor raises the unity-gain frequency at every load toward the amplifier's output pole and the gate pole, and the margin falls. A larger one lowers it and only helps. The ESR adds a zero at 1/(2 pi ESR COUT), above which the loop gain stops falling, so a large ESR pushes the crossover at 5 mA up to where those poles take the phase. For example, 300 mOhm on 1 uF puts the zero at 530 kHz, below the 1.6 MHz crossover at 5 mA, and the margin at tt drops to 50 degrees. Low-ESR ceramic capacitors are therefore the right choice. We ran the loop at each capacitor and at each ESR, at tt and at slow_cold, which has the least margin of the four corners.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin loop
@@ -359,4 +359,4 @@ How the figures are made
 
 The electrical characteristics come from the values that signoff writes for a whole sign-off run, ``build/signoff/ldo/spec/values.csv`` unless ``VALUES`` names others. Every other table and plot comes from the runs of ``make datasheet``, which calls ``signoff sim`` two runs at a time into ``build/datasheet/``, draws the plots with ``doc/plots.py`` and writes the tables with ``doc/datasheet_figures.py`` into a generated file that this page includes. Each table names the ``signoff sim`` command that made it, and the figures are computed by the same functions in ``benches/measure.py`` that the sign-off uses.
 
-The electrical characteristics of this edition come from the whole CI run on commit ef7272e (``.ci/run`` on a fresh clone with an empty HOME), whose values.csv signoff labels "configured": every leaf from its extracted layout. The other tables and the plots come from ``make datasheet-runs`` on the same circuits, cells and benches (commit 6197cc5, whose later changes touch only the inner-loop bench and a planted fault), with the drawn regulator, and were then drawn and tabled by ``doc/plots.py`` and ``doc/datasheet_figures.py``. Those runs shared the machine with a CI run and were not timed. At -20 C the zero-load output was still moving in the quiescent bench's averaging window at tt and at slow silicon (three of the twelve runs, which failed their guard), so those cells of the quiescent table read not settled; the specification's quiescent row is at 27 C.
+The electrical characteristics of this edition come from the whole CI run on commit 462f15c (``.ci/run`` on a fresh clone with an empty HOME), whose values.csv signoff labels "configured": every leaf from its extracted layout, with the pin-to-finger resistance of the pass feed from the macro's extraction. The other tables and the plots come from ``make datasheet-runs`` on the same circuits, cells and benches, run after that CI run on this machine alone, and were then drawn and tabled by ``doc/plots.py`` and ``doc/datasheet_figures.py``. The two slow_cold loop sweeps were run again with eight runs at a time, as their tables' commands say, after the first attempt was stopped. Every cell of the quiescent table now has a figure: the transient from the zero-load operating point stays put at -20 C as well, since the solver's gmin was mended (see the failure notes, section "Zero-load state at the cold corners").
