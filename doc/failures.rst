@@ -270,6 +270,9 @@ A transient from the zero-load operating point ran off it at slow_cold and at tt
 gmin at 0 doubled the time of every operating point and lost one (whole CI run, loop bench, slow_cold, 1.32 V).
    With gmin at 0 the dynamic gmin stepping of every operating point took about twice as long (the budget bench's two decks at tt, 120 s against 68 s), so the regulator's rows took 34 minutes, and at slow_cold and 1.32 V neither gmin nor source stepping reached the zero-load point, so the loop bench took the transient fallback and the guard refused the run. gmin at 1e-14 S was as fast as the default but lost the same point. gmin is now 1e-13 S, which leaves at most 26 pA on the pass gate after source stepping: the loop bench gives its figures at slow_cold at all three inputs (78.3 degrees at 1.32 V) with no fallback, and the quiescent bench's transient from the slow_cold operating point moves VOUT by 0.58 mV/s at 1.0 V, against 4.2 mV/s with the default.
 
+The planted fault mlg_replica_ratio gave no figure at slow_cold (whole CI run, faults check, model bench).
+   Under the fault the blocks do not regulate, so the model bench prints only the model's zero-load output, but it still ran every load's model card, and the card for the 1.0 V, 5 mA point, taken from a block point far from any state the faulted regulator holds, reached its operating point only by the transient fallback. The guard then refused the whole run, and the fault counted as not caught. The bench now runs only the zero-load card where a block point does not regulate (every card still runs for ``make sweeps``), and the fault reads 1065 mV at slow_cold.
+
 The open-reference bench gave its slow_cold figures from ngspice's transient fallback (refopen bench, extracted).
    With the reference pin open and no load, the output settles where the pass device's leakage at the gate's ceiling meets the generator's sink, and at slow_cold neither Newton nor gmin or source stepping finds that point. ngspice then ran its transient fallback (0.137 V), and the bench took it as the operating point, along with the reference pin's drop from an earlier, sound point in the same run. The benches now refuse any run whose log holds the fallback, and the open pin has a deck of its own (openref), so the drop keeps its figure. The open pin's zero-load point at slow_cold is still out of the solver's reach: a start from the end of a 0.1 s ramp (55.9 mV) and a continuation in the load both fail past 8 MOhm, and a 2.5 s ramp reaches 60.8 mV, still rising 2 mV/s.
    The open pin's zero-load state now comes from a transient: a 10 us ramp and 3 s on 1 nF in place of 1 uF, judged where the output has stopped moving (below 1 mV/s, 1 pA into 1 nF). The state is a DC one, so the capacitor only sets how long the sub-nA currents take to reach it. At tt, slow_hot and fast_hot the transient ends within 0.5 mV of the operating point (86.7, 47.2 and 87.2 mV), and at slow_cold it settles at 343 mV, far above what the 2.5 s ramp on 1 uF had reached.
