@@ -2,7 +2,7 @@ PYTHON ?= python3
 BENCHES := regulation psr quiescent dropout loop loadstep offset startup ripple fbb inner limit onset ringdown budget
 CORNER ?= tt
 
-.PHONY: all install tables plots sizing budget layout wires sim test blocks margins crossings sweeps results datasheet datasheet-runs clean
+.PHONY: all install tables plots sizing budget layout wires sim test blocks margins crossings model-cards sweeps results datasheet datasheet-runs clean
 
 all: install tables layout sim
 
@@ -75,8 +75,18 @@ margins:
 crossings:
 	$(PYTHON) design/crossings.py
 
-# the behavioural model over load, temperature and corner, outside CI (doc/sweeps.rst)
-sweeps: layout
+# the model's parameter cards, one a corner, from the model bench's own block runs
+MODEL_RUNS := build/model
+model-cards:
+	@mkdir -p $(MODEL_RUNS)
+	@# the rows' verdicts are the sign-off's business; the cards need only the block runs
+	-signoff sim signoff/ldo.toml model --corner $(CORNERS) -j4 --out $(MODEL_RUNS)/runs > $(MODEL_RUNS)/sim.log 2>&1
+	@for corner in tt slow_cold slow_hot fast_hot; do \
+	  $(PYTHON) model/extract.py --card $(MODEL_RUNS)/runs/spec/model/$${corner}_vdd_1.1 ldo_$$corner model/ldo_$$corner.mod || exit 1; \
+	done
+
+# the behavioural model over load, temperature and corner with the committed cards (doc/sweeps.rst)
+sweeps:
 	$(PYTHON) design/sweeps.py
 
 # the README's results table, from the last whole sign-off run

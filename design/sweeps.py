@@ -1,7 +1,5 @@
 """Runs the behavioural model over load, temperature and corner, and writes doc/sweeps.rst."""
 
-import os
-import re
 import subprocess
 import sys
 import time
@@ -23,19 +21,37 @@ CORNERS = {"tt": 25, "slow_cold": -20, "slow_hot": 85, "fast_hot": 85}
 TEMPS = list(range(-20, 86, 5))
 LOADS = ["10u", "100u", "1m", "5m"]
 INPUT = 1.1
-CORES = 5
-FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)$")
+
+
+def deck(corner, temp):
+    """The model with its corner's card at one temperature: rejection and output impedance at each load."""
+    name = f"ldo_{corner}"
+    lines = [f"* nostrum-rail model sweep: {corner} at {temp} C", f".include {ROOT / 'model' / (name + '.mod')}",
+             f".temp {temp}",
+             f"VIN vin 0 dc {INPUT} ac 1", "VREF vref_src 0 0.8", "RREF vref_src vref 100k",
+             f"NLDO vin 0 vout vref {name}", "RESR vout top 10m", "CL top 0 1u", "IL vout 0 dc 0",
+             f"VINZ inz 0 dc {INPUT}", "VREFZ refz_src 0 0.8", "RREFZ refz_src refz 100k",
+             f"NZ inz 0 outz refz {name}", "RESRZ outz topz 10m", "CLZ topz 0 1u", "ILZ outz 0 dc 0 ac 1",
+             ".control", f"pre_osdi {WORK / 'ldo.osdi'}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for load in LOADS:
+        lines += [f"alter IL dc = {load}", f"alter ILZ dc = {load}", "ac dec 20 0.01 100meg",
+                  "let h_out = mag(v(vout))", "let zout = mag(v(outz))", f"wrdata {corner}_{temp}_{load} h_out zout"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def simulate():
-    environment = dict(os.environ, MODEL_ONLY="1")
-    command = ["signoff", "sim", "signoff/ldo.toml", "model", "--corner", ",".join(CORNERS),
-               "--at", f"vdd={INPUT}", "--at", "temp=" + ",".join(str(temp) for temp in TEMPS),
-               "-j", str(CORES), "--out", str(WORK)]
+    WORK.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     start = time.monotonic()
-    with open(WORK.parent / "sweeps.log", "w") as log:
-        subprocess.run(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    measure.run_logged(["openvaf", str(ROOT / "model" / "ldo.va"), "-o", str(WORK / "ldo.osdi")], WORK, "openvaf.log")
+    for corner in CORNERS:
+        for temp in TEMPS:
+            name = f"{corner}_{temp}"
+            (WORK / f"{name}.sp").write_text(deck(corner, temp))
+            try:
+                measure.run_logged(["ngspice", "-b", f"{name}.sp"], WORK, f"{name}.log")
+            except measure.MeasureError as error:
+                print(f"sweeps: {error}", file=sys.stderr)
     seconds = time.monotonic() - start
     RUN_NOTE.write_text(f"{commit} {seconds:.0f}\n")
 
@@ -49,21 +65,15 @@ def run_note():
         raise SystemExit(f"sweeps: {RUN_NOTE} is missing or garbled; run make sweeps") from None
 
 
-def read_run(folder):
-    """Curves and figures of one run, or the reason it has none."""
-    log = folder / "command.log"
-    if not log.is_file():
-        return None, "no command log"
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), flags=re.M))
-    if "model_psr_min_db" not in figures:
-        return None, "the model printed no figures"
+def read_run(corner, temp):
+    """Curves and figures of one corner and temperature, or the reason it has none."""
     curves = {}
     for load in LOADS:
         try:
-            curves[load] = measure.read_table(str(folder / "model" / f"model_ac_{load}"), ["frequency", "h_out", "zout"])
+            curves[load] = measure.read_table(str(WORK / f"{corner}_{temp}_{load}"), ["frequency", "h_out", "zout"])
         except measure.MeasureError as error:
             return None, str(error)
-    result = {"curves": curves, "regulates": figures.get("blocks_regulate") == "1",
+    result = {"curves": curves,
               "psr": {load: measure.rejection_db(curves[load]["frequency"], curves[load]["h_out"], 50e3) for load in LOADS},
               "psr_1meg": measure.rejection_at(curves["5m"]["frequency"], curves["5m"]["h_out"], 1e6),
               "zout": max(float(np.max(curves[load]["zout"])) for load in LOADS)}
@@ -72,17 +82,13 @@ def read_run(folder):
 
 def collect():
     runs, failures = {}, []
-    base = WORK / "spec" / "model"
     for corner in CORNERS:
         for temp in TEMPS:
-            folder = base / f"{corner}_temp_{float(temp)}_vdd_{INPUT}"
-            result, reason = read_run(folder) if folder.is_dir() else (None, "no run folder")
+            result, reason = read_run(corner, temp)
             if result is None:
                 failures.append((corner, temp, reason))
             else:
                 runs[corner, temp] = result
-                if not result["regulates"]:
-                    failures.append((corner, temp, "a block point did not regulate"))
     return runs, failures
 
 
@@ -139,14 +145,13 @@ def plot(runs):
 def report(runs, failures, commit, seconds):
     lines = [".. Generated by design/sweeps.py (make sweeps); edit the script, not this file.", "",
              "Model sweeps", "============", "",
-             "These records come from the behavioural model (model/ldo.va), not from the transistors.",
-             "At every corner and temperature the block benches run on the extracted core, the model is",
-             "fitted to them, and its own decks give the PSR and the output impedance. The input is",
-             f"{INPUT} V. `make sweeps` ran {len(CORNERS) * len(TEMPS)} such runs on {CORES} cores in",
-             f"{seconds / 60:.0f} minutes, from commit {commit}. The transistors' own PSR at these",
-             "temperatures was not run, and the agreement rows hold the model to it only at the four",
-             "corners' own temperatures. Once input and temperature are swept, slow_cold and slow_hot",
-             "differ in nothing (ss transistors, wcs passives), so their tables are the same runs twice.", "",
+             "These records come from the behavioural model (model/ldo.va) with the committed card of each",
+             "corner (model/ldo_CORNER.mod), not from the transistors. The model takes its temperature from",
+             "the deck and moves between the cards' fits at -20, 27 and 85 C, so between those three",
+             "temperatures the figures are the model's interpolation, which no row compares with the",
+             f"transistors. The input is {INPUT} V. `make sweeps` ran {len(CORNERS) * len(TEMPS)} decks on one core",
+             f"in {seconds:.0f} s, from commit {commit}. slow_cold and slow_hot differ in nothing once",
+             "temperature is swept (ss transistors, wcs passives), so their tables are the same model twice.", "",
              "PSR is the worst from DC to 50 kHz at each load, in dB. A figure under 40 dB is marked with",
              "an asterisk. The last columns give the PSR at 1 MHz and 5 mA in dB and the highest output",
              "impedance over every load and frequency in ohms.", ""]
@@ -177,10 +182,10 @@ def report(runs, failures, commit, seconds):
     else:
         lines += ["The model's PSR holds 40 dB from DC to 50 kHz at every load, temperature and corner above.", ""]
     if failures:
-        lines += ["Runs that gave no record, or whose block benches did not regulate:", ""]
+        lines += ["Runs that gave no record:", ""]
         lines += [f"- {corner}, {temp} C: {reason}" for corner, temp, reason in failures]
     else:
-        lines.append("Every run gave its record, and every block point regulated.")
+        lines.append("Every run gave its record.")
     lines += ["", ".. image:: img/sweeps_psr.png", "", ".. image:: img/sweeps_zout.png", ""]
     REPORT.write_text("\n".join(lines))
 
@@ -188,16 +193,15 @@ def report(runs, failures, commit, seconds):
 def main():
     # --report rewrites the record from the last simulation
     if "--report" not in sys.argv[1:]:
-        WORK.parent.mkdir(parents=True, exist_ok=True)
         simulate()
     commit, seconds = run_note()
     runs, failures = collect()
     if not runs:
-        print("sweeps: no run gave a record, see build/sweeps.log", file=sys.stderr)
+        print("sweeps: no run gave a record, see build/sweeps/", file=sys.stderr)
         return 1
     plot(runs)
     report(runs, failures, commit, seconds)
-    print(f"sweeps: {len(runs)} runs, {len(failures)} failures, {seconds / 60:.1f} min; wrote {REPORT.relative_to(ROOT)}")
+    print(f"sweeps: {len(runs)} runs, {len(failures)} failures, {seconds:.0f} s; wrote {REPORT.relative_to(ROOT)}")
     return 0
 
 

@@ -275,64 +275,116 @@ The flicker noise of the core's transistors dominates over most of the band and 
 Behavioural model
 -----------------
 
-The Verilog-A model (``model/ldo.va``, compiled with OpenVAF) is the regulator linearised at one operating point. The pass device is a transconductance from gate, well and input to the output, ``gm``, ``gmb`` and ``gds``, held between off and the current limit. The gate and the well follow the amplifier output through the buffer's responses and the input ripple through ``beta_g`` and ``beta_w``. The amplifier output follows the sense input through its gain with its poles and the input ripple through ``alpha``. The minimum-load generator sinks its current with its own input and output conductances. The output capacitor and its ESR are outside the model, as on the board.
+The Verilog-A model (``model/ldo.va``, compiled with OpenVAF) is one module for the whole range of load, input and temperature, with the macro's pins in the macro's order (VIN, VSS, VOUT, VREF). Every internal node is referred to VSS. It is built in four parts:
 
-Its parameters come from block benches at the same corner, never from the closed regulator. ``model/blocks.sp`` opens the loop at the amplifier's feedback gate as the loop bench does, holds the output with 1 F, and measures the amplifier output, gate and well per volt of sense input and per volt of VIN at six loads. ``model/devices.sp`` puts the pass device and the minimum-load generator on sources at those operating points and takes their conductances from terminal-level AC runs, because probes into devices reach only schematics. ``model/extract.py`` fits each of the six block responses with a quadratic numerator over three real poles, and the model builds each response from a chain of three internal nodes. The command bench ``model`` does all of this at each corner and then runs the transistors' own psr and loop decks beside it.
+- The pass device is a large-signal equation of its current against V_SG, V_SD and V_SB (a charge-sheet form with velocity saturation, channel-length modulation and the forward-biased well), fitted to DC sweeps of the drawn device in triode and saturation (``model/pass.sp``, ``model/pass_fit.py``), so dropout and the 1.0 V input come out of the equation. The wiring from each pin to the fingers sits in series with it. Where the equation's g_m, g_mb and g_ds differ from those of the drawn device at a fitted point, the difference is added for small signals only.
+- The amplifier, the gate and the well follow static curves through the block benches' operating points, with their measured DC gains as slopes, at 1.0, 1.1 and 1.32 V. Above them, each response (sense to amplifier output, input to amplifier output, amplifier output to gate and to well, input to gate and to well) has the poles and zeros fitted at ten points: six loads from zero to 5 mA at 1.1 V, and 1 mA and 5 mA at 1.0 and 1.32 V. The points share the model by the pass current and the input, so the poles move with the load-tracking bias as they do in the circuit.
+- The current limit is the current into a short at 1.0 and 1.32 V, moved with V_SD by the pass device's channel-length modulation, as the drawn limit trips on a replica. The minimum-load generator sinks its current with its input and output conductances, and the quiescent current flows from VIN to VSS as a function of load and input.
+- The VREF pin has the reference filter's capacitance and the open-reference sink as drawn. Temperature comes from the simulator through ``$temperature``, on straight lines between parameters fitted at -20, 27 and 85 C.
 
-Agreement with the extracted core, from ``signoff sim signoff/ldo.toml model --corner C`` at each corner on commit 8b98eab, when only the core was drawn (1.1 V input; the whole CI run of the README's results table gives the same rows on the drawn regulator):
+Its parameters come from block benches at the corner, never from the closed regulator. ``model/blocks.sp`` opens the loop at the amplifier's feedback gate, holds the output with 1 F, and measures the amplifier output, gate and well per volt of sense input and per volt of VIN at the ten points and three temperatures. ``model/devices.sp`` puts the generator and the pass device on sources at those operating points, and ``model/pass.sp`` sweeps the pass device. ``model/extract.py`` fits them and writes a card. The command bench ``model`` does all of this in its own run at each corner, so a change of a cell reaches the model, and then runs the same comparison decks (``model/compare.py``) on the model and on the transistors. The cards that a user takes are committed for each corner as ``model/ldo_CORNER.mod``, written by ``make model-cards`` through the same script, and the model_card_drift row fails when the bench's own extraction and the committed card differ by more than 1% in any parameter.
+
+Agreement with the extracted regulator, from the run of ``make model-cards`` (``signoff sim signoff/ldo.toml model`` at each corner) that wrote the committed cards, 1.1 V input except where named. Each figure is the model less the transistors, or its magnitude over the transistors' figure, from the same deck with the device swapped:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (row)
      - Limit
      - tt
      - slow_cold
      - slow_hot
      - fast_hot
-   * - PSR at 10 kHz, 1 mA, model less transistors (model_agreement)
+   * - PSR at 10 kHz, 1 mA, difference (model_agreement)
      - 3 dB
-     - 0.01
      - 0.00
-     - 0.04
-     - 0.08
-   * - PSR at 10 kHz, 10 uA (model_psr_10ua)
-     - 3 dB
-     - 0.30
-     - 0.02
-     - 0.34
-     - 1.55
-   * - PSR at 1 MHz, 5 mA (model_psr_1meg)
-     - 3 dB
-     - 0.07
-     - 0.14
+     - 0.03
+     - 0.03
      - 0.11
-     - 0.02
-   * - Phase margin, worst of six loads (model_pm)
+   * - PSR at 10 kHz, worst of nine points, difference (model_psr_points)
+     - 1 dB
+     - 0.48
+     - 0.21
+     - 0.51
+     - 0.92
+   * - PSR at 1 MHz, 5 mA, difference (model_psr_1meg)
+     - 3 dB
+     - 0.32
+     - 0.50
+     - 0.26
+     - 0.12
+   * - Phase margin, worst of six loads, difference (model_pm)
      - 5 degrees
-     - 0.6
-     - 1.7
-     - 0.4
      - 1.3
-   * - Model's own PSR, DC to 50 kHz, worst load (model_psr)
+     - 1.6
+     - 1.3
+     - 1.1
+   * - Load-step undershoot, difference over max(30%, 1 mV) (model_loadstep)
+     - 1
+     - 0.00
+     - 0.00
+     - 0.01
+     - 0.02
+   * - Start-up settling time, difference (model_startup)
+     - 20%
+     - 12.9
+     - 21.7
+     - 9.7
+     - 8.2
+   * - Current into a short, difference (model_short)
+     - 15%
+     - 0.6
+     - 3.1
+     - 3.1
+     - 0.8
+   * - Quiescent current at zero load, difference (model_iq)
+     - 10%
+     - 0.01
+     - 0.16
+     - 0.00
+     - 0.00
+   * - Model's zero-load output less VREF, mV (model_zero_load)
+     - 20 mV
+     - 2.4
+     - 1.5
+     - 3.1
+     - 4.2
+   * - Model's own PSR, DC to 50 kHz, worst load, dB (model_psr)
      - 40 dB
      - 45.2
-     - 45.7
-     - 42.7
-     - 45.0
-   * - Model's dropout
-     - 16 mV
-     - 2.0
-     - 1.6
-     - 2.9
-     - 2.4
+     - 45.6
+     - 42.2
+     - 45.1
 
-The model's dropout and zero-load output come from the block benches' operating points, which have the loop's DC closed, so they restate those points rather than predict them. Its PSR and phase margin are predictions: the block benches share the loop's DC operating point, but no closed-loop AC response enters the parameters.
+The load step, the start-up and the short are away from any fit point: the model is fitted only to DC points and small-signal responses. The PSR at 3 mA lies between fitted loads. The other PSR points and the phase margins are at fitted loads and inputs, but no closed-loop response enters the fit. The zero-load output and the quiescent current at zero load restate the block benches' operating point at that load, so they check the model's arithmetic rather than predict. The start-up row is missed at slow_cold, see below.
 
-The long records use the model: PSR against frequency from 10 uA to 5 mA and from -20 to 85 C in 5 C steps, and the output impedance against frequency, at each corner (``make sweeps``, the model sweeps record). From -20 to 85 C the model's PSR from DC to 50 kHz stays at or above 42.7 dB at every load, the worst at 5 mA and 85 C with ss transistors and wcs passives, and falls by about 0.3 dB per 10 C at 5 mA. At 1 MHz and 5 mA it is 40.2 to 40.4 dB over the whole range. The output impedance peaks near the loop's unity-gain frequency at 10 uA, at up to 42 Ohm (ff, 85 C).
+Where the model holds, and where it does not:
+
+- The transistors' amplifier output stays near VIN for several microseconds after the input ramp, while its starved bias settles, so the pass device starts to conduct 11 us (tt) to 18 us (slow_cold) after the ramp began. The model has no large-signal state for the amplifier's bias: it starts to conduct as soon as the input allows, and settles 12% early at tt and 22% early at slow_cold. A slew limit on the amplifier output, set by the load-tracking bias, made the model's operating points unsolvable and was not kept (the attempts record for model_startup).
+- Between the fitted temperatures the parameters move on straight lines, and between fitted loads the responses are blended, not fitted. No row compares the model with the transistors there except the 3 mA PSR point.
+- The open VREF pin settles at 0 V in the model (the sink alone), while the transistors' pin rises to 0.34 V at slow_cold on the input pair's gate leakage, which the model leaves out.
+- Noise, mismatch and the inner loop's behaviour when it is opened are not in the model. The well path of the buffer is in it, but dropping it from the model moved the 10 kHz PSR by at most 0.2 dB at tt (a run outside CI), so no row can tell whether it is right.
+
+The long records use the model with the committed cards: PSR against frequency from 10 uA to 5 mA and from -20 to 85 C in 5 C steps, and the output impedance against frequency, at each corner (``make sweeps``, the model sweeps record).
 
 .. image:: img/sweeps_psr.png
    :alt: model PSR over temperature at each corner
+
+Using the model
+---------------
+
+Compile the model once, with OpenVAF, in the folder where the deck runs, and copy the card of the corner you want beside it:
+
+.. code-block:: sh
+
+   openvaf model/ldo.va -o ldo.osdi
+   cp model/example.sp model/ldo_tt.mod .
+   ngspice -b example.sp
+
+The deck below, ``model/example.sp``, steps the load from 100 uA to 5 mA with the 1 uF, 10 mOhm capacitor and the reference through its 100 kOhm source, as the datasheet's own load step does. It prints the output before the step, its lowest point after it, and the undershoot in mV; ``tests/test_model_user.py`` runs it with each committed card. The model takes its temperature from ``.temp``, and its card names the corner (``ldo_tt``, ``ldo_slow_cold``, ``ldo_slow_hot``, ``ldo_fast_hot``).
+
+.. literalinclude:: ../model/example.sp
+   :language: none
 
 Error budget
 ------------

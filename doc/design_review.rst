@@ -198,7 +198,7 @@ Review of the revised plan
 Review of the drawn core, the model and the datasheet
 -----------------------------------------------------
 
-The landing of the drawn core, the model and the datasheet was read and run outside CI, and the findings below were repaired when the rest of the regulator was drawn. Figures are from the whole CI run behind the README's results table unless the row names another run. The model's findings (M1 to M4) are not repaired yet and stand in the pending list.
+The landing of the drawn core, the model and the datasheet was read and run outside CI, and the findings below were repaired when the rest of the regulator was drawn. Figures are from the whole CI run behind the README's results table unless the row names another run. The model's findings (M1 to M4) were repaired with the model over the whole range, and their rows are in the table "Review of the model" below.
 
 .. list-table::
    :header-rows: 1
@@ -299,3 +299,43 @@ The drawn regulator was read and run outside CI once more: the macro's GDS and L
      - medium
      - The inner-loop bench runs the whole regulator with the amplifier and the shaper from their schematics on the bias and the 100 kOhm reference, closes the main loop at DC through 1 GH and opens only the inner loop. fbb_diode is the current in the pass device's well line averaged over the settled short.
      - inner_pm at every corner; fbb_diode at the hot corners, with the measurement's tests in ``tests/test_measure.py``.
+
+Review of the model
+-------------------
+
+The findings M1 to M4 came from the review of the drawn core, the model and the datasheet, and P5 from the review of the plan beyond the specification. They were repaired by the model over the whole range. Figures are from the whole CI run behind the README's results table unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench or run that shows it
+   * - M1
+     - Each model card held only at its own load: the zero-load card at 10 uA drove VOUT to -43 V, the 10 uA card at 1 mA to -68 V, and a short gave 2.5 uA to 21.6 mA by card, while the datasheet said the model covered the current limit.
+     - high
+     - One module for the whole range: the pass device large-signal, static curves through every fitted point, the responses blended by the pass current and the input, the current limit fitted at a short.
+     - model_loadstep, model_startup, model_short, model_psr_points (3 mA between fitted loads), model_pm at six loads, every corner.
+   * - M2
+     - The 1.0 V and 1.2 V cards reused the 1.1 V dynamics, so the model read 44.2 dB at 10 kHz, 1.0 V and 5 mA where the transistors read 37.2 dB.
+     - high
+     - The block benches run at 1 mA and 5 mA at 1.0 and 1.32 V too, and the model moves between those fits with the input. The shares follow the input through a filter that is slow for small signals, so the input's own ripple does not move them (see the failure notes).
+     - model_psr_points (1 mA and 5 mA at 1.0 and 1.32 V), every corner.
+   * - M3
+     - Two model rows restated the transistors (vout0 and dropout), and the planted model fault patched a cell, so no fault tested the model; dropping the well path moved PSR by 1.2 dB, inside the 3 dB row.
+     - high
+     - The dropout and load-regulation figures of the model are gone; the zero-load output is kept as the row that the generator's fault moves, and the datasheet says it restates the block point. A fault planted in model/ldo.va leaves out the quiescent current. The well path was tried as the fault first: it moved no row by more than 0.2 dB, so it is not a fault any row can catch, and the datasheet says so.
+     - model_no_ground_current against model_iq, and mlg_replica_ratio against model_zero_load, in the faults check.
+   * - M4
+     - A user could not simulate the model: no parameter file was shipped, the model drew no current from VIN, its internal nodes were referred to ground, temperature was not used and the VREF pin had no filter or sink.
+     - high
+     - Committed cards per corner (``model/ldo_CORNER.mod``), the quiescent current from VIN to VSS, every node referred to VSS, ``$temperature`` between fits at -20, 27 and 85 C, the VREF pin's capacitance and sink as drawn.
+     - model_iq at every corner; ``tests/test_model_user.py`` runs the datasheet's deck with each card.
+   * - P5
+     - Committed per-corner parameters read by CI would stop a cell change from reaching the model, so the circuit fault that moves a model figure would pass.
+     - high
+     - The model bench extracts every parameter in its own run at each corner and temperature; the committed cards are written by the same script (``make model-cards``) and are only compared.
+     - model_card_drift at every corner (the largest parameter difference against the committed card, at most 1%); mlg_replica_ratio still moves model_zero_load.

@@ -276,3 +276,19 @@ The planted fault mlg_replica_ratio gave no figure at slow_cold (whole CI run, f
 The open-reference bench gave its slow_cold figures from ngspice's transient fallback (refopen bench, extracted).
    With the reference pin open and no load, the output settles where the pass device's leakage at the gate's ceiling meets the generator's sink, and at slow_cold neither Newton nor gmin or source stepping finds that point. ngspice then ran its transient fallback (0.137 V), and the bench took it as the operating point, along with the reference pin's drop from an earlier, sound point in the same run. The benches now refuse any run whose log holds the fallback, and the open pin has a deck of its own (openref), so the drop keeps its figure. The open pin's zero-load point at slow_cold is still out of the solver's reach: a start from the end of a 0.1 s ramp (55.9 mV) and a continuation in the load both fail past 8 MOhm, and a 2.5 s ramp reaches 60.8 mV, still rising 2 mV/s.
    The open pin's zero-load state now comes from a transient: a 10 us ramp and 3 s on 1 nF in place of 1 uF, judged where the output has stopped moving (below 1 mV/s, 1 pA into 1 nF). The state is a DC one, so the capacitor only sets how long the sub-nA currents take to reach it. At tt, slow_hot and fast_hot the transient ends within 0.5 mV of the operating point (86.7, 47.2 and 87.2 mV), and at slow_cold it settles at 343 mV, far above what the 2.5 s ramp on 1 uF had reached.
+
+
+The model over the whole range
+------------------------------
+
+The model's operating point from ngspice's default start sat at -3.9e12 V (model decks, tt, 1 mA).
+   Starting from zero, Newton drove the output below ground, where the pass device runs at the current limit and the generator's sink has saturated, so nothing in the model held VOUT and the node floated on gmin alone; at that size the convergence test, relative to the node voltage, accepted it. A forced-output sweep showed the model's own characteristic to be sound (2 mA out at 0.800 V, none at 0.803 V). The model now carries the two drain junctions on VOUT that the macro has, the pass device's into its well and the generator's into the substrate, and every operating point of the comparison decks converges from the default start.
+
+The model read 58.7 dB at 10 kHz, 1 mA and 1.32 V, against the transistors' 54.0 dB (model bench, tt).
+   Each fitted point's share of the model moved with the input, so in an AC run the input itself moved the shares, and the difference between the 1.1 V line and the 1.32 V line, taken at the same state, entered as a second path from VIN (about +0.16 on alpha). At 1.3201 V, where the share is clamped, the model read 54.2 dB. The shares now follow the load index and the input through filters that are slow for small signals (10 Hz) and fast for large ones, and the model reads 54.17 dB at 1.32 V and moves smoothly between the fits.
+
+The model's start-up settled 160% late (model bench, tt).
+   With the share filters at 1 kHz the load index stayed at its zero-load value through the whole start-up, and the model ran the 1 mA regulator on the zero-load point's lines. With the tracking filters above the settling time is 50.6 us against the transistors' 57.4 us. The current limit is now also scaled by the pass device's channel-length modulation between the short, where it is fitted, and VOUT during the start-up, as the drawn limit trips on a replica whose V_SD does not move with VOUT.
+
+The pass device's DC sweep at ss, -20 C reached one operating point by ngspice's transient fallback (model bench, slow_cold and slow_hot).
+   The sweep began at the gate fully on and the drain at 0 V with the well 0.25 V below the source, where neither gmin nor source stepping converged. The gate now sweeps from off to on, so every sweep starts from a device that carries no current.

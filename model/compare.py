@@ -31,6 +31,9 @@ LOOP_LOADS = ["0", "1u", "10u", "100u", "1m", "5m"]
 PSR_POINTS = [("10u", 1.1), ("100u", 1.1), ("1m", 1.1), ("3m", 1.1), ("5m", 1.1),
               ("1m", 1.0), ("5m", 1.0), ("1m", 1.32), ("5m", 1.32)]
 PSR_AT = 10e3
+PSR_HIGH = 1e6
+PSR_HIGH_POINT = "5m_1v1"
+PSR_MAIN_POINT = "1m_1v1"
 
 # quiescent transient
 QUIESCENT_STOP = 2e-3
@@ -162,7 +165,7 @@ def ac_deck(device, params):
                         "let t_re = real(t)", "let t_im = imag(t)", f"wrdata loop_{label} t_re t_im",
                         "alter VBRK ac = 0"]
         if runs["psr"]:
-            control += ["alter VIN ac = 1", f"ac lin 1 {PSR_AT:g} {PSR_AT:g}", "let h_out = mag(v(vout))",
+            control += ["alter VIN ac = 1", f"ac dec 1 {PSR_AT:g} {PSR_HIGH:g}", "let h_out = mag(v(vout))",
                         f"wrdata psr_{label} h_out", "alter VIN ac = 0"]
         control += ["setplot previous", *probes(device), f"wrdata op_{label} {point_columns(device)}"]
     return deck("quiescent, loop and rejection", device, circuit, control)
@@ -258,6 +261,8 @@ def side_figures(folder, params, transistor):
         if runs["psr"]:
             table = measure.read_table(os.path.join(folder, f"psr_{label}"), ["frequency", "h_out"])
             values["psr"][label] = measure.rejection_at(table["frequency"], table["h_out"], PSR_AT)
+            if label == PSR_HIGH_POINT:
+                values["psr_1meg"] = measure.rejection_at(table["frequency"], table["h_out"], PSR_HIGH)
     return values
 
 
@@ -297,7 +302,9 @@ def agreement(model, transistor):
               "short_err_pct": relative_error_pct(model["short"], transistor["short"], "short current"),
               "short_tr_ma": transistor["short"] * 1e3,
               "short_model_ma": model["short"] * 1e3,
-              "psr_err_db": worst_difference(model["psr"], transistor["psr"]),
+              "psr_err_db": abs(model["psr"][PSR_MAIN_POINT] - transistor["psr"][PSR_MAIN_POINT]),
+              "psr_points_err_db": worst_difference(model["psr"], transistor["psr"]),
+              "psr_1meg_err_db": abs(model["psr_1meg"] - transistor["psr_1meg"]),
               "pm_err_deg": worst_difference(model["pm"], transistor["pm"]),
               "iq_err_pct": relative_error_pct(model["iq"], transistor["iq"], "quiescent current"),
               "iq_tr_ua": transistor["iq"] * 1e6,

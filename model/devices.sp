@@ -1,4 +1,4 @@
-* nostrum-rail model blocks: pass device and minimum-load generator
+* nostrum-rail model blocks: minimum-load generator and pass device
 .include cells/ldo.spice
 
 * pass device with each terminal on its own source
@@ -8,7 +8,7 @@ VPW pw 0 dc 1.0 ac 0
 VPD pd 0 dc 0.8 ac 0
 XPASS ps 0 pg pw pd ldo_pass
 
-* minimum-load generator with its bias, output held
+* generator with its bias, output held
 VMI mi 0 dc 1.1 ac 0
 VMO mo 0 dc 0.8 ac 0
 XBIAS mi 0 ib_ea ib_buf ib_mlg ldo_bias
@@ -20,6 +20,7 @@ XDBUF ib_buf ib_buf 0 0 sg13_lv_nmos w=20u l=2u ng=2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* operating points
+option keepopinfo
+* points
 .endc
 .end

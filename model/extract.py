@@ -1,5 +1,6 @@
-"""Model parameters from the block benches, and the decks that run the model."""
+"""Model parameters from the block benches, the per-corner parameter cards and the model's tables."""
 
+import argparse
 import math
 import os
 import sys
@@ -10,26 +11,41 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
-import measure  # noqa: E402
+import pass_fit  # noqa: E402
 from measure import MeasureError, read_table, scalar  # noqa: E402
 
-LOADS = ["0", "1u", "10u", "100u", "1m", "5m"]
-DROPOUT = ["high", "low"]
-OP_COLUMNS = ["vin", "vout", "vref", "vea", "vgate", "vwell", "vdrain", "vbias"]
+# operating points of the block benches: name, input (V), load (A)
+POINTS = [("p0", 1.1, 0.0), ("p1u", 1.1, 1e-6), ("p10u", 1.1, 10e-6), ("p100u", 1.1, 100e-6),
+          ("p1m", 1.1, 1e-3), ("p5m", 1.1, 5e-3),
+          ("lo1m", 1.0, 1e-3), ("lo5m", 1.0, 5e-3), ("hi1m", 1.32, 1e-3), ("hi5m", 1.32, 5e-3)]
+LOAD_POINTS = ["p0", "p1u", "p10u", "p100u", "p1m", "p5m"]
+INPUT_POINTS = {"p1m": ("lo1m", "hi1m"), "p5m": ("lo5m", "hi5m")}
+NOMINAL_INPUT = 1.1
+LOW_INPUT, HIGH_INPUT = 1.0, 1.32
+
+# temperatures of the fits, by the suffix their parameters carry
+TEMPERATURES = [("c", -20.0), ("r", 27.0), ("h", 85.0)]
+
+OP_COLUMNS = ["vin", "vout", "vref", "vea", "vgate", "vwell", "vsource", "vdrain", "vbias", "iin", "iref"]
 NODE_COLUMNS = ["ea_re", "ea_im", "gate_re", "gate_im", "well_re", "well_im"]
 
-# transfer functions of the model, by their parameter prefix
-RESPONSES = {"a": "sense to vea", "r": "input to vea (alpha)",
-             "g": "vea to gate", "w": "vea to well",
-             "bg": "input to gate, vea held (beta_g)", "bw": "input to well, vea held (beta_w)"}
+# transfer functions of the model, by their parameter prefix, and what drives each
+RESPONSES = {"a": "error", "r": "input", "g": "vea", "w": "vea", "bg": "input", "bw": "input"}
+SHAPE = ["k", "n1", "n2", "p1", "p2", "p3"]
+OPERATING = ["vin", "vea", "err", "gate", "well", "ipass", "iq", "vsg", "vsd", "vsb", "dgm", "dgmb", "dgds"]
 
 # fit range, and the grid of starting poles
+AC_SWEEP = "ac dec 6 10 100meg"
 FIT_TOP = 10e6
 ZERO_SCALE = 1e6
 START_POLES = [1e2, 1e4, 1e5, 1e6, 1e7]
 FLOOR = 0.01
-SENSE_WIRE = 10.0
+CONTINUE_SLACK_DB = 0.3
+
+# the reference pin's admittance is read at this frequency
+REFERENCE_AT = 100e3
 
 
 def amps(label):
@@ -43,11 +59,82 @@ def amps(label):
         raise MeasureError(f"not a load: {label!r}") from None
 
 
+# decks
+
+def node_lets(divide):
+    """Control lines that take the amplifier output, gate and well, each over divide."""
+    lines = []
+    for name, node in (("ea", "xldo.xcore.vea"), ("gate", "xldo.gate_pass"), ("well", "xldo.well_pass")):
+        value = f"v({node}) / {divide}" if divide else f"v({node})"
+        lines += [f"let {name}_re = real({value})", f"let {name}_im = imag({value})"]
+    return lines
+
+
+def blocks_control():
+    """Control lines of model/blocks.sp: at each temperature and point, the sense and input runs."""
+    lines = []
+    for suffix, celsius in TEMPERATURES:
+        lines.append(f"option temp={celsius:g}")
+        for name, vin, load in POINTS:
+            label = f"{suffix}_{name}"
+            lines += [f"alter VIN dc = {vin:g}", f"alter IL dc = {load:g}",
+                      "alter VINJ ac = 1", AC_SWEEP] + node_lets("v(fb)") + [
+                      f"wrdata sense_{label} " + " ".join(NODE_COLUMNS),
+                      "setplot previous",
+                      "let vea = v(xldo.xcore.vea)", "let vgate = v(xldo.gate_pass)", "let vwell = v(xldo.well_pass)",
+                      "let vsource = v(xldo.feed_in)", "let vdrain = v(xldo.drain)",
+                      "let vbias = v(vin) - v(xldo.xbias.rs)", "let iin = -vin#branch", "let iref = vrefi#branch",
+                      f"wrdata op_{label} " + " ".join(OP_COLUMNS),
+                      "alter VINJ ac = 0", "alter VIN ac = 1", AC_SWEEP] + node_lets(None) + [
+                      f"wrdata input_{label} " + " ".join(NODE_COLUMNS), "alter VIN ac = 0"]
+
+        # the current into a short at both ends of the input range
+        lines += ["alter IL dc = 0", "alter RSHORT = 1m"]
+        for edge, vin in (("lo", LOW_INPUT), ("hi", HIGH_INPUT)):
+            lines += [f"alter VIN dc = {vin:g}", "op", "let ishort = v(vout) / 1m",
+                      f"wrdata short_{suffix}_{edge} ishort"]
+        lines += ["alter RSHORT = 1e12"]
+
+    # the reference pin's capacitance, at zero load and room temperature
+    lines += ["option temp=27", f"alter VIN dc = {NOMINAL_INPUT:g}", "alter IL dc = 0", "alter VREF ac = 1",
+              f"ac lin 1 {REFERENCE_AT:g} {REFERENCE_AT:g}",
+              "let y_im = imag(vrefi#branch / v(vref))", "let y_re = real(vrefi#branch / v(vref))",
+              "wrdata reference y_re y_im", "alter VREF ac = 0"]
+    return "\n".join(lines)
+
+
+def devices_control(points):
+    """Control lines of model/devices.sp: the generator at zero load, the pass device at every point."""
+    lines = []
+    for suffix, celsius in TEMPERATURES:
+        op = points[suffix]["p0"]
+        lines += [f"option temp={celsius:g}", f"alter VMI dc = {op['vin']:.9g}", f"alter VMO dc = {op['vout']:.9g}"]
+        for source in ("VMI", "VMO"):
+            lines += [f"alter {source} ac = 1", "ac lin 1 10 10", "let low_re = -real(i(VMO))",
+                      "setplot previous", "let ilow = -i(VMO)", f"wrdata dc_{suffix}_{source} ilow",
+                      "setplot next", f"wrdata ac_{suffix}_{source} low_re", f"alter {source} ac = 0"]
+        for name, _, _ in POINTS:
+            op = points[suffix][name]
+            lines += [f"alter VPS dc = {op['vsource']:.9g}", f"alter VPG dc = {op['vgate']:.9g}",
+                      f"alter VPW dc = {op['vwell']:.9g}", f"alter VPD dc = {op['vdrain']:.9g}"]
+            for source in ("VPG", "VPW", "VPD"):
+                lines += [f"alter {source} ac = 1", "ac lin 1 10 10", "let pass_re = -real(i(VPD))",
+                          f"wrdata pass_{suffix}_{name}_{source} pass_re", f"alter {source} ac = 0"]
+    return "\n".join(lines)
+
+
+def with_control(template, control, name):
+    marker = "* points"
+    if marker not in template:
+        raise MeasureError(f"{name} has no points marker")
+    return template.replace(marker, control)
+
+
 # block bench tables
 
-def read_op(folder, label):
-    table = read_table(os.path.join(folder, f"op_{label}"), OP_COLUMNS)
-    return {name: scalar(table, name) for name in OP_COLUMNS}
+def read_op(folder, suffix, name):
+    table = read_table(os.path.join(folder, f"op_{suffix}_{name}"), OP_COLUMNS)
+    return {column: scalar(table, column) for column in OP_COLUMNS}
 
 
 def read_nodes(path):
@@ -57,7 +144,7 @@ def read_nodes(path):
 
 
 def responses(folder, label):
-    """The six transfer functions at one load, from the sense and input runs."""
+    """The six transfer functions at one point, from the sense and input runs."""
     freq, sense = read_nodes(os.path.join(folder, f"sense_{label}"))
     freq_in, ripple = read_nodes(os.path.join(folder, f"input_{label}"))
     if len(freq) != len(freq_in) or not np.allclose(freq, freq_in):
@@ -71,28 +158,41 @@ def responses(folder, label):
                   "bw": ripple["well"] - well * ripple["ea"]}
 
 
-def read_devices(folder, label):
-    """Pass device and minimum-load generator at one operating point."""
-    dc = read_table(os.path.join(folder, f"dc_{label}"), ["ipass", "ilow"])
-    small = {}
-    for source in ("VPG", "VPW", "VPD", "VPS", "VMI", "VMO"):
-        table = read_table(os.path.join(folder, f"ac_{source}_{label}"), ["pass_re", "low_re"])
-        small[source] = (scalar(table, "pass_re"), scalar(table, "low_re"))
-    device = {"ipass0": scalar(dc, "ipass"), "ilow": scalar(dc, "ilow"),
-              "gm": -small["VPG"][0], "gmb": -small["VPW"][0], "gds": -small["VPD"][0],
-              "glow_in": small["VMI"][1], "glow_out": small["VMO"][1]}
-    # the input run alone moves source, so it must equal the sum of the three
-    total = device["gm"] + device["gmb"] + device["gds"]
-    if not math.isclose(small["VPS"][0], total, rel_tol=0.02):
-        raise MeasureError(f"{label}: pass conductances {total:.4g} S against {small['VPS'][0]:.4g} S from the source")
-    if device["gm"] <= 0 or device["gds"] <= 0:
-        raise MeasureError(f"{label}: pass device gm {device['gm']:.3g}, gds {device['gds']:.3g}")
-    return device
+def read_generator(folder, suffix):
+    """The minimum-load generator's current and its conductances to input and output."""
+    current = scalar(read_table(os.path.join(folder, f"dc_{suffix}_VMI"), ["ilow"]), "ilow")
+    to_input = scalar(read_table(os.path.join(folder, f"ac_{suffix}_VMI"), ["low_re"]), "low_re")
+    to_output = scalar(read_table(os.path.join(folder, f"ac_{suffix}_VMO"), ["low_re"]), "low_re")
+    if current <= 0:
+        raise MeasureError(f"{suffix}: the generator sinks {current:.3g} A")
+    return {"ilow": current, "glow_in": to_input, "glow_out": to_output}
 
 
-def short_current(folder):
-    table = read_table(os.path.join(folder, "op_short"), ["ishort"])
-    return scalar(table, "ishort")
+def read_conductances(folder, suffix, name):
+    """gm, gmb and gds of the drawn pass device at one point, from its terminal-level runs."""
+    values = {}
+    for key, source in (("gm", "VPG"), ("gmb", "VPW"), ("gds", "VPD")):
+        table = read_table(os.path.join(folder, f"pass_{suffix}_{name}_{source}"), ["pass_re"])
+        values[key] = scalar(table, "pass_re")
+    if values["gm"] <= 0 or values["gds"] <= 0:
+        raise MeasureError(f"{suffix}_{name}: pass device gm {values['gm']:.3g}, gds {values['gds']:.3g}")
+    return values
+
+
+def read_short(folder, suffix):
+    currents = {edge: scalar(read_table(os.path.join(folder, f"short_{suffix}_{edge}"), ["ishort"]), "ishort")
+                for edge in ("lo", "hi")}
+    if min(currents.values()) <= 0:
+        raise MeasureError(f"{suffix}: no current into the short")
+    return currents
+
+
+def read_reference(folder):
+    table = read_table(os.path.join(folder, "reference"), ["y_re", "y_im"])
+    capacitance = scalar(table, "y_im") / (2 * math.pi * REFERENCE_AT)
+    if capacitance <= 0:
+        raise MeasureError(f"reference pin capacitance {capacitance:.3g} F")
+    return capacitance
 
 
 # rational fit
@@ -106,8 +206,19 @@ def rational(freq, vector):
     return k * zeros / poles
 
 
-def fit(freq, response, top=FIT_TOP):
-    """Real poles and zeros that match a measured response up to top (Hz)."""
+def packed(parameters):
+    """The fit's vector from a parameter set, the poles in the order of the chain."""
+    return [parameters["k"], parameters["n1"] * 2 * math.pi * ZERO_SCALE,
+            parameters["n2"] * (2 * math.pi * ZERO_SCALE) ** 2,
+            math.log10(parameters["p1"]), math.log10(parameters["p2"]), math.log10(parameters["p3"])]
+
+
+def fit(freq, response, start=None, top=FIT_TOP):
+    """Real poles and zeros that match a measured response up to top (Hz).
+
+    With a start (the same point's fit at another temperature), the fit
+    continues from it, so that each pole keeps its place in the chain.
+    """
     keep = freq <= top
     if np.count_nonzero(keep) < 12:
         raise MeasureError("fewer than 12 points to fit")
@@ -121,33 +232,41 @@ def fit(freq, response, top=FIT_TOP):
     # relative error, except where the response has fallen below a hundredth
     # of its low-frequency value: a deep notch there moves no figure
     scale = np.abs(response) + FLOOR * abs(start_gain)
-
     weight = np.abs(response) / scale
 
     def residual(vector):
         error = weight * np.log(rational(freq, vector) / response)
         return np.concatenate([error.real, error.imag])
 
-    best = None
     lower = [-np.inf, -np.inf, -np.inf, 0, 0, 0]
     upper = [np.inf, np.inf, np.inf, 9.5, 9.5, 9.5]
-    for i, p1 in enumerate(START_POLES):
-        for j in range(i + 1, len(START_POLES)):
-            for p3 in START_POLES[j + 1:]:
-                start = [start_gain, 0.0, 0.0, math.log10(p1), math.log10(START_POLES[j]), math.log10(p3)]
-                result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=400)
-                if best is None or result.cost < best.cost:
-                    best = result
+    starts = []
+    if start is not None:
+        vector = packed(start)
+        vector[0] = start_gain
+        starts.append([min(max(value, low), high) for value, low, high in zip(vector, lower, upper)])
+    else:
+        for i, p1 in enumerate(START_POLES):
+            for j in range(i + 1, len(START_POLES)):
+                for p3 in START_POLES[j + 1:]:
+                    starts.append([start_gain, 0.0, 0.0, math.log10(p1), math.log10(START_POLES[j]), math.log10(p3)])
+    best = None
+    for vector in starts:
+        result = least_squares(residual, vector, bounds=(lower, upper), x_scale="jac", max_nfev=400)
+        if best is None or result.cost < best.cost:
+            best = result
     k, c1, c2, l1, l2, l3 = best.x
     model = rational(freq, best.x)
     # largest weighted error of log H, in dB of magnitude or its phase equivalent
     error_db = float(np.max(weight * np.abs(np.log(model / response)))) * 20 / math.log(10)
     # the model takes the numerator from the last two poles of its chain, so
     # those are the lowest: a far pole there would scale its derivatives up
-    highest, middle, lowest = sorted([10 ** l1, 10 ** l2, 10 ** l3], reverse=True)
+    if start is None:
+        highest, middle, lowest = sorted([10 ** l1, 10 ** l2, 10 ** l3], reverse=True)
+    else:
+        highest, middle, lowest = 10 ** l1, 10 ** l2, 10 ** l3
     return {"k": k, "n1": c1 / (2 * math.pi * ZERO_SCALE), "n2": c2 / (2 * math.pi * ZERO_SCALE) ** 2,
-            "p1": highest, "p2": middle, "p3": lowest,
-            "error_db": error_db}
+            "p1": highest, "p2": middle, "p3": lowest, "error_db": error_db}
 
 
 def evaluate(parameters, freq):
@@ -159,34 +278,137 @@ def evaluate(parameters, freq):
     return parameters["k"] * (1 + parameters["n1"] * s + parameters["n2"] * s ** 2) / poles
 
 
-# decks
-
-def device_control(points):
-    """Control lines that set the pass and generator decks to each operating point."""
-    lines = []
-    for label, op in points.items():
-        lines += [f"alter VPS dc = {op['vin']:.9g}", f"alter VPG dc = {op['vgate']:.9g}",
-                  f"alter VPW dc = {op['vwell']:.9g}", f"alter VPD dc = {op['vdrain']:.9g}",
-                  f"alter VMI dc = {op['vin']:.9g}", f"alter VMO dc = {op['vout']:.9g}",
-                  "op", "let ipass = i(VPD)", "let ilow = -i(VMO)", f"wrdata dc_{label} ipass ilow"]
-        for source in ("VPG", "VPW", "VPD", "VPS", "VMI", "VMO"):
-            lines += [f"alter {source} ac = 1", "ac lin 1 10 10",
-                      "let pass_re = real(i(VPD))", "let low_re = -real(i(VMO))",
-                      f"wrdata ac_{source}_{label} pass_re low_re", f"alter {source} ac = 0"]
-    return "\n".join(lines)
+def fit_point(freq, measured, start=None):
+    """The six responses of one point, each continued from start's where given."""
+    fits = {}
+    for prefix, response in measured.items():
+        if start is not None:
+            fits[prefix] = fit(freq, response, start[prefix])
+            if fits[prefix]["error_db"] <= start[prefix]["error_db"] + CONTINUE_SLACK_DB:
+                continue
+        fits[prefix] = fit(freq, response)
+    return fits
 
 
-def card(name, op, device, fits, ilim):
-    """The .model line of one operating point."""
-    values = {"vin0": op["vin"], "vout0": op["vout"], "vref0": op["vref"], "vea0": op["vea"],
-              "vgate0": op["vgate"], "vwell0": op["vwell"], "ipass0": device["ipass0"],
-              "gm": device["gm"], "gmb": device["gmb"], "gds": device["gds"], "ilim": ilim,
-              "ilow": device["ilow"], "glow_in": device["glow_in"], "glow_out": device["glow_out"]}
-    for prefix, parameters in fits.items():
-        for key in ("k", "n1", "n2", "p1", "p2", "p3"):
-            values[f"{prefix}_{key}"] = parameters[key]
-    text = " ".join(f"{key}={value:.9g}" for key, value in values.items())
-    return f".model {name} ldo_model {text}"
+# parameters
+
+def generator_current(generator, vin, vout, vref):
+    """The generator's sink at an operating point, from its zero-load conductances."""
+    return generator["ilow"] + generator["glow_in"] * (vin - NOMINAL_INPUT) + generator["glow_out"] * (vout - vref)
+
+
+def extract(blocks, devices, passes):
+    """Every parameter of the model, by name, from the three decks' folders."""
+    values, errors = {}, {}
+    sweeps = pass_fit.read_sweeps(passes)
+    device = pass_fit.fit_sweeps(sweeps)
+    points = {suffix: {name: read_op(blocks, suffix, name) for name, _, _ in POINTS} for suffix, _ in TEMPERATURES}
+
+    # room temperature first, so that the other two continue from its poles
+    order = ["r", "c", "h"]
+    fits = {}
+    for suffix in order:
+        celsius = dict(TEMPERATURES)[suffix]
+        generator = read_generator(devices, suffix)
+        for key, value in generator.items():
+            values[f"{key}_{suffix}"] = value
+        for key, value in read_short(blocks, suffix).items():
+            values[f"ilim_{key}_{suffix}"] = value
+        for key in pass_fit.NAMES:
+            values[f"{key}_{suffix}"] = device[celsius][key]
+        values[f"isink_{suffix}"] = max(points[suffix]["p0"]["iref"], 0.0)
+
+        for name, vin, load in POINTS:
+            op = points[suffix][name]
+            freq, measured = responses(blocks, f"{suffix}_{name}")
+            fits[suffix, name] = fit_point(freq, measured, fits.get(("r", name)) if suffix != "r" else None)
+            errors[suffix, name] = max(item["error_db"] for item in fits[suffix, name].values())
+            ilow = generator_current(generator, op["vin"], op["vout"], op["vref"])
+            vsg, vsd, vsb = op["vsource"] - op["vgate"], op["vsource"] - op["vdrain"], op["vsource"] - op["vwell"]
+            drawn = read_conductances(devices, suffix, name)
+            fitted = pass_fit.conductances(device[celsius], vsg, vsd, vsb)
+            operating = {"vin": op["vin"], "vea": op["vea"], "err": op["vout"] - op["vref"],
+                         "gate": op["vgate"], "well": op["vwell"], "ipass": load + ilow,
+                         "iq": op["iin"] - load - ilow, "vsg": vsg, "vsd": vsd, "vsb": vsb,
+                         "dgm": drawn["gm"] - float(fitted[0]), "dgmb": drawn["gmb"] - float(fitted[1]),
+                         "dgds": drawn["gds"] - float(fitted[2])}
+            for key in OPERATING:
+                values[f"{key}_{name}_{suffix}"] = operating[key]
+            for prefix in RESPONSES:
+                for key in SHAPE:
+                    values[f"{prefix}_{key}_{name}_{suffix}"] = fits[suffix, name][prefix][key]
+    values["cref"] = read_reference(blocks)
+    check_curves(values)
+    return values, errors, points
+
+
+def parameter_names():
+    """Every parameter of the model, in the order of its card."""
+    names = ["cref", "rin", "rout"]
+    for suffix, _ in TEMPERATURES:
+        names += [f"{key}_{suffix}" for key in ["ilow", "glow_in", "glow_out", "ilim_lo", "ilim_hi", "isink"]]
+        names += [f"{key}_{suffix}" for key in pass_fit.NAMES]
+        for name, _, _ in POINTS:
+            names += [f"{key}_{name}_{suffix}" for key in OPERATING]
+            names += [f"{prefix}_{key}_{name}_{suffix}" for prefix in RESPONSES for key in SHAPE]
+    return names
+
+
+def wire_resistance(name):
+    """The pin-to-device resistance of cells/ldo.spice's line for name (XRF or XRD)."""
+    for line in (ROOT / "cells" / "ldo.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            for field in fields:
+                if field.startswith("r="):
+                    return float(field[2:])
+    raise MeasureError(f"cells/ldo.spice has no {name}")
+
+
+# cards
+
+def card(name, values, command):
+    """A .model card for the model, every parameter on its own line."""
+    missing = [key for key in parameter_names() if key not in values]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing[:5])}")
+    lines = [f"* Generated by model/extract.py ({command}); do not edit.", f".model {name} ldo_model ("]
+    lines += [f"+ {key}={values[key]:.9g}" for key in parameter_names()]
+    return "\n".join(lines + ["+ )"]) + "\n"
+
+
+def read_card(path):
+    """Parameter values of a card file."""
+    values = {}
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: missing")
+    text = Path(path).read_text()
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("+") or "=" not in line:
+            continue
+        key, _, value = line[1:].strip().partition("=")
+        try:
+            values[key.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: cannot read {line!r}") from None
+    if not values:
+        raise MeasureError(f"{path}: no parameters")
+    return values
+
+
+def drift(committed, extracted, tolerance=0.01):
+    """Parameters of two cards that differ by more than tolerance, relative to the larger."""
+    missing = sorted(set(committed) ^ set(extracted))
+    if missing:
+        raise MeasureError(f"cards differ in their parameters: {', '.join(missing[:5])}")
+    far = {}
+    for key in committed:
+        a, b = committed[key], extracted[key]
+        scale = max(abs(a), abs(b))
+        if scale > 0 and abs(a - b) > tolerance * scale:
+            far[key] = (a, b)
+    return far
 
 
 def header_params(header):
@@ -196,55 +418,229 @@ def header_params(header):
         if line.lower().startswith(".param"):
             name, _, value = line.split(None, 1)[1].partition("=")
             params[name.strip().lower()] = float(value)
-    for name in ("rref", "cout", "esr"):
+        if line.lower().startswith(".temp"):
+            params["temp"] = float(line.split()[1])
+    for name in ("rref", "cout", "esr", "vref", "temp"):
         if name not in params:
             raise MeasureError(f"{header}: no .param {name}")
     return params
 
 
-def model_deck(card, label, load, params):
-    """Closed loop and broken loop of the model at one load.
+# tables of the Verilog-A, typed out from the lists above
 
-    Each load has a deck of its own: with all of them in one matrix, ngspice's
-    .ac lost the light loads' loop gain above a few kHz.
-    """
-    op = load["op"]
-    lines = [f"* nostrum-rail behavioural model at the block benches' operating point {label}", card,
-             "* closed loop",
-             f"VIN in 0 dc {op['vin']:.9g} ac 1",
-             f"VREF ref_src 0 {op['vref']:.9g}",
-             f"RREF ref_src ref {params['rref']:.9g}",
-             f"NREG in 0 out ref sense ldo_{label}",
-             f"RS out sense {SENSE_WIRE}",
-             f"RESR out top {params['esr']:.9g}",
-             f"CL top 0 {params['cout']:.9g}",
-             f"IL out 0 dc {load['amps']:.9g}",
-             "* loop opened at the sense input",
-             f"VINB inb 0 dc {op['vin']:.9g}",
-             f"VREFB refb_src 0 {op['vref']:.9g}",
-             f"RREFB refb_src refb {params['rref']:.9g}",
-             f"NLOOP inb 0 outb refb fb ldo_{label}",
-             f"RSB outb senseb {SENSE_WIRE}",
-             "LBRK senseb fb 1G",
-             "CBRK fb inj 1",
-             "VINJ inj 0 dc 0 ac 1",
-             f"RESRB outb topb {params['esr']:.9g}",
-             f"CLB topb 0 {params['cout']:.9g}",
-             f"ILB outb 0 dc {load['amps']:.9g}",
-             "* output impedance",
-             f"VINZ inz 0 dc {op['vin']:.9g}",
-             f"VREFZ refz_src 0 {op['vref']:.9g}",
-             f"RREFZ refz_src refz {params['rref']:.9g}",
-             f"NZ inz 0 outz refz sensez ldo_{label}",
-             f"RSZ outz sensez {SENSE_WIRE}",
-             f"RESRZ outz topz {params['esr']:.9g}",
-             f"CLZ topz 0 {params['cout']:.9g}",
-             f"ILZ outz 0 dc {load['amps']:.9g} ac 1",
-             ".control", "pre_osdi ldo.osdi", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "op", f"let out_{label} = v(out)", f"wrdata model_op_{label} out_{label}",
-             "ac dec 20 0.01 100meg",
-             "let h_out = mag(v(out))", "let t = -v(senseb) / v(fb)", "let t_re = real(t)", "let t_im = imag(t)",
-             "let zout = mag(v(outz))",
-             f"wrdata model_ac_{label} h_out t_re t_im zout",
-             ".endc", ".end"]
+def interpolated(key):
+    """A parameter between its three temperatures."""
+    return f"({key}_c * cold + {key}_r * room + {key}_h * hot)"
+
+
+def va_parameters():
+    lines = ["// Generated by model/extract.py (python3 model/extract.py --tables); do not edit.",
+             "parameter real cref = 3.7e-12 from (0:inf);",
+             "parameter real rin = 0.2 from [0:inf);",
+             "parameter real rout = 0.2 from [0:inf);"]
+    for suffix, _ in TEMPERATURES:
+        lines.append("parameter real " + ", ".join(
+            f"{key}_{suffix} = {value}" for key, value in
+            [("ilow", "1e-7"), ("glow_in", "0"), ("glow_out", "0"), ("ilim_lo", "0.02"), ("ilim_hi", "0.02"),
+             ("isink", "0")]) + ";")
+        lines.append("parameter real " + ", ".join(
+            f"{key}_{suffix} = {pass_fit.START[key]!r}" for key in pass_fit.NAMES) + ";")
+        for name, vin, load in POINTS:
+            defaults = {"vin": vin, "vea": 0.6, "err": 0, "gate": 0.6, "well": vin, "ipass": max(load, 1e-7),
+                        "iq": 0.6e-6, "vsg": 0.5, "vsd": vin - 0.8, "vsb": 0, "dgm": 0, "dgmb": 0, "dgds": 0}
+            lines.append("parameter real " + ", ".join(
+                f"{key}_{name}_{suffix} = {defaults[key]!r}" for key in OPERATING) + ";")
+            for prefix in RESPONSES:
+                lines.append("parameter real " + ", ".join(
+                    f"{prefix}_{key}_{name}_{suffix} = {default}" for key, default in
+                    [("k", "0"), ("n1", "0"), ("n2", "0"), ("p1", "1e9"), ("p2", "1e9"), ("p3", "1e9")]) + ";")
+    nodes = [f"{prefix}_{name}_{stage}" for name, _, _ in POINTS for prefix in RESPONSES for stage in (1, 2, 3)]
+    lines.append("electrical " + ", ".join(nodes) + ";")
+    lines.append("real " + ", ".join(f"weight_{name}" for name, _, _ in POINTS) + ";")
+    lines.append("real " + ", ".join(f"share_{name}" for name in LOAD_POINTS) + ";")
     return "\n".join(lines) + "\n"
+
+
+def chain(prefix, name, drive):
+    """Analog lines of one response at one point: its chain and its term."""
+    nodes = [f"{prefix}_{name}_{stage}" for stage in (1, 2, 3)]
+    values = {key: interpolated(f"{prefix}_{key}_{name}") for key in SHAPE}
+    return [f"`CHAIN({', '.join(nodes)}, {drive}, {values['p1']}, {values['p2']}, {values['p3']})",
+            f"term = `RESPONSE({', '.join(nodes)}, {values['k']}, {values['n1']}, {values['n2']}, "
+            f"{values['p2']}, {values['p3']});"]
+
+
+def va_weights():
+    """Each point's share of the model, from the load index and the input."""
+    lines = ["// Generated by model/extract.py (python3 model/extract.py --tables); do not edit."]
+    index = {name: f"ln({interpolated(f'ipass_{name}')})" for name in LOAD_POINTS}
+    for i, name in enumerate(LOAD_POINTS):
+        left = index[LOAD_POINTS[i - 1]] if i > 0 else None
+        right = index[LOAD_POINTS[i + 1]] if i + 1 < len(LOAD_POINTS) else None
+        if left is None:
+            lines.append(f"share_{name} = `FIRST(load, {index[name]}, {right});")
+        elif right is None:
+            lines.append(f"share_{name} = `LAST(load, {left}, {index[name]});")
+        else:
+            lines.append(f"share_{name} = `HAT(load, {left}, {index[name]}, {right});")
+    for name in LOAD_POINTS:
+        if name in INPUT_POINTS:
+            low, high = INPUT_POINTS[name]
+            lines += [f"weight_{name} = share_{name} * middle;", f"weight_{low} = share_{name} * lower;",
+                      f"weight_{high} = share_{name} * upper;"]
+        else:
+            lines.append(f"weight_{name} = share_{name};")
+    return "\n".join(lines) + "\n"
+
+
+# points of the static curves, in the order of rising amplifier output
+CURVE_ORDER = ["p5m", "p1m", "p100u", "p10u", "p1u", "p0"]
+LEVELS = {"lower": LOW_INPUT, "middle": NOMINAL_INPUT, "upper": HIGH_INPUT}
+CURVE_WEIGHTS = {"lower": "at_low", "middle": "at_nominal", "upper": "at_high"}
+
+
+def curve_points(level):
+    """Per point of a static curve at one input level: the amplifier's error, output and gain,
+    the gate and well with their slopes. Loads without a fit at that input take the
+    1.1 V point moved by its own input coupling."""
+    points = []
+    shift = f"({LEVELS[level] - NOMINAL_INPUT:+.9g})"
+    for name in CURVE_ORDER:
+        if level != "middle" and name in INPUT_POINTS:
+            own = INPUT_POINTS[name][0 if level == "lower" else 1]
+            values = {key: interpolated(f"{key}_{own}") for key in ("err", "vea", "gate", "well")}
+            values.update({key: interpolated(f"{key}_k_{own}") for key in ("a", "g", "w")})
+        else:
+            get = {key: interpolated(f"{key}_{name}") for key in ("err", "vea", "gate", "well")}
+            gain = {key: interpolated(f"{key}_k_{name}") for key in ("a", "r", "g", "w", "bg", "bw")}
+            values = {"err": get["err"], "a": gain["a"], "g": gain["g"], "w": gain["w"]}
+            if level == "middle":
+                values.update(vea=get["vea"], gate=get["gate"], well=get["well"])
+            else:
+                # the same load at another input keeps the pass device's V_SG
+                moved = f"(1 - {gain['bg']}) * {shift} / {gain['g']}"
+                values["err"] = f"({get['err']} + ({moved} - {gain['r']} * {shift}) / {gain['a']})"
+                values["vea"] = f"({get['vea']} + {moved})"
+                values["gate"] = f"({get['gate']} + {shift})"
+                values["well"] = f"({get['well']} + {gain['w']} * {moved} + {gain['bw']} * {shift})"
+        points.append(values)
+    return points
+
+
+def curve_values(values, suffix, level):
+    """The same points as numbers, from a card's values at one temperature."""
+    points = []
+    shift = LEVELS[level] - NOMINAL_INPUT
+    for name in CURVE_ORDER:
+        get = {key: values[f"{key}_{name}_{suffix}"] for key in ("err", "vea", "gate", "well")}
+        gain = {key: values[f"{key}_k_{name}_{suffix}"] for key in ("a", "r", "g", "w", "bg", "bw")}
+        if level != "middle" and name in INPUT_POINTS:
+            own = INPUT_POINTS[name][0 if level == "lower" else 1]
+            point = {key: values[f"{key}_{own}_{suffix}"] for key in ("err", "vea", "gate", "well")}
+            point.update({key: values[f"{key}_k_{own}_{suffix}"] for key in ("a", "g", "w")})
+        elif level == "middle":
+            point = dict(get, a=gain["a"], g=gain["g"], w=gain["w"])
+        else:
+            moved = (1 - gain["bg"]) * shift / gain["g"]
+            point = {"err": get["err"] + (moved - gain["r"] * shift) / gain["a"], "a": gain["a"], "g": gain["g"],
+                     "w": gain["w"], "vea": get["vea"] + moved, "gate": get["gate"] + shift,
+                     "well": get["well"] + gain["w"] * moved + gain["bw"] * shift}
+        points.append(point)
+    return points
+
+
+def check_curves(values):
+    """Every static curve's points in rising order with positive slopes, or an error naming the first that is not."""
+    for suffix, _ in TEMPERATURES:
+        for level in LEVELS:
+            points = curve_values(values, suffix, level)
+            for axis, slope in (("err", "a"), ("vea", "g"), ("vea", "w")):
+                xs = [point[axis] for point in points]
+                if any(b <= a for a, b in zip(xs, xs[1:])):
+                    raise MeasureError(f"{suffix}, {level} input: the points' {axis} does not rise with "
+                                       f"falling load: {', '.join(f'{x:.5g}' for x in xs)}")
+                if any(point[slope] <= 0 for point in points) and slope == "a":
+                    raise MeasureError(f"{suffix}, {level} input: an amplifier gain is not positive")
+
+
+def curve_call(x, points, xs, ys, slopes):
+    args = [x] + [point[xs] for point in points] + [point[ys] for point in points] + [point[slopes] for point in points]
+    return "curve(" + ",\n        ".join(args) + ")"
+
+
+def va_amplifier():
+    """The amplifier's static curves at the three inputs, its input coupling and its dynamics."""
+    lines = ["// Generated by model/extract.py (python3 model/extract.py --tables); do not edit."]
+    for level in LEVELS:
+        lines.append(f"drive = drive + {CURVE_WEIGHTS[level]} * "
+                     + curve_call("error", curve_points(level), "err", "vea", "a") + ";")
+    for name, _, _ in POINTS:
+        op = {key: interpolated(f"{key}_{name}") for key in OPERATING}
+        lines.append(f"drive = drive + weight_{name} * {interpolated(f'r_k_{name}')} * (supply - V(level, vss));")
+        lines.append(f"iq = iq + weight_{name} * {op['iq']};")
+        for prefix in ("a", "r"):
+            source = {"error": "error", "input": "supply"}[RESPONSES[prefix]]
+            lines += chain(prefix, name, source)
+            lines.append(f"drive = drive + weight_{name} * (term - {interpolated(f'{prefix}_k_{name}')} * {source});")
+    return "\n".join(lines) + "\n"
+
+
+def va_buffer():
+    """The buffer's static curves at the three inputs, its input coupling and its dynamics."""
+    lines = ["// Generated by model/extract.py (python3 model/extract.py --tables); do not edit."]
+    for node, slope in (("gate", "g"), ("well", "w")):
+        for level in LEVELS:
+            lines.append(f"{node} = {node} + {CURVE_WEIGHTS[level]} * "
+                         + curve_call("vea", curve_points(level), "vea", node, slope) + ";")
+    for name, _, _ in POINTS:
+        for node, follow, ripple in (("gate", "g", "bg"), ("well", "w", "bw")):
+            lines.append(f"{node} = {node} + weight_{name} * {interpolated(f'{ripple}_k_{name}')}"
+                         " * (supply - V(level, vss));")
+            for prefix in (follow, ripple):
+                source = {"vea": "vea", "input": "supply"}[RESPONSES[prefix]]
+                lines += chain(prefix, name, source)
+                lines.append(f"{node} = {node} + weight_{name} * (term - "
+                             f"{interpolated(f'{prefix}_k_{name}')} * {source});")
+    return "\n".join(lines) + "\n"
+
+
+def va_device():
+    """The pass device's conductances at each point less the equation's, for signals above the holds' pole."""
+    lines = ["// Generated by model/extract.py (python3 model/extract.py --tables); do not edit."]
+    for name, _, _ in POINTS:
+        op = {key: interpolated(f"{key}_{name}") for key in OPERATING}
+        terms = [f"{op[delta]} * `SMALL(vs{terminal} - V(held_s{terminal}, vss))"
+                 for delta, terminal in (("dgm", "g"), ("dgmb", "b"), ("dgds", "d"))]
+        lines.append(f"ipass = ipass + weight_{name} * (" + "\n    + ".join(terms) + ");")
+    return "\n".join(lines) + "\n"
+
+
+TABLES = {"parameters.vams": va_parameters, "weights.vams": va_weights,
+          "amplifier.vams": va_amplifier, "buffer.vams": va_buffer, "device.vams": va_device}
+
+
+def write_tables(folder=ROOT / "model" / "tables"):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for name, writer in TABLES.items():
+        Path(folder, name).write_text(writer())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", action="store_true", help="write model/tables/*.vams")
+    parser.add_argument("--card", nargs=3, metavar=("RUN", "NAME", "OUT"),
+                        help="write the card NAME from a model bench's run folder RUN to OUT")
+    args = parser.parse_args()
+    if args.tables:
+        write_tables()
+    if args.card:
+        run, name, out = args.card
+        values, _, _ = extract(Path(run, "blocks"), Path(run, "devices"), Path(run, "pass"))
+        values["rin"], values["rout"] = wire_resistance("XRF"), wire_resistance("XRD")
+        command = f"make model-cards: python3 model/extract.py --card {run} {name} {out}"
+        Path(out).write_text(card(name, values, command))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,139 +1,183 @@
-// nostrum-rail behavioural model: the regulator linearised at one operating point
+// nostrum-rail behavioural model: the regulator over its whole range of load, input and temperature
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Each block response is k (1 + n1 s + n2 s^2) / ((1 + s/w1)(1 + s/w2)(1 + s/w3)):
-// three poles on internal nodes, and the numerator from their derivatives.
+// A response k (1 + n1 s + n2 s^2) / ((1 + s/p1)(1 + s/p2)(1 + s/p3)) is a chain of
+// three poles on internal nodes, with the numerator from the chain's derivatives.
 `define LOWPASS(node, input, pole) \
-    I(node) <+ V(node) - (input); \
-    I(node) <+ ddt(V(node)) / (2 * `M_PI * (pole));
-`define SOFTPLUS(x) ((x) > 40 ? (x) : ln(1 + exp(x)))
+    I(node, vss) <+ V(node, vss) - (input); \
+    I(node, vss) <+ ddt(V(node, vss)) / (2 * `M_PI * (pole));
 `define CHAIN(a, b, c, input, p1, p2, p3) \
     `LOWPASS(a, input, p1) \
-    `LOWPASS(b, V(a), p2) \
-    `LOWPASS(c, V(b), p3)
+    `LOWPASS(b, V(a, vss), p2) \
+    `LOWPASS(c, V(b, vss), p3)
 `define RESPONSE(a, b, c, k, n1, n2, p2, p3) \
-    ((k) * (V(c) + (n1) * 2 * `M_PI * (p3) * (V(b) - V(c)) \
-    + (n2) * 2 * `M_PI * (p3) * (2 * `M_PI * (p2) * (V(a) - V(b)) - 2 * `M_PI * (p3) * (V(b) - V(c)))))
+    ((k) * (V(c, vss) + (n1) * 2 * `M_PI * (p3) * (V(b, vss) - V(c, vss)) \
+    + (n2) * 2 * `M_PI * (p3) * (2 * `M_PI * (p2) * (V(a, vss) - V(b, vss)) - 2 * `M_PI * (p3) * (V(b, vss) - V(c, vss)))))
 
-module ldo_model(vin, vss, vout, vref, sense);
-    inout vin, vss, vout, vref, sense;
-    electrical vin, vss, vout, vref, sense;
-    electrical vea, gate, well;
-    electrical a1, a2, a3, r1, r2, r3;
-    electrical g1, g2, g3, w1, w2, w3;
-    electrical ig1, ig2, ig3, iw1, iw2, iw3;
+// shares of neighbouring points along the load index
+`define FIRST(x, mid, right) (((x) <= (mid)) ? 1.0 : max(0.0, ((right) - (x)) / ((right) - (mid))))
+`define LAST(x, left, mid) (((x) >= (mid)) ? 1.0 : max(0.0, ((x) - (left)) / ((mid) - (left))))
+`define HAT(x, left, mid, right) max(0.0, min(((x) - (left)) / ((mid) - (left)), ((right) - (x)) / ((right) - (mid))))
 
-    // operating point of the block benches
-    parameter real vin0 = 1.1;
-    parameter real vout0 = 0.8;
-    parameter real vref0 = 0.8;
-    parameter real vea0 = 0.6;
-    parameter real vgate0 = 0.6;
-    parameter real vwell0 = 1.0;
-    parameter real ipass0 = 1e-3;
+`define TRACK(node, input, width) \
+    I(node, vss) <+ (V(node, vss) - (input)) * (1 + pow((V(node, vss) - (input)) / (width), 2)); \
+    I(node, vss) <+ ddt(V(node, vss)) / (2 * `M_PI * index_pole);
 
-    // pass device
-    parameter real gm = 20e-3;
-    parameter real gmb = 5e-3;
-    parameter real gds = 1e-3;
-    parameter real ilim = 20e-3;
+`define SOFTPLUS(x) ((x) > 40 ? (x) : ln(1 + exp(x)))
+// a correction that holds for small signals and stays within width times its gain for large ones
+`define SMALL(x) (small_width * tanh((x) / small_width))
+`define CLAMP(x, low, high) min(max((x), (low)), (high))
+`define MODULATION(vds) (1 + lam * vclm * ln(1 + (sqrt((vds) * (vds) + 1e-4) - 0.01) / vclm))
 
-    // minimum-load generator
-    parameter real ilow = 140e-9;
-    parameter real glow_in = 0;
-    parameter real glow_out = 0;
+module ldo_model(vin, vss, vout, vref);
+    inout vin, vss, vout, vref;
+    electrical vin, vss, vout, vref;
+    electrical source, drain, index, level, held_sg, held_sd, held_sb;
 
-    // amplifier: sense to vea
-    parameter real a_k = 0;
-    parameter real a_n1 = 0;
-    parameter real a_n2 = 0;
-    parameter real a_p1 = 1e9 from (0:inf);
-    parameter real a_p2 = 1e9 from (0:inf);
-    parameter real a_p3 = 1e9 from (0:inf);
+    `include "tables/parameters.vams"
 
-    // amplifier: input ripple to vea, inputs held (alpha)
-    parameter real r_k = 0;
-    parameter real r_n1 = 0;
-    parameter real r_n2 = 0;
-    parameter real r_p1 = 1e9 from (0:inf);
-    parameter real r_p2 = 1e9 from (0:inf);
-    parameter real r_p3 = 1e9 from (0:inf);
+    // The shares follow the load and the input through filters that are slow for
+    // small signals and fast for large ones: a share that moved with the signal
+    // would add a path of its own to every response.
+    parameter real index_pole = 10 from (0:inf);
+    parameter real index_width = 0.1 from (0:inf);
+    parameter real level_width = 0.01 from (0:inf);
+    // rail rounding and the bias's start
+    parameter real vsoft = 5e-3 from (0:inf);
+    parameter real start_input = 0.55;
+    parameter real start_width = 0.03 from (0:inf);
+    parameter real junction = 1e-15 from [0:inf);
+    parameter real small_width = 0.01 from (0:inf);
 
-    // buffer: vea to gate
-    parameter real g_k = 0;
-    parameter real g_n1 = 0;
-    parameter real g_n2 = 0;
-    parameter real g_p1 = 1e9 from (0:inf);
-    parameter real g_p2 = 1e9 from (0:inf);
-    parameter real g_p3 = 1e9 from (0:inf);
+    real celsius, cold, room, hot, lower, middle, upper, level_clamped, at_low, at_nominal, at_high;
+    real supply, error, load, term, drive, vea, gate, well, iq, awake;
+    real vsg, vsd, vsb, ipass, ilim, imlg;
+    real kp, vt0, n0, gamma, phi, theta, ec, knee, lam, vclm, sigma, ipnp;
 
-    // buffer: vea to well
-    parameter real w_k = 0;
-    parameter real w_n1 = 0;
-    parameter real w_n2 = 0;
-    parameter real w_p1 = 1e9 from (0:inf);
-    parameter real w_p2 = 1e9 from (0:inf);
-    parameter real w_p3 = 1e9 from (0:inf);
+    // a curve through six points, each with its slope, straight beyond the ends
+    analog function real cubic;
+        input x, x0, x1, y0, y1, s0, s1;
+        real x, x0, x1, y0, y1, s0, s1, width, t;
+        begin
+            width = x1 - x0;
+            t = (x - x0) / width;
+            cubic = (2 * t * t * t - 3 * t * t + 1) * y0 + (t * t * t - 2 * t * t + t) * width * s0
+                + (3 * t * t - 2 * t * t * t) * y1 + (t * t * t - t * t) * width * s1;
+        end
+    endfunction
 
-    // buffer: input ripple to gate, vea held (beta_g)
-    parameter real bg_k = 0;
-    parameter real bg_n1 = 0;
-    parameter real bg_n2 = 0;
-    parameter real bg_p1 = 1e9 from (0:inf);
-    parameter real bg_p2 = 1e9 from (0:inf);
-    parameter real bg_p3 = 1e9 from (0:inf);
-
-    // buffer: input ripple to well, vea held (beta_w)
-    parameter real bw_k = 0;
-    parameter real bw_n1 = 0;
-    parameter real bw_n2 = 0;
-    parameter real bw_p1 = 1e9 from (0:inf);
-    parameter real bw_p2 = 1e9 from (0:inf);
-    parameter real bw_p3 = 1e9 from (0:inf);
-
-    // rail clamps
-    parameter real vsoft = 5e-3;
-    parameter real isoft = 1e-9;
-
-    real error, ripple, drive, swing;
-    real vsg, vsw, vsd, ilinear, ipass, imlg;
+    analog function real curve;
+        input x, x0, x1, x2, x3, x4, x5, y0, y1, y2, y3, y4, y5, s0, s1, s2, s3, s4, s5;
+        real x, x0, x1, x2, x3, x4, x5, y0, y1, y2, y3, y4, y5, s0, s1, s2, s3, s4, s5;
+        begin
+            if (x <= x0)
+                curve = y0 + s0 * (x - x0);
+            else if (x <= x1)
+                curve = cubic(x, x0, x1, y0, y1, s0, s1);
+            else if (x <= x2)
+                curve = cubic(x, x1, x2, y1, y2, s1, s2);
+            else if (x <= x3)
+                curve = cubic(x, x2, x3, y2, y3, s2, s3);
+            else if (x <= x4)
+                curve = cubic(x, x3, x4, y3, y4, s3, s4);
+            else if (x <= x5)
+                curve = cubic(x, x4, x5, y4, y5, s4, s5);
+            else
+                curve = y5 + s5 * (x - x5);
+        end
+    endfunction
 
     analog begin
-        error = V(sense) - V(vref) - (vout0 - vref0);
-        ripple = V(vin) - vin0;
+        // temperature: straight lines between the fits at -20, 27 and 85 C
+        celsius = `CLAMP($temperature - `P_CELSIUS0, -20.0, 85.0);
+        cold = (celsius < 27) ? (27 - celsius) / 47 : 0;
+        hot = (celsius > 27) ? (celsius - 27) / 58 : 0;
+        room = 1 - cold - hot;
 
-        // amplifier, held off both rails
-        `CHAIN(a1, a2, a3, error, a_p1, a_p2, a_p3)
-        `CHAIN(r1, r2, r3, ripple, r_p1, r_p2, r_p3)
-        drive = vea0 + `RESPONSE(a1, a2, a3, a_k, a_n1, a_n2, a_p2, a_p3)
-            + `RESPONSE(r1, r2, r3, r_k, r_n1, r_n2, r_p2, r_p3);
-        I(vea) <+ V(vea) - (drive
-            - vsoft * `SOFTPLUS((drive - V(vin)) / vsoft)
-            + vsoft * `SOFTPLUS(-drive / vsoft));
+        // input: straight lines between the fits at 1.0, 1.1 and 1.32 V
+        supply = V(vin, vss);
+        lower = `CLAMP((1.1 - V(level, vss)) / 0.1, 0.0, 1.0);
+        upper = `CLAMP((V(level, vss) - 1.1) / 0.22, 0.0, 1.0);
+        middle = 1 - lower - upper;
+        // The static curves take smooth weights, so that their slope in the input is
+        // the DC coupling from VIN; the fitted points' dynamics take the straight ones.
+        level_clamped = `CLAMP(V(level, vss), 1.0, 1.32);
+        at_low = (level_clamped - 1.1) * (level_clamped - 1.32) / ((1.0 - 1.1) * (1.0 - 1.32));
+        at_nominal = (level_clamped - 1.0) * (level_clamped - 1.32) / ((1.1 - 1.0) * (1.1 - 1.32));
+        at_high = (level_clamped - 1.0) * (level_clamped - 1.1) / ((1.32 - 1.0) * (1.32 - 1.1));
+        awake = 1 / (1 + exp(-(supply - start_input) / start_width));
 
-        // buffer
-        swing = V(vea) - vea0;
-        `CHAIN(g1, g2, g3, swing, g_p1, g_p2, g_p3)
-        `CHAIN(ig1, ig2, ig3, ripple, bg_p1, bg_p2, bg_p3)
-        I(gate) <+ V(gate) - (vgate0 + `RESPONSE(g1, g2, g3, g_k, g_n1, g_n2, g_p2, g_p3)
-            + `RESPONSE(ig1, ig2, ig3, bg_k, bg_n1, bg_n2, bg_p2, bg_p3));
-        `CHAIN(w1, w2, w3, swing, w_p1, w_p2, w_p3)
-        `CHAIN(iw1, iw2, iw3, ripple, bw_p1, bw_p2, bw_p3)
-        I(well) <+ V(well) - (vwell0 + `RESPONSE(w1, w2, w3, w_k, w_n1, w_n2, w_p2, w_p3)
-            + `RESPONSE(iw1, iw2, iw3, bw_k, bw_n1, bw_n2, bw_p2, bw_p3));
+        // reference pin: filter and open-reference sink, as drawn
+        I(vref, vss) <+ cref * ddt(V(vref, vss));
+        I(vref, vss) <+ (isink_c * cold + isink_r * room + isink_h * hot) * tanh(V(vref, vss) / 0.05);
+        error = V(vout, vss) - V(vref, vss);
 
-        // pass device, held between off and the current limit
-        vsg = V(vin) - V(gate) - (vin0 - vgate0);
-        vsw = V(vin) - V(well) - (vin0 - vwell0);
-        vsd = V(vin, vout) - (vin0 - vout0);
-        ilinear = ipass0 + gm * vsg + gmb * vsw + gds * vsd;
-        ipass = ilinear + isoft * `SOFTPLUS(-ilinear / isoft);
+        // each fitted point's share, from the load index and the input
+        load = V(index, vss);
+        `include "tables/weights.vams"
+
+        // amplifier: local lines through each point, and their dynamics
+        drive = 0;
+        iq = 0;
+        `include "tables/amplifier.vams"
+        vea = supply - vsoft * `SOFTPLUS((supply - vsoft * `SOFTPLUS(drive / vsoft)) / vsoft);
+
+        // buffer: gate and well after the amplifier
+        gate = 0;
+        well = 0;
+        `include "tables/buffer.vams"
+        gate = supply - vsoft * `SOFTPLUS((supply - vsoft * `SOFTPLUS(gate / vsoft)) / vsoft);
+        well = supply - 0.4 + vsoft * `SOFTPLUS((well - supply + 0.4) / vsoft);
+        well = supply - vsoft * `SOFTPLUS((supply - well) / vsoft);
+
+        // pass device between its pins' wiring
+        kp = kp_c * cold + kp_r * room + kp_h * hot;
+        vt0 = vt0_c * cold + vt0_r * room + vt0_h * hot;
+        n0 = n0_c * cold + n0_r * room + n0_h * hot;
+        gamma = gamma_c * cold + gamma_r * room + gamma_h * hot;
+        phi = phi_c * cold + phi_r * room + phi_h * hot;
+        theta = theta_c * cold + theta_r * room + theta_h * hot;
+        ec = ec_c * cold + ec_r * room + ec_h * hot;
+        knee = knee_c * cold + knee_r * room + knee_h * hot;
+        lam = lam_c * cold + lam_r * room + lam_h * hot;
+        vclm = vclm_c * cold + vclm_r * room + vclm_h * hot;
+        sigma = sigma_c * cold + sigma_r * room + sigma_h * hot;
+        ipnp = ipnp_c * cold + ipnp_r * room + ipnp_h * hot;
+        vsg = V(source, vss) - gate;
+        vsd = V(source, drain);
+        vsb = V(source, vss) - well;
+        `include "pass.vams"
+        `TRACK(held_sg, vsg, small_width)
+        `TRACK(held_sd, vsd, small_width)
+        `TRACK(held_sb, vsb, small_width)
+        `include "tables/device.vams"
+
+        // current limit, between the fits at 1.0 and 1.32 V
+        ilim = (ilim_lo_c * cold + ilim_lo_r * room + ilim_lo_h * hot)
+            + ((ilim_hi_c - ilim_lo_c) * cold + (ilim_hi_r - ilim_lo_r) * room + (ilim_hi_h - ilim_lo_h) * hot)
+            * `CLAMP((supply - 1.0) / 0.32, 0.0, 1.0);
+        // The limit trips on a replica, so the pass device's channel-length
+        // modulation moves its current with VOUT: the fits are at a short.
+        ilim = ilim * `MODULATION(vsd) / `MODULATION(V(source, vss));
         ipass = ipass - 1e-3 * ilim * `SOFTPLUS((ipass - ilim) / (1e-3 * ilim));
-        I(vin, vout) <+ ipass;
+        I(vin, source) <+ V(vin, source) / max(rin, 1e-6);
+        I(source, drain) <+ ipass;
+        I(drain, vout) <+ V(drain, vout) / max(rout, 1e-6);
 
-        // minimum-load generator
-        imlg = ilow + glow_in * ripple + glow_out * (V(vout) - vout0);
-        I(vout, vss) <+ imlg;
+        // load index and input level
+        `TRACK(index, ln(`SOFTPLUS(ipass / 1e-9) * 1e-9 + 1e-12), index_width)
+        `TRACK(level, supply, level_width)
+
+        // minimum-load generator and quiescent current
+        imlg = (ilow_c * cold + ilow_r * room + ilow_h * hot)
+            + (glow_in_c * cold + glow_in_r * room + glow_in_h * hot) * (supply - 1.1)
+            + (glow_out_c * cold + glow_out_r * room + glow_out_h * hot) * error;
+        I(vout, vss) <+ awake * max(imlg, 0.0) * tanh(V(vout, vss) / 0.05);
+        I(vin, vss) <+ awake * max(iq, 0.0);
+
+        // drain junctions on VOUT: the pass device's into its well, the generator's into the substrate
+        I(vout, vin) <+ junction * (limexp(V(vout, vin) / $vt) - 1);
+        I(vss, vout) <+ junction * (limexp(V(vss, vout) / $vt) - 1);
     end
 endmodule

@@ -23,7 +23,7 @@ foreach celsius -20 27 85
     alter VW dc = $&well
 
     * triode near zero, then the rest
-    dc VG 0 1.3 0.05 VD 1.235 1.315 0.02
+    dc VG 1.3 0 -0.05 VD 1.235 1.315 0.02
     let vsg = 1.32 - v(gate)
     let vsd = 1.32 - v(drain)
     let vsb = 1.32 - v(well)
@@ -32,7 +32,7 @@ foreach celsius -20 27 85
     let run = run + 1
     wrdata pass_$&run vsg vsd vsb celsius id
 
-    dc VG 0 1.3 0.05 VD 0 1.2 0.1
+    dc VG 1.3 0 -0.05 VD 0 1.2 0.1
     let vsg = 1.32 - v(gate)
     let vsd = 1.32 - v(drain)
     let vsb = 1.32 - v(well)

@@ -143,7 +143,7 @@ def test_verilog_a_matches_numpy(tmp_path, celsius):
     assert shutil.which("openvaf"), "openvaf is not installed"
     assert shutil.which("ngspice"), "ngspice is not installed"
     shutil.copy(CASES / "pass_test.va", tmp_path)
-    shutil.copy(ROOT / "model" / "pass.va.txt", tmp_path)
+    shutil.copy(ROOT / "model" / "pass.vams", tmp_path)
     compiled = subprocess.run(["openvaf", "pass_test.va", "-o", "pass_test.osdi"], cwd=tmp_path,
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr

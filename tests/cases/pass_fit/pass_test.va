@@ -24,7 +24,7 @@ module pass_test(s, d, g, w);
         vsg = V(s, g);
         vsd = V(s, d);
         vsb = V(s, w);
-`include "pass.va.txt"
+`include "pass.vams"
         I(s, d) <+ ipass;
     end
 endmodule

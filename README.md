@@ -78,9 +78,7 @@ Each drawn leaf has a configuration of kind analog with the four corners and one
 
 ## Behavioural model
 
-`model/ldo.va` is a continuous-time Verilog-A model of the regulator, compiled with OpenVAF. It is the regulator linearised at an operating point: the pass device as gm, gmb and gds from gate, well and input to the output, the gate and well following the amplifier output through the buffer and the input ripple through beta_g and beta_w, the amplifier's gain with its poles and its share alpha of the input ripple, the minimum-load generator's current, and the current limit. Its parameters come from block benches at the same corner (`model/blocks.sp`, the loop opened at the amplifier's feedback gate at six loads, and `model/devices.sp`, the pass device and the generator on sources at those operating points), fitted by `model/extract.py`. The command bench `model` runs the blocks, fits them, compiles the model into its run folder, runs it, and compares it with the transistors' own psr and loop decks at the same corner. `make sweeps` runs the model over load, temperature in 5 C steps and corner, and writes `doc/sweeps.rst`.
-
-The regulator has no logic, so there is no OpenROAD flow, no logic bench and no logic fault.
+`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator for its whole range of load, input and temperature, compiled with OpenVAF, with the macro's four pins. The pass device is a large-signal equation fitted to its DC sweeps; the amplifier, gate and well follow static curves through the block benches' operating points, with the responses fitted at ten points (six loads at 1.1 V, and 1 mA and 5 mA at 1.0 and 1.32 V) shared out by the pass current and the input; the current limit, the minimum-load generator, the quiescent current, the VREF pin's filter and sink, and temperature between fits at -20, 27 and 85 C are in it too. The command bench `model` runs the block benches (`model/blocks.sp`, `model/devices.sp`, `model/pass.sp`) at its corner, fits them with `model/extract.py`, compiles the model into its run folder, and runs the same decks (`model/compare.py`) on the model and on the transistors: a load step, a start-up, a short, the PSR at nine points, the loop at six loads and the quiescent current. `make model-cards` writes the committed cards `model/ldo_CORNER.mod` from those runs, and the row model_card_drift holds every run's own extraction to them within 1%. `make sweeps` runs the model with the committed cards over load, temperature in 5 C steps and corner, and writes `doc/sweeps.rst`. The datasheet says how to use it, with a deck that a test runs, and where it holds.
 
 ## Results
 
@@ -158,7 +156,7 @@ make test   # what CI runs: the tables, pytest, the layout, then signoff run on 
             # configuration, on the macro's and on signoff/ldo.toml
 ```
 
-`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make sweeps` runs the behavioural model at every corner and at -20 to 85 C in 5 C steps (33 minutes on 5 cores, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (its runs took 17 minutes, eight at a time, for this edition). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 30 minutes 27 s of wall time on 8 cores (`make test` 1,826 s), on a fresh clone of commit 462f15c with an empty HOME, of which the macro's own configuration took 211 s for its row on the flat extraction with resistance, the regulator's rows 1,062 s and its four planted faults 443 s.
+`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make model-cards` runs the model bench at every corner and writes the committed cards (about 10 minutes, four at a time). `make sweeps` runs the behavioural model with those cards at every corner and at -20 to 85 C in 5 C steps (106 s on one core, `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (its runs took 17 minutes, eight at a time, for this edition). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 30 minutes 27 s of wall time on 8 cores (`make test` 1,826 s), on a fresh clone of commit 462f15c with an empty HOME, of which the macro's own configuration took 211 s for its row on the flat extraction with resistance, the regulator's rows 1,062 s and its four planted faults 443 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
@@ -170,7 +168,7 @@ The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, 
 | `benches/` | one ngspice deck a bench; `benches/measure.py` turns the tables each deck writes into figures; `benches/inner.py` runs the inner-loop deck on the whole regulator with the core opened into its schematics and their extracted wiring; `benches/budget.py` runs the error budget and its two decks; `benches/model.py` builds, runs and compares the model |
 | `benches/blocks/` | block benches run outside signoff |
 | `layout/` | one gdstk script a drawn cell, the macro's script, the shared drawing helpers (`draw.py`), Magic's LEF script, the wire-load writer, the picture and a wiring report |
-| `model/` | the Verilog-A model, its block benches and their fit (`extract.py`) |
+| `model/` | the Verilog-A model (`ldo.va`, the pass device's equation `pass.vams`, and the tables `tables/*.vams` that `extract.py --tables` types out), its block benches and their fits (`extract.py`, `pass_fit.py`), the comparison decks (`compare.py`), the committed cards (`ldo_CORNER.mod`) and the user's deck (`example.sp`) |
 | `design/` | the gm/ID and delay tables (`tables.py`, `gmid.py`), the error budget (`budget.py`), the margins, crossings and model sweeps runs |
 | `signoff/` | `ldo.toml`, the core's `ldo_core.toml`, the locked `ldo.limits.toml` and `pending` |
 | `tests/` | pytest cases, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
