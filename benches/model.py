@@ -144,6 +144,13 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # The drift from the committed card needs only the extraction, so it is
+    # judged even where a block point does not regulate.
+    try:
+        figures["card_drift_pct"] = card_drift(values, corner)
+    except MeasureError as error:
+        print(f"model: no drift figure: {error}", file=sys.stderr)
+
     # The model's zero-load output is judged by its own row even where a block
     # point does not regulate. Every other figure needs them all to regulate,
     # and is withheld otherwise, so that its row fails for want of a value.
@@ -151,10 +158,6 @@ def main():
         missing = unregulated(points, header)
         if missing:
             raise MeasureError("blocks do not regulate at " + ", ".join(missing))
-        try:
-            figures["card_drift_pct"] = card_drift(values, corner)
-        except MeasureError as error:
-            print(f"model: no drift figure: {error}", file=sys.stderr)
         figures.update(own_figures(folder / "model", header))
         figures.update(compare.comparisons(folder / "compare", header, netlist, folder / "model" / f"{CARD}.mod",
                                            folder / "model" / "ldo.osdi", CARD))

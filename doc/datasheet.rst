@@ -280,6 +280,7 @@ The Verilog-A model (``model/ldo.va``, compiled with OpenVAF) is one module for 
 - The pass device is a large-signal equation of its current against V_SG, V_SD and V_SB (a charge-sheet form with velocity saturation, channel-length modulation and the forward-biased well), fitted to DC sweeps of the drawn device in triode and saturation (``model/pass.sp``, ``model/pass_fit.py``), so dropout and the 1.0 V input come out of the equation. The wiring from each pin to the fingers sits in series with it. Where the equation's g_m, g_mb and g_ds differ from those of the drawn device at a fitted point, the difference is added for small signals only.
 - The amplifier, the gate and the well follow static curves through the block benches' operating points, with their measured DC gains as slopes, at 1.0, 1.1 and 1.32 V. Above them, each response (sense to amplifier output, input to amplifier output, amplifier output to gate and to well, input to gate and to well) has the poles and zeros fitted at ten points: six loads from zero to 5 mA at 1.1 V, and 1 mA and 5 mA at 1.0 and 1.32 V. The points share the model by the pass current and the input, so the poles move with the load-tracking bias as they do in the circuit.
 - The current limit is the current into a short at 1.0 and 1.32 V, moved with V_SD by the pass device's channel-length modulation, as the drawn limit trips on a replica. The minimum-load generator sinks its current with its input and output conductances, and the quiescent current flows from VIN to VSS as a function of load and input.
+- At start-up the amplifier's output is held at VIN until the bias wakes, with the lag that the bias block shows on its own 10 us ramp, and then slews at the rate measured at zero load after a 100 mV fall of its sense input, scaled by the quiescent current as the load-tracking bias grows.
 - The VREF pin has the reference filter's capacitance and the open-reference sink as drawn. Temperature comes from the simulator through ``$temperature``, on straight lines between parameters fitted at -20, 27 and 85 C.
 
 Its parameters come from block benches at the corner, never from the closed regulator. ``model/blocks.sp`` opens the loop at the amplifier's feedback gate, holds the output with 1 F, and measures the amplifier output, gate and well per volt of sense input and per volt of VIN at the ten points and three temperatures. ``model/devices.sp`` puts the generator and the pass device on sources at those operating points, and ``model/pass.sp`` sweeps the pass device. ``model/extract.py`` fits them and writes a card. The command bench ``model`` does all of this in its own run at each corner, so a change of a cell reaches the model, and then runs the same comparison decks (``model/compare.py``) on the model and on the transistors. The cards that a user takes are committed for each corner as ``model/ldo_CORNER.mod``, written by ``make model-cards`` through the same script, and the model_card_drift row fails when the bench's own extraction and the committed card differ by more than 1% in any parameter.
@@ -356,11 +357,11 @@ Agreement with the extracted regulator, from the run of ``make model-cards`` (``
      - 42.2
      - 45.1
 
-The load step, the start-up and the short are away from any fit point: the model is fitted only to DC points and small-signal responses. The PSR at 3 mA lies between fitted loads. The other PSR points and the phase margins are at fitted loads and inputs, but no closed-loop response enters the fit. The zero-load output and the quiescent current at zero load restate the block benches' operating point at that load, so they check the model's arithmetic rather than predict. The start-up row is missed at slow_cold, see below.
+The load step, the start-up and the short are away from any fit point: the model is fitted only to DC points and small-signal responses. The PSR at 3 mA lies between fitted loads. The other PSR points and the phase margins are at fitted loads and inputs, but no closed-loop response enters the fit. The zero-load output and the quiescent current at zero load restate the block benches' operating point at that load, so they check the model's arithmetic rather than predict.
 
 Where the model holds, and where it does not:
 
-- The transistors' amplifier output stays near VIN for several microseconds after the input ramp, while its starved bias settles, so the pass device starts to conduct 11 us (tt) to 18 us (slow_cold) after the ramp began. The model has no large-signal state for the amplifier's bias: it starts to conduct as soon as the input allows, and settles 12% early at tt and 22% early at slow_cold. A slew limit on the amplifier output, set by the load-tracking bias, made the model's operating points unsolvable and was not kept (the attempts record for model_startup).
+- After the bias wakes, the transistors' amplifier output stays near VIN for some microseconds more while the load-tracking bias and the tail's filter settle (at slow_cold the pass device starts to conduct at about 18 us, 9 us after the bias block's own start). The model holds only the bias block's lag and the zero-load slew, so it settles early, most of all at slow_cold (the model_startup row).
 - Between the fitted temperatures the parameters move on straight lines, and between fitted loads the responses are blended, not fitted. No row compares the model with the transistors there except the 3 mA PSR point.
 - The open VREF pin settles at 0 V in the model (the sink alone), while the transistors' pin rises to 0.34 V at slow_cold on the input pair's gate leakage, which the model leaves out.
 - Noise, mismatch and the inner loop's behaviour when it is opened are not in the model. The well path of the buffer is in it, but dropping it from the model moved the 10 kHz PSR by at most 0.2 dB at tt (a run outside CI), so no row can tell whether it is right.

@@ -327,8 +327,8 @@ The findings M1 to M4 came from the review of the drawn core, the model and the 
    * - M3
      - Two model rows restated the transistors (vout0 and dropout), and the planted model fault patched a cell, so no fault tested the model; dropping the well path moved PSR by 1.2 dB, inside the 3 dB row.
      - high
-     - The dropout and load-regulation figures of the model are gone; the zero-load output is kept as the row that the generator's fault moves, and the datasheet says it restates the block point. A fault planted in model/ldo.va leaves out the quiescent current. The well path was tried as the fault first: it moved no row by more than 0.2 dB, so it is not a fault any row can catch, and the datasheet says so.
-     - model_no_ground_current against model_iq, and mlg_replica_ratio against model_zero_load, in the faults check.
+     - The dropout and load-regulation figures of the model are gone; the zero-load output is kept, and the datasheet says it restates the block point. A fault planted in model/ldo.va leaves out the quiescent current. The well path was tried as the fault first: it moved no row by more than 0.2 dB, so it is not a fault any row can catch, and the datasheet says so.
+     - model_no_ground_current against model_iq in the faults check.
    * - M4
      - A user could not simulate the model: no parameter file was shipped, the model drew no current from VIN, its internal nodes were referred to ground, temperature was not used and the VREF pin had no filter or sink.
      - high
@@ -338,4 +338,4 @@ The findings M1 to M4 came from the review of the drawn core, the model and the 
      - Committed per-corner parameters read by CI would stop a cell change from reaching the model, so the circuit fault that moves a model figure would pass.
      - high
      - The model bench extracts every parameter in its own run at each corner and temperature; the committed cards are written by the same script (``make model-cards``) and are only compared.
-     - model_card_drift at every corner (the largest parameter difference against the committed card, at most 1%); mlg_replica_ratio still moves model_zero_load.
+     - model_card_drift at every corner (the largest parameter difference against the committed card, at most 1%), and the fault mlg_replica_ratio against it in the faults check.

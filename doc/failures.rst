@@ -292,3 +292,12 @@ The model's start-up settled 160% late (model bench, tt).
 
 The pass device's DC sweep at ss, -20 C reached one operating point by ngspice's transient fallback (model bench, slow_cold and slow_hot).
    The sweep began at the gate fully on and the drain at 0 V with the well 0.25 V below the source, where neither gmin nor source stepping converged. The gate now sweeps from off to on, so every sweep starts from a device that carries no current.
+
+A slew limit on the model's amplifier output made its operating points unsolvable (model bench, tt and slow_cold).
+   The slew node's tanh had a small-signal width of 34 uV, and from the simulator's default start its current saturated at once, so every operating point came by the transient fallback. The node now follows its input linearly in any static analysis (Verilog-A's ``analysis("static")``), which gives the same operating point, and slews only in the transient.
+
+Waking the model's bias at the input where a ramp shows it up left the model unregulated at 1.0 V (model bench, slow_cold).
+   The bias block, ramped in 10 us, reaches half its current at 1.0 V at slow_cold, so a wake threshold there left the bias half awake at the corner's 1.0 V. The ramp's delay is a lag, not a threshold: the model now wakes behind a fixed 0.7 V threshold with the lag that the ramp shows.
+
+The planted fault mlg_replica_ratio no longer moved the model's zero-load output (model bench under the fault, slow_cold and tt, run outside CI).
+   The generator with a tenth of its replica still holds the output at zero load in the block bench's DC point at these corners, and the model over the whole range now follows that point, so it read 1.6 mV at slow_cold and 2.6 mV at tt against 1.5 and 2.5 clean; the old model's 1065 mV came from a zero-load card taken far from its point. The fault is what P5 guards against, a cell change that must reach the model, so it is now judged by model_card_drift: 179 parameters of the slow_cold extraction moved by more than 1% from the committed card under it (the generator's current at -20 C from 2.3 to 1.2 nA). The drift figure is printed even where a block point does not regulate.

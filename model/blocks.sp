@@ -15,7 +15,9 @@ RSHORT vout 0 1e12
 XRS vout vsense Rparasitic r=10
 LBRK vsense fb 1G
 CBRK fb vinj 1
-VINJ vinj 0 dc 0 ac 0
+VINJ vinj vstep dc 0 ac 0
+* a 100 mV fall of the sense input for the amplifier's slew at zero load
+VSTEP vstep 0 dc 0 pwl(0 0 0.2u 0 0.21u -0.1)
 
 .control
 set num_threads=1

@@ -44,6 +44,19 @@ START_POLES = [1e2, 1e4, 1e5, 1e6, 1e7]
 FLOOR = 0.01
 CONTINUE_SLACK_DB = 0.3
 
+# the amplifier's slew: the sense input falls at SLEW_AT, the rate is taken over SLEW_SPAN of vea
+SLEW_AT = 0.2e-6
+SLEW_STEP = 5e-9
+SLEW_STOP = 6e-6
+SLEW_SPAN = (0.01, 0.06)
+
+# the bias's start: a ramp to RAMP_TOP in RAMP_TIME
+RAMP_TOP = 1.1
+RAMP_TIME = 10e-6
+WAKE_INPUT = 0.7
+LEAST_DELAY = 10e-9
+START_STOP = 40e-6
+
 # the reference pin's admittance is read at this frequency
 REFERENCE_AT = 100e3
 
@@ -88,6 +101,10 @@ def blocks_control():
                       "alter VINJ ac = 0", "alter VIN ac = 1", AC_SWEEP] + node_lets(None) + [
                       f"wrdata input_{label} " + " ".join(NODE_COLUMNS), "alter VIN ac = 0"]
 
+        # the amplifier's slew at zero load, after a fall of its sense input
+        lines += [f"alter VIN dc = {NOMINAL_INPUT:g}", "alter IL dc = 0", f"tran {SLEW_STEP:g} {SLEW_STOP:g} 0 {SLEW_STEP:g}",
+                  "let vea = v(xldo.xcore.vea)", f"wrdata slew_{suffix} vea"]
+
         # the current into a short at both ends of the input range
         lines += ["alter IL dc = 0", "alter RSHORT = 1m"]
         for edge, vin in (("lo", LOW_INPUT), ("hi", HIGH_INPUT)):
@@ -113,6 +130,7 @@ def devices_control(points):
             lines += [f"alter {source} ac = 1", "ac lin 1 10 10", "let low_re = -real(i(VMO))",
                       "setplot previous", "let ilow = -i(VMO)", f"wrdata dc_{suffix}_{source} ilow",
                       "setplot next", f"wrdata ac_{suffix}_{source} low_re", f"alter {source} ac = 0"]
+        lines += [f"tran 0.1u {START_STOP:g} 0 0.2u", "let ib = i(VEAR)", f"wrdata start_{suffix} ib"]
         for name, _, _ in POINTS:
             op = points[suffix][name]
             lines += [f"alter VPS dc = {op['vsource']:.9g}", f"alter VPG dc = {op['vgate']:.9g}",
@@ -177,6 +195,39 @@ def read_conductances(folder, suffix, name):
     if values["gm"] <= 0 or values["gds"] <= 0:
         raise MeasureError(f"{suffix}_{name}: pass device gm {values['gm']:.3g}, gds {values['gds']:.3g}")
     return values
+
+
+def read_slew(folder, suffix, span=SLEW_SPAN):
+    """The amplifier output's rate of fall at zero load, over its first span of volts after the step (V/s)."""
+    table = read_table(os.path.join(folder, f"slew_{suffix}"), ["time", "vea"])
+    time, vea = table["time"], table["vea"]
+    before = vea[time <= SLEW_AT]
+    if len(before) == 0:
+        raise MeasureError(f"slew_{suffix}: no record before the step")
+    start = float(before[-1])
+    crossings = []
+    for drop in span:
+        below = np.nonzero((time > SLEW_AT) & (vea <= start - drop))[0]
+        if len(below) == 0:
+            raise MeasureError(f"slew_{suffix}: vea does not fall by {drop * 1e3:.0f} mV")
+        crossings.append(float(time[below[0]]))
+    if crossings[1] <= crossings[0]:
+        raise MeasureError(f"slew_{suffix}: no time between the two crossings")
+    return (span[1] - span[0]) / (crossings[1] - crossings[0])
+
+
+def read_start(folder, suffix, awake_at=WAKE_INPUT):
+    """The bias's lag behind the ramp: from the input's crossing of awake_at to half its final current,
+    as a first-order time constant (s)."""
+    table = read_table(os.path.join(folder, f"start_{suffix}"), ["time", "ib"])
+    final = float(table["ib"][-1])
+    if final <= 0:
+        raise MeasureError(f"start_{suffix}: the bias ends at {final:.3g} A")
+    above = np.nonzero(table["ib"] >= 0.5 * final)[0]
+    if len(above) == 0:
+        raise MeasureError(f"start_{suffix}: the bias never reaches half its final current")
+    crossing = RAMP_TIME * awake_at / RAMP_TOP
+    return max((float(table["time"][above[0]]) - crossing) / math.log(2), LEAST_DELAY)
 
 
 def read_short(folder, suffix):
@@ -317,6 +368,8 @@ def extract(blocks, devices, passes):
         for key in pass_fit.NAMES:
             values[f"{key}_{suffix}"] = device[celsius][key]
         values[f"isink_{suffix}"] = max(points[suffix]["p0"]["iref"], 0.0)
+        values[f"swing_rate_{suffix}"] = read_slew(blocks, suffix)
+        values[f"wake_delay_{suffix}"] = read_start(devices, suffix)
 
         for name, vin, load in POINTS:
             op = points[suffix][name]
@@ -346,7 +399,8 @@ def parameter_names():
     """Every parameter of the model, in the order of its card."""
     names = ["cref", "rin", "rout"]
     for suffix, _ in TEMPERATURES:
-        names += [f"{key}_{suffix}" for key in ["ilow", "glow_in", "glow_out", "ilim_lo", "ilim_hi", "isink"]]
+        names += [f"{key}_{suffix}" for key in ["ilow", "glow_in", "glow_out", "ilim_lo", "ilim_hi", "isink",
+                                                "swing_rate", "wake_delay"]]
         names += [f"{key}_{suffix}" for key in pass_fit.NAMES]
         for name, _, _ in POINTS:
             names += [f"{key}_{name}_{suffix}" for key in OPERATING]
@@ -442,7 +496,7 @@ def va_parameters():
         lines.append("parameter real " + ", ".join(
             f"{key}_{suffix} = {value}" for key, value in
             [("ilow", "1e-7"), ("glow_in", "0"), ("glow_out", "0"), ("ilim_lo", "0.02"), ("ilim_hi", "0.02"),
-             ("isink", "0")]) + ";")
+             ("isink", "0"), ("swing_rate", "1e6"), ("wake_delay", "1e-6")]) + ";")
         lines.append("parameter real " + ", ".join(
             f"{key}_{suffix} = {pass_fit.START[key]!r}" for key in pass_fit.NAMES) + ";")
         for name, vin, load in POINTS:

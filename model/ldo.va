@@ -33,7 +33,7 @@
 module ldo_model(vin, vss, vout, vref);
     inout vin, vss, vout, vref;
     electrical vin, vss, vout, vref;
-    electrical source, drain, index, level, held_sg, held_sd, held_sb;
+    electrical source, drain, index, level, held_sg, held_sd, held_sb, ea, woke;
 
     `include "tables/parameters.vams"
 
@@ -43,15 +43,17 @@ module ldo_model(vin, vss, vout, vref);
     parameter real index_pole = 10 from (0:inf);
     parameter real index_width = 0.1 from (0:inf);
     parameter real level_width = 0.01 from (0:inf);
-    // rail rounding and the bias's start
+    // rail rounding, the bias's start and the amplifier's slew
     parameter real vsoft = 5e-3 from (0:inf);
-    parameter real start_input = 0.55;
+    parameter real wake_input = 0.7;
     parameter real start_width = 0.03 from (0:inf);
     parameter real junction = 1e-15 from [0:inf);
     parameter real small_width = 0.01 from (0:inf);
+    parameter real slew_cap = 1e-12 from (0:inf);
+    parameter real slew_pole = 300e6 from (0:inf);
 
     real celsius, cold, room, hot, lower, middle, upper, level_clamped, at_low, at_nominal, at_high;
-    real supply, error, load, term, drive, vea, gate, well, iq, awake;
+    real supply, error, load, term, drive, vea, gate, well, iq, awake, rate;
     real vsg, vsd, vsb, ipass, ilim, imlg;
     real kp, vt0, n0, gamma, phi, theta, ec, knee, lam, vclm, sigma, ipnp;
 
@@ -106,7 +108,10 @@ module ldo_model(vin, vss, vout, vref);
         at_low = (level_clamped - 1.1) * (level_clamped - 1.32) / ((1.0 - 1.1) * (1.0 - 1.32));
         at_nominal = (level_clamped - 1.0) * (level_clamped - 1.32) / ((1.1 - 1.0) * (1.1 - 1.32));
         at_high = (level_clamped - 1.0) * (level_clamped - 1.1) / ((1.32 - 1.0) * (1.32 - 1.1));
-        awake = 1 / (1 + exp(-(supply - start_input) / start_width));
+        // the bias wakes above wake_input, behind a lag that its own ramp shows
+        I(woke, vss) <+ V(woke, vss) - 1 / (1 + exp(-(supply - wake_input) / start_width));
+        I(woke, vss) <+ (wake_delay_c * cold + wake_delay_r * room + wake_delay_h * hot) * ddt(V(woke, vss));
+        awake = V(woke, vss);
 
         // reference pin: filter and open-reference sink, as drawn
         I(vref, vss) <+ cref * ddt(V(vref, vss));
@@ -122,6 +127,20 @@ module ldo_model(vin, vss, vout, vref);
         iq = 0;
         `include "tables/amplifier.vams"
         vea = supply - vsoft * `SOFTPLUS((supply - vsoft * `SOFTPLUS(drive / vsoft)) / vsoft);
+
+        // Until the bias is up the amplifier's loads hold its output at VIN, and then
+        // it slews at the rate of its zero-load bias, scaled by the load-tracking bias.
+        // An operating point takes the output where it settles, which keeps the slew's
+        // steep tanh out of the solver's start.
+        vea = awake * vea + (1 - awake) * supply;
+        rate = (swing_rate_c * cold + swing_rate_r * room + swing_rate_h * hot)
+            * max(iq, 0.0) / (iq_p0_c * cold + iq_p0_r * room + iq_p0_h * hot);
+        I(ea, vss) <+ slew_cap * ddt(V(ea, vss));
+        if (analysis("static"))
+            I(ea, vss) <+ 2 * `M_PI * slew_pole * slew_cap * (V(ea, vss) - vea);
+        else
+            I(ea, vss) <+ rate * slew_cap * tanh(2 * `M_PI * slew_pole * (V(ea, vss) - vea) / rate);
+        vea = V(ea, vss);
 
         // buffer: gate and well after the amplifier
         gate = 0;

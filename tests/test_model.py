@@ -252,3 +252,51 @@ def test_own_psr_picks_worst_load(tmp_path, weak):
 def test_own_values_missing(tmp_path):
     with pytest.raises(MeasureError):
         model.own_values(tmp_path)
+
+
+# the amplifier's slew and the bias's start
+
+def slew_table(folder, rate, start=0.9):
+    time = np.linspace(0, extract.SLEW_STOP, 601)
+    vea = np.where(time <= extract.SLEW_AT, start, np.maximum(start - rate * (time - extract.SLEW_AT), 0.3))
+    write(folder / "slew_r", ["time", "vea"], [[t, v] for t, v in zip(time, vea)])
+
+
+@pytest.mark.parametrize("rate", [0.5e6, 1e6])
+def test_slew_known(tmp_path, rate):
+    slew_table(tmp_path, rate)
+    assert extract.read_slew(tmp_path, "r") == pytest.approx(rate, rel=0.05)
+
+
+def test_slew_that_never_falls(tmp_path):
+    slew_table(tmp_path, 1e3)
+    with pytest.raises(MeasureError):
+        extract.read_slew(tmp_path, "r")
+
+
+def test_slew_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        extract.read_slew(tmp_path, "r")
+
+
+def start_table(folder, half_at, final=48e-9):
+    time = np.linspace(0, 40e-6, 401)
+    current = np.where(time < half_at, 0.0, final)
+    write(folder / "start_r", ["time", "ib"], [[t, i] for t, i in zip(time, current)])
+
+
+def test_start_known(tmp_path):
+    # the input crosses 0.7 V at 6.36 us; half the bias at 9.1 us is a lag of 2.74 us, 3.95 us as a time constant
+    start_table(tmp_path, 9.1e-6)
+    assert extract.read_start(tmp_path, "r") == pytest.approx((9.1e-6 - 10e-6 * 0.7 / 1.1) / math.log(2), rel=0.02)
+
+
+def test_start_before_the_threshold_takes_the_least_delay(tmp_path):
+    start_table(tmp_path, 5e-6)
+    assert extract.read_start(tmp_path, "r") == pytest.approx(extract.LEAST_DELAY)
+
+
+def test_start_dead_bias(tmp_path):
+    start_table(tmp_path, 9e-6, final=0.0)
+    with pytest.raises(MeasureError):
+        extract.read_start(tmp_path, "r")

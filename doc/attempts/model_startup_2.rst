@@ -7,4 +7,4 @@ Change tried: the shares follow the load index through a filter of 10 Hz for sma
 
 Result (the model bench's decks at each corner, run outside CI on the same cells): the model settled in 50.6 us against 57.4 us at tt (11.8% early), 54.2 against 68.5 us at slow_cold (20.8%), 57.5 against 63.2 us at slow_hot (9.0%) and 47.6 against 52.1 us at fast_hot (8.7%). With the static curves that replaced the blended lines afterwards, slow_cold reads 21.7%.
 
-Kept, and the row misses at slow_cold only.
+Kept, with the row missed at slow_cold only until attempt 4.

@@ -10,8 +10,3 @@ Change tried: the amplifier output as a node that slews at 65 mV/us at zero load
 Result: the zero-load operating point of the comparison decks was reached only by ngspice's transient fallback at tt and at slow_cold, so no figure could be had. The slew node's small-signal width is 34 uV, and from the simulator's default start its current saturates at once.
 
 Not kept.
-
-Why the row stays missed
-------------------------
-
-The start-up time of the transistors is the current limit's charge of the 1 uF capacitor plus a delay that the amplifier's bias sets, and the delay grows to about 11 us at slow_cold. The model reproduces the charge (its current into the capacitor is within 4% of the transistors' at every corner) and not the delay. Modelling the delay needs a large-signal state of the amplifier's bias, fitted from a bench that starts the amplifier on its own at each corner, and a form of it that the simulator can solve from its default start. The row is listed in signoff/pending with its figure until that state is built.
