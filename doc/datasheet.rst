@@ -306,19 +306,19 @@ Agreement with the extracted regulator, from the run of ``make model-cards`` (``
      - 1 dB
      - 0.48
      - 0.21
-     - 0.51
-     - 0.92
+     - 0.50
+     - 0.91
    * - PSR at 1 MHz, 5 mA, difference (model_psr_1meg)
      - 3 dB
-     - 0.32
-     - 0.50
-     - 0.26
-     - 0.12
+     - 0.31
+     - 0.49
+     - 0.24
+     - 0.10
    * - Phase margin, worst of six loads, difference (model_pm)
      - 5 degrees
-     - 1.3
-     - 1.6
-     - 1.3
+     - 1.0
+     - 1.5
+     - 1.1
      - 1.1
    * - Load-step undershoot, difference over max(30%, 1 mV) (model_loadstep)
      - 1
@@ -328,10 +328,10 @@ Agreement with the extracted regulator, from the run of ``make model-cards`` (``
      - 0.02
    * - Start-up settling time, difference (model_startup)
      - 20%
-     - 12.9
-     - 21.7
-     - 9.7
-     - 8.2
+     - 8.0
+     - 16.8
+     - 5.4
+     - 5.4
    * - Current into a short, difference (model_short)
      - 15%
      - 0.6
@@ -354,7 +354,7 @@ Agreement with the extracted regulator, from the run of ``make model-cards`` (``
      - 40 dB
      - 45.2
      - 45.6
-     - 42.2
+     - 42.3
      - 45.1
 
 The load step, the start-up and the short are away from any fit point: the model is fitted only to DC points and small-signal responses. The PSR at 3 mA lies between fitted loads. The other PSR points and the phase margins are at fitted loads and inputs, but no closed-loop response enters the fit. The zero-load output and the quiescent current at zero load restate the block benches' operating point at that load, so they check the model's arithmetic rather than predict.
