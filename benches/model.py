@@ -114,12 +114,7 @@ def own_values(folder):
 def zero_load_error(folder, header):
     """The model's output against the reference at zero load after a 2 ms transient, in mV."""
     device = compare.behavioural(header, folder / f"{CARD}.mod", folder / "ldo.osdi", CARD)
-    params = extract.header_params(header)
-    params["vdd"] = 1.1
-    text = compare.ac_deck(device, params)
-    control_end = text.index("set keepopinfo")
-    text = text[:control_end] + ".endc\n.end\n"
-    Path(folder, "zero.sp").write_text(text.replace("{vdd}", "1.1"))
+    Path(folder, "zero.sp").write_text(compare.quiescent_deck(device, {}).replace("{vdd}", "1.1"))
     measure.run_logged(["ngspice", "-b", "zero.sp"], folder, "zero.log")
     table = measure.read_table(os.path.join(folder, "quiescent"), ["time", "vout", "vref"])
     return (float(table["vout"][-1]) - float(table["vref"][-1])) * 1e3

@@ -142,6 +142,18 @@ def ac_points(vdd):
     return points
 
 
+def quiescent_control(device):
+    """A zero-load transient from the operating point, which is its first row."""
+    return [f"tran 10u {QUIESCENT_STOP:g} 0 10u", *probes(device),
+            "let i_in = i(VIN)", f"wrdata quiescent i_in {point_columns(device)}"]
+
+
+def quiescent_deck(device, params):
+    """The zero-load transient alone."""
+    circuit = ["VIN vin 0 dc {vdd}", CIRCUIT, "VBRK vout net 0", "IL net 0 dc 0"]
+    return deck("quiescent", device, circuit, quiescent_control(device))
+
+
 def ac_deck(device, params):
     """Quiescent current, loop gain at the pin and rejection at 10 kHz.
 
@@ -151,9 +163,7 @@ def ac_deck(device, params):
     T_v T_i = 1.
     """
     circuit = ["VIN vin 0 dc {vdd} ac 0", CIRCUIT, "VBRK vout net dc 0 ac 0", "IL net 0 dc 0"]
-
-    control = ["* quiescent, the op is the first row", f"tran 10u {QUIESCENT_STOP:g} 0 10u", *probes(device),
-               "let i_in = i(VIN)", f"wrdata quiescent i_in {point_columns(device)}"]
+    control = quiescent_control(device)
 
     # each ac run keeps its operating point as the plot before its own
     control += ["", "set keepopinfo"]
