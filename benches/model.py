@@ -28,9 +28,21 @@ def corner_name(header):
     return first[1]
 
 
-def build_model(folder, header, netlist):
-    """Block benches, the fit, the card and the compiled model; returns the card's values and the fit errors."""
-    blocks, devices, passes, model = (folder / name for name in ("blocks", "devices", "pass", "model"))
+def build_model(folder, header, netlist, values):
+    """Block benches, the fit, the card and the compiled model.
+
+    The parameters go into values as they are extracted, so that a run that
+    stops part way still holds what it had; returns the fit errors and the points.
+    """
+    blocks, devices, generators, passes, model = (folder / name for name in
+                                                  ("blocks", "devices", "generator", "pass", "model"))
+    devices_template = (ROOT / "model" / "devices.sp").read_text()
+    measure.run_deck((ROOT / "model" / "pass.sp").read_text(), passes, "pass", header, netlist)
+    measure.run_deck(extract.with_control(devices_template,
+                                          extract.generator_control(extract.header_params(header)["vref"]),
+                                          "model/devices.sp"), generators, "generator", header, netlist)
+    device = extract.extract_devices(passes, generators, values)
+
     template = (ROOT / "model" / "blocks.sp").read_text()
     measure.run_deck(extract.with_control(template, extract.blocks_control(), "model/blocks.sp"),
                      blocks, "blocks", header, netlist)
@@ -40,19 +52,16 @@ def build_model(folder, header, netlist):
             if measure.bias_current(point) < 0.5 * measure.BIAS_DESIGN]
     if dead:
         raise MeasureError("dead bias in the blocks at " + ", ".join(dead))
-
-    template = (ROOT / "model" / "devices.sp").read_text()
-    measure.run_deck(extract.with_control(template, extract.devices_control(points), "model/devices.sp"),
+    measure.run_deck(extract.with_control(devices_template, extract.devices_control(points), "model/devices.sp"),
                      devices, "devices", header, netlist)
-    measure.run_deck((ROOT / "model" / "pass.sp").read_text(), passes, "pass", header, netlist)
 
-    values, errors, _ = extract.extract(blocks, devices, passes)
+    errors, points = extract.extract_blocks(blocks, devices, device, values)
     values["rin"], values["rout"] = extract.wire_resistance("XRF"), extract.wire_resistance("XRD")
     model.mkdir(parents=True, exist_ok=True)
     Path(model, f"{CARD}.mod").write_text(extract.card(CARD, values, "benches/model.py in the model bench"))
     measure.run_logged(["openvaf", str(ROOT / "model" / "ldo.va"), "-o", str(model / "ldo.osdi")],
                        model, "openvaf.log")
-    return values, errors, points
+    return errors, points
 
 
 def unregulated(points, header):
@@ -63,11 +72,10 @@ def unregulated(points, header):
             for name, point in points[suffix].items() if measure.guard(point)]
 
 
-def card_drift(values, corner):
+def card_drift(values, corner, partial=False):
     """Largest parameter difference against the committed card of this corner, in %."""
     committed = extract.read_card(ROOT / "model" / f"ldo_{corner}.mod")
-    extracted = {key: value for key, value in values.items() if key in committed or key in extract.parameter_names()}
-    far = extract.drift(committed, extracted, tolerance=0.0)
+    far = extract.drift(committed, values, tolerance=0.0, partial=partial)
     worst, name = 0.0, None
     for key, (a, b) in far.items():
         share = abs(a - b) / max(abs(a), abs(b)) * 100
@@ -128,16 +136,28 @@ def report(values):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    values = {}
     try:
-        values, errors, points = build_model(folder, header, netlist)
         corner = corner_name(header)
+        errors, points = build_model(folder, header, netlist, values)
         figures = {"ibias_na": min(measure.bias_current(point) for group in points.values()
                                    for point in group.values()) * 1e9,
                    "fit_err_max_db": max(errors.values()),
                    "model_err_0_mv": zero_load_error(folder / "model", header)}
     except MeasureError as error:
+        # A cell that the model cannot follow still shows as drift in what was
+        # extracted before the stop; every other row is left without a value.
         print(f"model: {error}", file=sys.stderr)
-        return 1
+        if not values:
+            return 1
+        try:
+            drift = card_drift(values, corner, partial=True)
+        except MeasureError as missing:
+            print(f"model: no drift figure: {missing}", file=sys.stderr)
+            return 1
+        print(f"model: the drift covers the {len(values)} parameters extracted before the stop", file=sys.stderr)
+        report({"card_drift_pct": drift})
+        return 0
 
     # The drift from the committed card needs only the extraction, so it is
     # judged even where a block point does not regulate.

@@ -283,7 +283,7 @@ The Verilog-A model (``model/ldo.va``, compiled with OpenVAF) is one module for 
 - At start-up the amplifier's output is held at VIN until the bias wakes, with the lag that the bias block shows on its own 10 us ramp, and then slews at the rate measured at zero load after a 100 mV fall of its sense input, scaled by the quiescent current as the load-tracking bias grows.
 - The VREF pin has the reference filter's capacitance and the open-reference sink as drawn. Temperature comes from the simulator through ``$temperature``, on straight lines between parameters fitted at -20, 27 and 85 C.
 
-Its parameters come from block benches at the corner, never from the closed regulator. ``model/blocks.sp`` opens the loop at the amplifier's feedback gate, holds the output with 1 F, and measures the amplifier output, gate and well per volt of sense input and per volt of VIN at the ten points and three temperatures. ``model/devices.sp`` puts the generator and the pass device on sources at those operating points, and ``model/pass.sp`` sweeps the pass device. ``model/extract.py`` fits them and writes a card. The command bench ``model`` does all of this in its own run at each corner, so a change of a cell reaches the model, and then runs the same comparison decks (``model/compare.py``) on the model and on the transistors. The cards that a user takes are committed for each corner as ``model/ldo_CORNER.mod``, written by ``make model-cards`` through the same script, and the model_card_drift row fails when the bench's own extraction and the committed card differ by more than 1% in any parameter.
+Its parameters come from block benches at the corner, never from the closed regulator. ``model/blocks.sp`` opens the loop at the amplifier's feedback gate, holds the output with 1 F, and measures the amplifier output, gate and well per volt of sense input and per volt of VIN at the ten points and three temperatures. ``model/devices.sp`` puts the generator on sources at the nominal input and the pass device on sources at every block point, and ramps the bias on its own; ``model/pass.sp`` sweeps the pass device. ``model/extract.py`` fits them and writes a card. The command bench ``model`` does all of this in its own run at each corner, so a change of a cell reaches the model, and then runs the same comparison decks (``model/compare.py``) on the model and on the transistors. The cards that a user takes are committed for each corner as ``model/ldo_CORNER.mod``, written by ``make model-cards`` through the same script, and the model_card_drift row fails when the bench's own extraction and the committed card differ by more than 1% in any parameter.
 
 Agreement with the extracted regulator, from the run of ``make model-cards`` (``signoff sim signoff/ldo.toml model`` at each corner) that wrote the committed cards, 1.1 V input except where named. Each figure is the model less the transistors, or its magnitude over the transistors' figure, from the same deck with the device swapped:
 

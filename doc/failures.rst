@@ -300,4 +300,4 @@ Waking the model's bias at the input where a ramp shows it up left the model unr
    The bias block, ramped in 10 us, reaches half its current at 1.0 V at slow_cold, so a wake threshold there left the bias half awake at the corner's 1.0 V. The ramp's delay is a lag, not a threshold: the model now wakes behind a fixed 0.7 V threshold with the lag that the ramp shows.
 
 The planted fault mlg_replica_ratio no longer moved the model's zero-load output (model bench under the fault, slow_cold and tt, run outside CI).
-   The generator with a tenth of its replica still holds the output at zero load in the block bench's DC point at these corners, and the model over the whole range now follows that point, so it read 1.6 mV at slow_cold and 2.6 mV at tt against 1.5 and 2.5 clean; the old model's 1065 mV came from a zero-load card taken far from its point. The fault is what P5 guards against, a cell change that must reach the model, so it is now judged by model_card_drift: 179 parameters of the slow_cold extraction moved by more than 1% from the committed card under it (the generator's current at -20 C from 2.3 to 1.2 nA). The drift figure is printed even where a block point does not regulate.
+   The generator with a tenth of its replica still holds the output at zero load in the block bench's DC point at these corners, and the model over the whole range now follows that point, so it read 1.6 mV at slow_cold and 2.6 mV at tt against 1.5 and 2.5 clean; the old model's 1065 mV came from a zero-load card taken far from its point. The fault is what P5 guards against, a cell change that must reach the model, so it is now judged by model_card_drift: 179 parameters of the slow_cold extraction moved by more than 1% from the committed card under it (the generator's current at -20 C from 2.3 to 1.2 nA). In the faults check the faulted regulator then gave no model at all: at tt one block point came by the transient fallback, and at the other three corners the amplifier's output did not move after the zero-load step, so the bench stopped with no figure, which does not count as caught. The bench now runs the pass device's sweeps and the generator, at the nominal input with VOUT at the reference, before the block points, and when the extraction stops it prints the drift over the parameters that it extracted, with every other row left without a value.

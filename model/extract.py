@@ -120,17 +120,25 @@ def blocks_control():
     return "\n".join(lines)
 
 
-def devices_control(points):
-    """Control lines of model/devices.sp: the generator at zero load, the pass device at every point."""
+def generator_control(vout):
+    """Control lines of model/devices.sp for what needs no block point: at each temperature, the
+    generator at the nominal input and the output at vout, and the bias started by its ramp."""
     lines = []
     for suffix, celsius in TEMPERATURES:
-        op = points[suffix]["p0"]
-        lines += [f"option temp={celsius:g}", f"alter VMI dc = {op['vin']:.9g}", f"alter VMO dc = {op['vout']:.9g}"]
+        lines += [f"option temp={celsius:g}", f"alter VMI dc = {NOMINAL_INPUT:g}", f"alter VMO dc = {vout:.9g}"]
         for source in ("VMI", "VMO"):
             lines += [f"alter {source} ac = 1", "ac lin 1 10 10", "let low_re = -real(i(VMO))",
                       "setplot previous", "let ilow = -i(VMO)", f"wrdata dc_{suffix}_{source} ilow",
                       "setplot next", f"wrdata ac_{suffix}_{source} low_re", f"alter {source} ac = 0"]
         lines += [f"tran 0.1u {START_STOP:g} 0 0.2u", "let ib = i(VEAR)", f"wrdata start_{suffix} ib"]
+    return "\n".join(lines)
+
+
+def devices_control(points):
+    """Control lines of model/devices.sp for the pass device on sources at every block point."""
+    lines = []
+    for suffix, celsius in TEMPERATURES:
+        lines.append(f"option temp={celsius:g}")
         for name, _, _ in POINTS:
             op = points[suffix][name]
             lines += [f"alter VPS dc = {op['vsource']:.9g}", f"alter VPG dc = {op['vgate']:.9g}",
@@ -348,28 +356,32 @@ def generator_current(generator, vin, vout, vref):
     return generator["ilow"] + generator["glow_in"] * (vin - NOMINAL_INPUT) + generator["glow_out"] * (vout - vref)
 
 
-def extract(blocks, devices, passes):
-    """Every parameter of the model, by name, from the three decks' folders."""
-    values, errors = {}, {}
-    sweeps = pass_fit.read_sweeps(passes)
-    device = pass_fit.fit_sweeps(sweeps)
+def extract_devices(passes, generators, values):
+    """The parameters that need no block point, into values; returns the pass device's fits by temperature."""
+    device = pass_fit.fit_sweeps(pass_fit.read_sweeps(passes))
+    for suffix, celsius in TEMPERATURES:
+        for key, value in read_generator(generators, suffix).items():
+            values[f"{key}_{suffix}"] = value
+        values[f"wake_delay_{suffix}"] = read_start(generators, suffix)
+        for key in pass_fit.NAMES:
+            values[f"{key}_{suffix}"] = device[celsius][key]
+    return device
+
+
+def extract_blocks(blocks, devices, device, values):
+    """The parameters from the block points, into values; returns the fit errors and the points."""
+    errors = {}
     points = {suffix: {name: read_op(blocks, suffix, name) for name, _, _ in POINTS} for suffix, _ in TEMPERATURES}
 
     # room temperature first, so that the other two continue from its poles
-    order = ["r", "c", "h"]
     fits = {}
-    for suffix in order:
+    for suffix in ["r", "c", "h"]:
         celsius = dict(TEMPERATURES)[suffix]
-        generator = read_generator(devices, suffix)
-        for key, value in generator.items():
-            values[f"{key}_{suffix}"] = value
+        generator = {key: values[f"{key}_{suffix}"] for key in ("ilow", "glow_in", "glow_out")}
         for key, value in read_short(blocks, suffix).items():
             values[f"ilim_{key}_{suffix}"] = value
-        for key in pass_fit.NAMES:
-            values[f"{key}_{suffix}"] = device[celsius][key]
         values[f"isink_{suffix}"] = max(points[suffix]["p0"]["iref"], 0.0)
         values[f"swing_rate_{suffix}"] = read_slew(blocks, suffix)
-        values[f"wake_delay_{suffix}"] = read_start(devices, suffix)
 
         for name, vin, load in POINTS:
             op = points[suffix][name]
@@ -392,6 +404,14 @@ def extract(blocks, devices, passes):
                     values[f"{prefix}_{key}_{name}_{suffix}"] = fits[suffix, name][prefix][key]
     values["cref"] = read_reference(blocks)
     check_curves(values)
+    return errors, points
+
+
+def extract(run):
+    """Every parameter of the model, by name, from a model bench's run folder."""
+    values = {}
+    device = extract_devices(Path(run, "pass"), Path(run, "generator"), values)
+    errors, points = extract_blocks(Path(run, "blocks"), Path(run, "devices"), device, values)
     return values, errors, points
 
 
@@ -451,8 +471,13 @@ def read_card(path):
     return values
 
 
-def drift(committed, extracted, tolerance=0.01):
-    """Parameters of two cards that differ by more than tolerance, relative to the larger."""
+def drift(committed, extracted, tolerance=0.01, partial=False):
+    """Parameters of two cards that differ by more than tolerance, relative to the larger.
+
+    A partial extraction is held to the committed card over the parameters it has.
+    """
+    if partial:
+        committed = {key: value for key, value in committed.items() if key in extracted}
     missing = sorted(set(committed) ^ set(extracted))
     if missing:
         raise MeasureError(f"cards differ in their parameters: {', '.join(missing[:5])}")
@@ -689,7 +714,7 @@ def main():
         write_tables()
     if args.card:
         run, name, out = args.card
-        values, _, _ = extract(Path(run, "blocks"), Path(run, "devices"), Path(run, "pass"))
+        values, _, _ = extract(run)
         values["rin"], values["rout"] = wire_resistance("XRF"), wire_resistance("XRD")
         command = f"make model-cards: python3 model/extract.py --card {run} {name} {out}"
         Path(out).write_text(card(name, values, command))

@@ -300,3 +300,13 @@ def test_start_dead_bias(tmp_path):
     start_table(tmp_path, 9e-6, final=0.0)
     with pytest.raises(MeasureError):
         extract.read_start(tmp_path, "r")
+
+
+def test_partial_drift_holds_what_was_extracted():
+    committed = {"a": 1.0, "b": 2.0, "c": 3.0}
+    assert extract.drift(committed, {"a": 1.5}, partial=True) == {"a": (1.0, 1.5)}
+    assert extract.drift(committed, {"a": 1.0, "b": 2.0}, partial=True) == {}
+    with pytest.raises(MeasureError):
+        extract.drift(committed, {"a": 1.0, "b": 2.0})
+    with pytest.raises(MeasureError):
+        extract.drift(committed, {"d": 1.0}, partial=True)

@@ -141,7 +141,7 @@ Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of co
 | low_over_ceiling | ≥ 1.5 |  | 4.389 | 3.146 | fast_hot | met | extracted ldo_mlg (signoff: layout) |
 | macro_function_tt | ≥ -10 and ≤ 10 | mV | 0.6878 | 0.6878 | tt | met | extracted ldo, flat (signoff: layout) |
 
-The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, the restart from a dead bias, the zero-load state held for seconds after a ramp and after a release from 5 mA (hold_error, hold_slope, with the quiescent current at every corner and the generator's ratio taken there), the error and PSR at the corners that the specification does not name, and the leaves' and the macro's own rows. The dropout row now holds the wiring from pin to pin (2.9 mV at worst), within the plan's 6 mV. The stretch row psr_1meg misses by 0.2 dB (39.8 dB at tt). ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). mlg_low_ceiling, the generator's I_LOW over the pass device's current at its ceiling, is 3.1 to 5.6 against the plan's 1.5 to 3, above the band but safe for regulation (the generator's own floor of 1.5 holds, and so does the zero-load output). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
+The rows psr to bias_startup and model_agreement are the specification's, psr_1meg to fbb_diode its stretch and reported rows, and the rest are the project's own, with bounds from the plan and its revision: the amplifier's gain, output pole and alpha, the buffer's inner loop and ring-down, the current limit into a short and its onset, the open reference pin, the restart from a dead bias, the zero-load state held for seconds after a ramp and after a release from 5 mA (hold_error, hold_slope, with the quiescent current at every corner and the generator's ratio taken there), the error and PSR at the corners that the specification does not name, the model's rows against the extracted transistors (a load step, the start-up, the short, PSR at nine points, the phase margin at six loads, the quiescent current, the model's own PSR and zero-load output, and the drift of every parameter from the committed card), and the leaves' and the macro's own rows. The dropout row now holds the wiring from pin to pin (2.9 mV at worst), within the plan's 6 mV. The stretch row psr_1meg misses by 0.2 dB (39.8 dB at tt). ea_gain_5ma is missed and recorded as out of reach with three attempts (`doc/attempts/`). mlg_low_ceiling, the generator's I_LOW over the pass device's current at its ceiling, is 3.1 to 5.6 against the plan's 1.5 to 3, above the band but safe for regulation (the generator's own floor of 1.5 holds, and so does the zero-load output). What is missed or not built yet is listed in `signoff/pending`, with its reason; CI prints that list.
 
 ## Use
 
