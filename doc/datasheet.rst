@@ -328,9 +328,9 @@ Agreement with the extracted regulator, from the run of ``make model-cards`` (``
      - 0.02
    * - Start-up settling time, difference (model_startup)
      - 20%
-     - 8.0
+     - 8.1
      - 16.8
-     - 5.4
+     - 5.5
      - 5.4
    * - Current into a short, difference (model_short)
      - 15%
@@ -346,7 +346,7 @@ Agreement with the extracted regulator, from the run of ``make model-cards`` (``
      - 0.00
    * - Model's zero-load output less VREF, mV (model_zero_load)
      - 20 mV
-     - 2.4
+     - 2.5
      - 1.5
      - 3.1
      - 4.2
