@@ -156,7 +156,7 @@ make test   # what CI runs: the tables, pytest, the layout, then signoff run on 
             # configuration, on the macro's and on signoff/ldo.toml
 ```
 
-`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make model-cards` runs the model bench at every corner and writes the committed cards (about 10 minutes, four at a time). `make sweeps` runs the behavioural model with those cards at every corner and at -20 to 85 C in 5 C steps (30 s on one core for the record in `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (its runs took 17 minutes, eight at a time, for this edition). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 30 minutes 27 s of wall time on 8 cores (`make test` 1,826 s), on a fresh clone of commit 462f15c with an empty HOME, of which the macro's own configuration took 211 s for its row on the flat extraction with resistance, the regulator's rows 1,062 s and its four planted faults 443 s.
+`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make model-cards` runs the model bench at every corner and writes the committed cards (about 10 minutes, four at a time). `make sweeps` runs the behavioural model with those cards at every corner and at -20 to 85 C in 5 C steps (40 s on one core for the record in `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (its runs took 17 minutes, eight at a time, for this edition). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 30 minutes 27 s of wall time on 8 cores (`make test` 1,826 s), on a fresh clone of commit 462f15c with an empty HOME, of which the macro's own configuration took 211 s for its row on the flat extraction with resistance, the regulator's rows 1,062 s and its four planted faults 443 s.
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
