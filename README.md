@@ -82,7 +82,7 @@ Each drawn leaf has a configuration of kind analog with the four corners and one
 
 ## Results
 
-Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 462f15c with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. Every leaf of the regulator is simulated from its extracted layout (capacitance only), with the wire capacitance between the leaves and the resistance from each pin to the pass device's fingers from the macro's extraction; signoff labels these figures "configured" in its values.csv, its word for the netlists as the configuration gives them, which here are the extractions. The specification asks for iq and vout_error on the schematic; we judge them on the extracted regulator, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs the whole regulator with the core opened into the schematics of the amplifier, the shaper and the buffer, loaded with the core's extracted wiring. No figure rests on an operating point that ngspice reached by its transient fallback: every bench refuses a run whose log shows one. follower_offset, bias_current, pass_vsd, pass_vsd_wiring, low_over_ceiling and macro_function_tt are the rows of the leaves' and the macro's own configurations (kind analog, labelled "layout" by signoff). The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json` files, with signoff's own verdicts and its own source label beside our words. The model rows compare the Verilog-A model with the extracted transistors at the same corner; their source column names the transistors' side.
+Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of commit 9cdd696 with an empty HOME) over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs passives), slow_hot (ss, 1.0 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Rows marked at 1.1 V run at that input at every corner, and ea_pole runs at 1.0, 1.1 and 1.32 V. The offset rows are 30-sample fixed-seed mismatch runs, the onset's mismatch row 30 samples at slow_cold. Every leaf of the regulator is simulated from its extracted layout (capacitance only), with the wire capacitance between the leaves and the resistance from each pin to the pass device's fingers from the macro's extraction; signoff labels these figures "configured" in its values.csv, its word for the netlists as the configuration gives them, which here are the extractions. The specification asks for iq and vout_error on the schematic; we judge them on the extracted regulator, as every other row. inner_pm opens the buffer's inner loop, which the extraction cannot do, so it runs the whole regulator with the core opened into the schematics of the amplifier, the shaper and the buffer, loaded with the core's extracted wiring. No figure rests on an operating point that ngspice reached by its transient fallback: every bench refuses a run whose log shows one. follower_offset, bias_current, pass_vsd, pass_vsd_wiring, low_over_ceiling and macro_function_tt are the rows of the leaves' and the macro's own configurations (kind analog, labelled "layout" by signoff). The table is printed by `make results` (`doc/results.py`) from that run's `values.csv` and `report.json` files, with signoff's own verdicts and its own source label beside our words. The model rows compare the Verilog-A model with the extracted transistors at the same corner; their source column names the transistors' side.
 
 | Row | Limit | Unit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of co
 | function | ≤ 20 | mV | 2.444 | 4.095 | fast_hot | met | extracted regulator (signoff: configured) |
 | buffer_peaking | ≤ 2.3 | dB | 0.01378 | 0.7568 | slow_cold | met | extracted regulator (signoff: configured) |
 | bias_startup | ≤ 100 | us | 16.2 | 17.77 | slow_hot | met | extracted regulator (signoff: configured) |
-| model_agreement | ≤ 3 | dB | 0.005505 | 0.02472 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_agreement | ≤ 3 | dB | 0.002983 | 0.1074 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
 | psr_1meg | ≥ 40 | dB | 39.77 | 39.77 | tt vdd=1.1 | missed (stretch) | extracted regulator (signoff: configured) |
 | iq_1ua | ≤ 1 | uA | 0.7327 | 0.7327 | tt | met (stretch) | extracted regulator (signoff: configured) |
 | psr_transient | ≥ 40 | dB | 45.75 | 43.16 | slow_hot vdd=1.1 | met (stretch) | extracted regulator (signoff: configured) |
@@ -123,11 +123,16 @@ Every figure below comes from one whole CI run (`.ci/run` on a fresh clone of co
 | hold_slope | ≥ -0.5 and ≤ 0.5 | mV/s | 0.0001662 | 0.0001662 | tt | met | extracted regulator (signoff: configured) |
 | iq_corners | reported | uA | 0.7327 | 9.126 | fast_hot | measured (stretch) | extracted regulator (signoff: configured) |
 | mlg_low_ceiling | ≥ 1.5 and ≤ 3 | x | 4.403 | 5.644 | slow_cold | missed, pending | extracted regulator (signoff: configured) |
-| model_psr_10ua | ≤ 3 | dB | 0.2273 | 1.371 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
-| model_psr_1meg | ≤ 3 | dB | 0.267 | 0.267 | tt vdd=1.1 | met | extracted regulator (signoff: configured) |
-| model_pm | ≤ 5 | deg | 1.184 | 1.591 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
-| model_zero_load | ≥ -20 and ≤ 20 | mV | 2.438 | 4.184 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
-| model_psr | ≥ 40 | dB | 45.22 | 42.7 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_psr_points | ≤ 1 | dB | 0.483 | 0.9149 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_psr_1meg | ≤ 3 | dB | 0.3063 | 0.4886 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_pm | ≤ 5 | deg | 1.008 | 1.481 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_loadstep | ≤ 1 | x | 0.002444 | 0.02099 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_startup | ≤ 20 | % | 8.055 | 16.81 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_short | ≤ 15 | % | 0.6239 | 3.124 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_iq | ≤ 10 | % | 0.00535 | 0.1562 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_zero_load | ≥ -20 and ≤ 20 | mV | 2.45 | 4.212 | fast_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_psr | ≥ 40 | dB | 45.22 | 42.35 | slow_hot vdd=1.1 | met | extracted regulator (signoff: configured) |
+| model_card_drift | ≤ 1 | % | 4.856e-07 | 4.947e-07 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
 | budget_dropout | ≤ 2 | mV | 0.005816 | 0.1562 | slow_hot | met | extracted regulator (signoff: configured) |
 | budget_psr_dc | ≤ 3 | dB | 0.5893 | 0.605 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
 | budget_psr_10k | ≤ 3 | dB | 0.655 | 0.727 | slow_cold vdd=1.1 | met | extracted regulator (signoff: configured) |
@@ -156,7 +161,7 @@ make test   # what CI runs: the tables, pytest, the layout, then signoff run on 
             # configuration, on the macro's and on signoff/ldo.toml
 ```
 
-`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make model-cards` runs the model bench at every corner and writes the committed cards (about 10 minutes, four at a time). `make sweeps` runs the behavioural model with those cards at every corner and at -20 to 85 C in 5 C steps (40 s on one core for the record in `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (its runs took 17 minutes, eight at a time, for this edition). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 30 minutes 27 s of wall time on 8 cores (`make test` 1,826 s), on a fresh clone of commit 462f15c with an empty HOME, of which the macro's own configuration took 211 s for its row on the flat extraction with resistance, the regulator's rows 1,062 s and its four planted faults 443 s.
+`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make model-cards` runs the model bench at every corner and writes the committed cards (about 10 minutes, four at a time). `make sweeps` runs the behavioural model with those cards at every corner and at -20 to 85 C in 5 C steps (40 s on one core for the record in `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (its runs took 17 minutes, eight at a time, for this edition). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 93 minutes 19 s of wall time on 8 cores (`make test` 5,597 s), on a fresh clone of commit 9cdd696 with an empty HOME, of which the regulator's rows took 1,752 s and its five planted faults 3,406 s. This is over the 40 minutes that CI has kept so far, because the model bench runs for about 15 minutes a corner under CI's load and the faults check reruns it under two faults; the item stands in `signoff/pending` (ci_time).
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
