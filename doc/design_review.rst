@@ -154,7 +154,7 @@ Review of the first cut
      - Model agreement at 10 kHz and 1 mA sits where the loop gain is large, so the output capacitor and the poles move the PSR there by under 0.01 dB. A model with wrong dynamics would pass and then feed the long records.
      - medium
      - The model takes every block response with its poles and zeros from the block benches, at six loads, and three project rows compare it with the extracted transistors where the dynamics count: PSR at 10 kHz and 10 uA (loop gain near one), PSR at 1 MHz and 5 mA, and the phase margin at each of the six loads. On the first run at the four corners the worst differences were 1.6 dB, 0.14 dB and 1.7 degrees.
-     - model bench at every corner: model_agreement, model_psr_10ua, model_psr_1meg and model_pm rows.
+     - model bench at every corner: model_agreement, model_psr_points (which holds the 10 uA point within 1 dB, in place of the former model_psr_10ua), model_psr_1meg and model_pm rows.
    * - V5
      - A layout fault on an unlabelled net cannot be probed, one without a rebuild keeps the old GDS, and a slip smaller than the margin moves no row.
      - medium-high
