@@ -23,7 +23,8 @@ sizing: tables
 budget: tables
 	$(PYTHON) design/budget.py --corner $(CORNER)
 
-# every drawn cell's GDS
+# every drawn cell's GDS and LEF, and the core's extraction with resistance on
+# its supplies, which the regulator's rows simulate
 LEAVES := ldo_core ldo_bias ldo_pass ldo_mlg
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
@@ -32,6 +33,9 @@ layout:
 	@rm -f build/layout/ldo.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/layout/lef.log 2>&1
 	@test -s build/layout/ldo.lef || { echo "make: Magic wrote no LEF, see build/layout/lef.log"; exit 1; }
+	@rm -f build/extracted/ldo_core.spice build/extracted/ldo_core_supplies.spice
+	signoff extract signoff/ldo_core.toml ldo_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/supplies.py build/extracted/ldo_core.spice build/extracted/ldo_core_supplies.spice
 
 # every bench at one corner, the rows and figures as signoff prints them. A
 # missed row (ea_gain_5ma) exits 1 and is printed; a bench that gives no value

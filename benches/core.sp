@@ -8,7 +8,7 @@ VIN vin 0 {vdd}
 VREF vref_src 0 {vref}
 RREF vref_src vref {rref}
 XBIAS vin 0 ib_ea ib_buf ib_mlg ldo_bias
-XCORE vin 0 vout vref ib_ea ib_buf vgate vwell ldo_core
+XCORE vin 0 vout vref ib_ea ib_buf vgate vwell 0 ldo_core
 XPASS vin 0 vgate vwell vout ldo_pass
 XMLG vin 0 vout ib_mlg ldo_mlg
 RESR vout cout_top {esr}

@@ -22,7 +22,7 @@ SUPPLIES = {"vin", "vss"}
 NEEDED = [("ldo_core_open", "na"), ("ldo_buffer_open", "nrep"), ("ldo_buffer_open", "nx"),
           ("ldo_core_open", "vea"), ("ldo_core_open", "vgate"), ("ldo_core_open", "vwell")]
 
-CORE_PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell"
+CORE_PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell vss_ref"
 DECK_INCLUDE = ".include cells/ldo.spice"
 
 
@@ -83,7 +83,8 @@ def core_wiring(core_text, folder):
     scratch.write_text(core_text)
     loads = {}
     for name, value in wiring(str(scratch)).items():
-        where = placed(name)
+        # the supplies come in pieces where they carry resistance
+        where = placed(name.split("__")[0])
         if where:
             loads[where] = loads.get(where, 0.0) + value
     missing = [net for block, net in NEEDED if (block, net) not in loads]

@@ -25,6 +25,11 @@ SETTLED_VSB = 1e-3
 # zero-load hold
 HOLD_CASES = ["ramp", "release"]
 
+# kicked steady load: the gate's first answer, and the window long after it
+KICK_LOADS = ["1m", "2.5m", "5m"]
+KICK_ANSWER = 2e-6
+KICK_WINDOW = (15e-6, 20e-6)
+
 # ripple and start-up
 RIPPLE_HZ = 50e3
 SETTLE_BAND = 0.01
@@ -656,6 +661,32 @@ def ringdown_figures(folder, kick_at=10e-6):
     return {"ibias_na": least_bias_na(points), "ring_overshoot_pct": worst(overshoots, "max")}
 
 
+def remaining_swing(time, value, kick_at, answer=KICK_ANSWER, window=KICK_WINDOW):
+    """Peak-to-peak of a node in its first answer to a kick, and in a window long after it."""
+    first = (time >= kick_at) & (time <= kick_at + answer)
+    late = (time >= kick_at + window[0]) & (time <= kick_at + window[1])
+    if time[-1] < kick_at + window[1] * (1 - 1e-9):
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before {kick_at + window[1]:g} s")
+    if np.count_nonzero(first) < 10 or np.count_nonzero(late) < 10:
+        raise MeasureError("fewer than 10 points in a window after the kick")
+    return float(np.ptp(value[first])), float(np.ptp(value[late]))
+
+
+def kick_figures(folder, kick_at=1e-6):
+    """Pass gate swing left 15 to 20 us after a short load kick, in mV and over its first answer."""
+    points = checked_points(folder, KICK_LOADS)
+    left, shares = [], []
+    for load in KICK_LOADS:
+        table = read_table(os.path.join(folder, f"kick_{load}"), ["time", "vgate"])
+        first, late = remaining_swing(table["time"], table["vgate"], kick_at)
+        if first <= 0:
+            raise MeasureError(f"the gate does not answer the kick at {load}")
+        left.append(late)
+        shares.append(late / first)
+    return {"ibias_na": least_bias_na(points), "kick_swing_mv": worst(left, "max") * 1e3,
+            "kick_left_pct": worst(shares, "max") * 100}
+
+
 def refopen_figures(folder):
     points = checked_points(folder, ["1m"])
     drop = scalar(read_table(os.path.join(folder, "pin"), ["ref_drop"]), "ref_drop")
@@ -771,7 +802,8 @@ BENCHES = {"loop": loop_figures, "inner": inner_figures, "limit": limit_figures,
            "dropout": dropout_figures, "offset": offset_figures, "quiescent": quiescent_figures,
            "loadstep": loadstep_figures, "startup": startup_figures, "ripple": ripple_figures,
            "fbb": fbb_figures, "refopen": refopen_figures, "openref": openref_figures, "core": core_figures,
-           "noise": noise_figures, "bias": bias_figures, "mlg": mlg_figures, "hold": hold_figures}
+           "noise": noise_figures, "bias": bias_figures, "mlg": mlg_figures, "hold": hold_figures,
+           "kick": kick_figures}
 
 
 def main(argv):

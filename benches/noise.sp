@@ -9,6 +9,9 @@ RESR vout cout_top {esr}
 CL cout_top 0 {cout}
 RL vout 0 800
 
+* ngspice runs no .noise under KLU
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,8 +22,7 @@ let vea = v(xldo.xbody.xcore.vea)
 let vbias = v(vin) - v(xldo.xbody.xbias.rs)
 wrdata op_1m vout vref vea vin vbias
 
-* one summary a point keeps every device's contribution in the noise1 plot;
-* KLU breaks .noise, so this deck needs the project's default solver
+* one summary a point keeps every device's contribution in the noise1 plot
 noise v(vout) VREF dec 20 10 100k 1
 setplot noise1
 wrdata noise onoise_spectrum

@@ -4,7 +4,10 @@
 * what the leaves' own extractions carry; the part of it that couples to VIN is
 * written between vin and the net. The pass feed is the resistance from each pin
 * to MP's fingers at equal finger currents, array included, because the pass
-* device's own extraction here carries capacitance only.
+* device's own extraction here carries capacitance only. The core's supply lines
+* are the resistance from each pin to its transistors at equal currents, less
+* the share that the core's own extraction carries; the bias and the generator
+* draw under a microampere, so their lines are left out.
 .subckt ldo vin vss vout vref
 XBODY vin vss vout vref sense ldo_body
 XRS vout sense Rparasitic r=10
@@ -14,7 +17,7 @@ XRS vout sense Rparasitic r=10
 * everything but the sense line, so that a bench can open the loop there
 .subckt ldo_body vin vss vout vref sense
 XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
-XCORE vin vss sense vref ib_ea ib_buf gate_core well_core ldo_core
+XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref ldo_core
 XPASS feed_in vss gate_pass well_pass drain ldo_pass
 XMLG vin vss vout ib_mlg ldo_mlg
 
@@ -22,16 +25,22 @@ XMLG vin vss vout ib_mlg ldo_mlg
 XRF vin feed_in Rparasitic r=0.1933
 XRD drain vout Rparasitic r=0.2254
 
+* the core's supply lines
+XRCV core_vss vss Rparasitic r=3.702
+XRCI vin core_vin Rparasitic r=40.342
+XRCR core_ref vss Rparasitic r=42.642
+* the reference filter's own return
+
 * lines between leaves
 XRG gate_core gate_pass Rparasitic r=20
-XCG gate_pass vss cparasitic c=5.15f
+XCG gate_pass vss cparasitic c=5.14f
 XRW well_core well_pass Rparasitic r=20
-XCWL well_pass vss cparasitic c=3.26f
-XCEA ib_ea vss cparasitic c=21.29f
-XCBUF ib_buf vss cparasitic c=17.57f
-XCMLG ib_mlg vss cparasitic c=29.17f
-XCREF vref vss cparasitic c=5.41f
-XCS sense vss cparasitic c=8.84f
+XCWL well_pass vss cparasitic c=3.85f
+XCEA ib_ea vss cparasitic c=21.03f
+XCBUF ib_buf vss cparasitic c=17.92f
+XCMLG ib_mlg vss cparasitic c=30.07f
+XCREF vref vss cparasitic c=5.39f
+XCS sense vss cparasitic c=8.92f
 * the VOUT strap and the sense line, all put on the sense side
 
 * coupling from VIN
@@ -41,7 +50,7 @@ XKEA vin ib_ea cparasitic c=0.15f
 XKBUF vin ib_buf cparasitic c=0.09f
 XKMLG vin ib_mlg cparasitic c=1.40f
 XKREF vin vref cparasitic c=0.83f
-XKS vin sense cparasitic c=2.54f
+XKS vin sense cparasitic c=2.52f
 
 * n-wells to substrate, which the extraction leaves out
 XCWC well_core vss cparasitic c=30f

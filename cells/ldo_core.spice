@@ -3,16 +3,19 @@
 .include ldo_shaper.spice
 .include ldo_buffer.spice
 
-.subckt ldo_core vin vss vout vref ib_ea ib_buf vgate vwell
+.subckt ldo_core vin vss vout vref ib_ea ib_buf vgate vwell vss_ref
 XEA vin vss vout vref vea itail ldo_ea
 XSH vin vss vea vwell itail ib_ea ldo_shaper
 XBUF vin vss vea vgate vwell ib_buf ldo_buffer
 
 * reference filter
-XCR vref vss cap_cmim w=50u l=50u
+XCR vref vss_ref cap_cmim w=50u l=50u
 * 3.7 pF against the 100 kOhm source. Without it the inverting input follows the
 * tail through the pair's gate capacitance above a few MHz, which costs the
 * amplifier half its bandwidth; it also filters the reference at 0.4 MHz.
+* Its plate returns on its own line to the VSS pin, the ground that VOUT is
+* sensed against. On the core's ground, which carries the load-tracking
+* currents, it closed a loop into the inverting input at 3 MHz.
 * open-reference sink
 XMR1 nr1 ib_ea vss vss sg13_lv_nmos w=0.3u l=40u ng=1
 * a few nA from the ib_ea line

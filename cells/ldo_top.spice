@@ -7,7 +7,7 @@
 
 .subckt ldo VIN VSS VOUT VREF
 XBIAS VIN VSS ib_ea ib_buf ib_mlg ldo_bias
-XCORE VIN VSS VOUT VREF ib_ea ib_buf vgate vwell ldo_core
+XCORE VIN VSS VOUT VREF ib_ea ib_buf vgate vwell VSS ldo_core
 XPASS VIN VSS vgate vwell VOUT ldo_pass
 XMLG VIN VSS VOUT ib_mlg ldo_mlg
 .ends ldo

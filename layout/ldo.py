@@ -17,7 +17,19 @@ BUILD = Path("build/layout")
 # that the core's pins, at its top edge, and the pass device's gate and well
 # pins face the channel and each other.
 CHANNEL = 63.5
-CORE_Y = CHANNEL + 10.5
+LINE = 0.5
+
+# one Metal4 level a net in the channel, bottom up, with its width. The core's
+# ground is wide because it carries the amplifier's and the buffer's currents;
+# the reference filter's return has its own line, which carries none, so that
+# the filter holds the amplifier's input against the VSS pin itself.
+WIDTH = {"vss": 2.0}
+LEVEL = {}
+_y = CHANNEL + 0.8 - LINE / 2
+for _net in ["ib_mlg", "ib_buf", "ib_ea", "vss", "vss_ref", "pass_vss", "vin", "vout", "vgate", "vwell", "vref"]:
+    LEVEL[_net] = _y + WIDTH.get(_net, LINE) / 2
+    _y += WIDTH.get(_net, LINE) + 0.5
+CORE_Y = LEVEL["vref"] + 0.7
 PLACE = {
     "ldo_bias": ((10.0, 1.0), 0.0),
     "ldo_core": ((115.0, None), math.pi),
@@ -27,11 +39,6 @@ PLACE = {
 
 # the pass cell's spines in its own um: x0, x1, y0, y1
 PASS_SPINE = {"vin": (-5.4, -0.4, -4.1, 20.0), "vout": (16.0, 21.0, -4.1, 20.0)}
-
-# one Metal4 level a net in the channel
-LEVEL = {net: CHANNEL + 0.8 + 1.0 * k for k, net in enumerate(
-    ["ib_mlg", "ib_buf", "ib_ea", "vss", "pass_vss", "vin", "vout", "vgate", "vwell", "vref"])}
-LINE = 0.5
 
 # straps on TopMetal1
 VSS_X = (0.0, 5.0)
@@ -68,6 +75,18 @@ def at(reference, x, y):
     ox, oy = reference.origin
     c, s = math.cos(reference.rotation), math.sin(reference.rotation)
     return ox + c * x - s * y, oy + s * x + c * y
+
+
+def cut_array(draw, cut, x0, y0, x1, y1, size, pitch, inset):
+    """Cuts of one kind filling a box, inset from its edges."""
+    nx = int((x1 - x0 - 2 * inset - size) / pitch + 1e-6) + 1
+    ny = int((y1 - y0 - 2 * inset - size) / pitch + 1e-6) + 1
+    sx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+    sy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            draw.box(cut, sx + i * pitch, sy + j * pitch, size, size)
+    return nx * ny
 
 
 def to_top(draw, x, y, lowest):
@@ -121,8 +140,14 @@ def build(path):
     # core pins down to their channel levels on Metal3, then along on Metal4
     def from_core(net):
         x, y = at(refs["ldo_core"], pins[net], pin_y - 0.2)
-        vline(draw, "m3", x, y, LEVEL[net], width=0.24)
-        draw.via("m3", x, LEVEL[net])
+        if net not in WIDTH:
+            vline(draw, "m3", x, y, LEVEL[net], width=0.24)
+            draw.via("m3", x, LEVEL[net])
+            return x
+        half = WIDTH[net] / 2
+        draw.rect("m3", x - 0.5, LEVEL[net] - half, x + 0.5, y)
+        draw.rect("m4", x - 0.5, LEVEL[net] - half, x + 0.5, LEVEL[net] + half)
+        cut_array(draw, "via3", x - 0.5, LEVEL[net] - half, x + 0.5, LEVEL[net] + half, 0.19, 0.42, 0.1)
         return x
 
     # VSS strap on the left: bias rail, core pin, and the pass ring, which
@@ -131,8 +156,14 @@ def build(path):
     draw.rect("m2", 1.5, bias_vss_y - 0.8, 10.5, bias_vss_y + 0.8)
     to_top(draw, 2.5, bias_vss_y, "m2")
     x = from_core("vss")
-    hline(draw, "m4", LEVEL["vss"], x, 2.5)
-    to_top(draw, 2.5, LEVEL["vss"], "m4")
+    hline(draw, "m4", LEVEL["vss"], x, 2.5, width=WIDTH["vss"])
+    wide = (1.5, LEVEL["vss"] - WIDTH["vss"] / 2, 3.5, LEVEL["vss"] + WIDTH["vss"] / 2)
+    draw.rect("m5", *wide)
+    cut_array(draw, "via4", *wide, 0.19, 0.5, 0.1)
+    topvia_array(draw, *wide)
+    x = from_core("vss_ref")
+    hline(draw, "m4", LEVEL["vss_ref"], x, 2.5)
+    to_top(draw, 2.5, LEVEL["vss_ref"], "m4")
     ring = at(refs["ldo_pass"], 18.84, -3.45)
     draw.rect("m2", ring[0] - 1.0, ring[1] - 0.5, 158.5, ring[1] + 0.5)
     stack_down(draw, 158.0, ring[1], to="m2", top="m3")

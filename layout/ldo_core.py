@@ -54,9 +54,13 @@ XMREF n  vref    nr2      vss    vss    1    0.3  60
 RESISTORS = {"XRT": ("itail", "itail_f", 0.5, 300, 10), "XRL": ("nl", "vss", 1, 2.0, 1),
              "XRX": ("nx", "vwell", 2, 29.4, 1)}
 CAPACITORS = {"XCF": ("itail_f", "vss", 37, 37), "XCX": ("vin", "nx", 70, 70), "XCC": ("vea", "nc", 2, 2),
-              "XCR": ("vref", "vss", 50, 50)}
+              "XCR": ("vref", "vss_ref", 50, 50)}
 
-PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell".split()
+PORTS = "vin vss vout vref ib_ea ib_buf vgate vwell vss_ref".split()
+
+# The ground carries the amplifier's and the buffer's load-tracking currents, so
+# its tracks and trunk are wide and its trunk takes two cuts at every track.
+WIDE = {"vss": (0.5, 1.0, 2)}
 PIN_ABOVE = 2.0
 PROBED = "vea na nrep da db tail dn itail itail_f d29 nl nc pl".split()
 COMMON_CENTROID = ["pair", "load quad", "mirror_p", "mirror_n", "follower", "tail mirror", "floor"]
@@ -249,8 +253,9 @@ def build(path):
     columns = {}
     trunk_x = {}
     keep_clear = [island.box for name in ("pair", "load quad") for island in groups[name]]
-    for net in sorted(tracks, key=lambda n: (n not in ("vea", "na"), n)):
-        ys = [t[0] for t in tracks[net]] + [p[1][1] for p in remote if p[0] == net]
+    remote_only = {p[0] for p in remote if p[0] in PORTS and p[0] not in tracks}
+    for net in sorted(set(tracks) | remote_only, key=lambda n: (n not in ("vea", "na"), n)):
+        ys = [t[0] for t in tracks.get(net, [])] + [p[1][1] for p in remote if p[0] == net]
         if len(ys) < 2 and net not in PORTS:
             continue
         y0, y1 = min(ys) - 0.3, max(ys) + 0.3
@@ -258,7 +263,8 @@ def build(path):
             # ports run on to the top edge, where the macro joins them; the
             # gate and well lines leave from the rows next to it
             y1 = pin_y
-        xs = sorted((t[1] + t[2]) / 2 for t in tracks[net])
+        xs = sorted((t[1] + t[2]) / 2 for t in tracks[net]) if net in tracks else [p[1][0] for p in remote
+                                                                                 if p[0] == net]
         want = xs[len(xs) // 2]
         best = None
         for k in range(-400, 400):
@@ -274,19 +280,23 @@ def build(path):
         columns.setdefault(best, []).append((y0, y1))
         best = best * TRUNK_PITCH
         trunk_x[net] = best
-        draw.rect("m3", best - TRUNK / 2, y0, best + TRUNK / 2, y1)
-        crossings.append((net, best - TRUNK / 2, y0, best + TRUNK / 2, y1))
+        half = WIDE[net][1] / 2 if net in WIDE else TRUNK / 2
+        draw.rect("m3", best - half, y0, best + half, y1)
+        crossings.append((net, best - half, y0, best + half, y1))
 
     # tracks in Metal2, out to the trunk
     for net, entries in tracks.items():
+        width, _, cuts = WIDE.get(net, (TRACK, TRUNK, 1))
         for ty, lo, hi in entries:
             if net in trunk_x:
-                lo, hi = min(lo, trunk_x[net]), max(hi, trunk_x[net])
-                draw.box("via2", trunk_x[net], ty, VIA, VIA)
+                spread = (cuts - 1) / 2 * 0.42
+                lo, hi = min(lo, trunk_x[net] - spread), max(hi, trunk_x[net] + spread)
+                for k in range(cuts):
+                    draw.box("via2", trunk_x[net] + (k - (cuts - 1) / 2) * 0.42, ty, VIA, VIA)
             lo, hi = lo - 0.3, hi + 0.3
             if hi - lo < 1.0:
                 lo, hi = (lo + hi) / 2 - 0.5, (lo + hi) / 2 + 0.5
-            draw.rect("m2", lo, ty - TRACK / 2, hi, ty + TRACK / 2)
+            draw.rect("m2", lo, ty - width / 2, hi, ty + width / 2)
 
     # remote pins in Metal4 to the trunk
     for net, (px, py), layer in remote:

@@ -28,7 +28,10 @@ TEMPLATE = """\
 * what the leaves' own extractions carry; the part of it that couples to VIN is
 * written between vin and the net. The pass feed is the resistance from each pin
 * to MP's fingers at equal finger currents, array included, because the pass
-* device's own extraction here carries capacitance only.
+* device's own extraction here carries capacitance only. The core's supply lines
+* are the resistance from each pin to its transistors at equal currents, less
+* the share that the core's own extraction carries; the bias and the generator
+* draw under a microampere, so their lines are left out.
 .subckt ldo vin vss vout vref
 XBODY vin vss vout vref sense ldo_body
 XRS vout sense Rparasitic r=10
@@ -38,13 +41,19 @@ XRS vout sense Rparasitic r=10
 * everything but the sense line, so that a bench can open the loop there
 .subckt ldo_body vin vss vout vref sense
 XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
-XCORE vin vss sense vref ib_ea ib_buf gate_core well_core ldo_core
+XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref ldo_core
 XPASS feed_in vss gate_pass well_pass drain ldo_pass
 XMLG vin vss vout ib_mlg ldo_mlg
 
 * pass feed, pin to fingers
 XRF vin feed_in Rparasitic r={r_vin:.4f}
 XRD drain vout Rparasitic r={r_vout:.4f}
+
+* the core's supply lines
+XRCV core_vss vss Rparasitic r={core_vss:.3f}
+XRCI vin core_vin Rparasitic r={core_vin:.3f}
+XRCR core_ref vss Rparasitic r={core_vss_ref:.3f}
+* the reference filter's own return
 
 * lines between leaves
 XRG gate_core gate_pass Rparasitic r=20
@@ -175,6 +184,73 @@ def feed(path, pins):
     return found
 
 
+# leaf: its net names' prefix in the macro, and which of its supplies have lines
+LINES = {"core": ("xcore_", "ldo_core", ["vss", "vin", "vss_ref"])}
+SUPPLIES = {"vss", "vin"}
+
+
+def elements(path):
+    return [line.split() for line in open(path) if line.strip() and not line.startswith(("*", "."))]
+
+
+def supply_ends(lines, net, inside):
+    """Where a leaf's transistors meet a supply: each source or drain on net of a transistor that
+    touches a net of the leaf's own (inside); for vss_ref, the plate of the reference filter."""
+    ends = []
+    for fields in lines:
+        if fields[0][0].lower() != "x":
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        model, nodes = nodes[-1], nodes[:-1]
+        if net == "vss_ref":
+            if model == "cap_cmim" and base(nodes[0]) == "vref" and base(nodes[1]) in ("vss_ref", "vss"):
+                ends.append(nodes[1])
+            continue
+        if "mos" not in model or not any(inside(base(node)) for node in nodes):
+            continue
+        drain, gate, source = nodes[:3]
+        if {base(drain), base(gate), base(source)} <= SUPPLIES:
+            continue
+        ends += [node for node in (drain, source) if base(node) == net]
+    return ends
+
+
+def network_resistance(lines, net, pin, ends):
+    """Pin to the ends at equal currents over a net's resistors; zero where the net carries none."""
+    resistors = [(fields[1], fields[2], ohms(fields[3])) for fields in lines
+                 if fields[0][0].lower() == "r" and base(fields[1]) == net and base(fields[2]) == net]
+    if not resistors:
+        return 0.0
+    return feed_resistance(resistors, pin, ends)
+
+
+def supply_lines(macro_path, leaf_paths, ports):
+    """Resistance of each leaf's supply lines: the macro's from the pin, less the leaf's own."""
+    macro = elements(macro_path)
+    found = {}
+    for leaf, (prefix, cell, nets) in LINES.items():
+        lines = elements(leaf_paths[cell])
+        for net in nets:
+            joined = "vss" if net == "vss_ref" else net
+            outer = supply_ends(macro, net, lambda node: node.startswith(prefix))
+            own = supply_ends(lines, net, lambda node: node not in ports[cell])
+            if not outer or len(outer) != len(own):
+                raise ValueError(f"{cell} {net}: {len(outer)} ends in the macro against {len(own)} in the leaf")
+            value = (network_resistance(macro, joined, joined.upper(), outer)
+                     - network_resistance(lines, net, net, own))
+            if value < 0:
+                raise ValueError(f"{cell} {net}: the leaf's own share is {-value:.3f} Ohm above the macro's")
+            found[f"{leaf}_{net}"] = value
+    return found
+
+
+def subckt_ports(path):
+    for line in open(path):
+        if line.lower().startswith(".subckt"):
+            return set(line.split()[2:])
+    raise ValueError(f"{path}: no subcircuit")
+
+
 def couplings(path, net):
     """Capacitance between one net and every other, by net, from an extraction."""
     pairs = {}
@@ -200,12 +276,14 @@ def main(out):
         coupled = vin_coupling(couplings(macro_path, "vin"),
                                {cell: couplings(path, "vin") for cell, path in paths.items()})
         resistance = feed(macro_path, {"vin": "VIN", "vout": "VOUT"})
+        lines = supply_lines(macro_path, paths, {cell: subckt_ports(path) for cell, path in paths.items()})
     except KeyError as error:
         sys.exit(f"wire_loads: no net {error} in an extraction")
     except ValueError as error:
         sys.exit(f"wire_loads: {error}")
     values = {net: (loads[net] - coupled[net]) * 1e15 for net in loads}
     values.update({f"k_{net}": value * 1e15 for net, value in coupled.items()})
+    values.update(lines)
     text = TEMPLATE.format(macro=macro_path.relative_to(ROOT), r_vin=resistance["vin"], r_vout=resistance["vout"],
                            **values)
     Path(out).write_text(text)
@@ -213,6 +291,8 @@ def main(out):
         print(f"{net:8s} {values[net]:7.2f} fF to vss, {values['k_' + net]:6.2f} fF to vin")
     for net, value in resistance.items():
         print(f"feed {net:5s} {value:.4f} Ohm")
+    for line, value in lines.items():
+        print(f"line {line:13s} {value:.3f} Ohm")
 
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "cells" / "ldo.spice")

@@ -13,7 +13,7 @@ from measure import MeasureError  # noqa: E402
 from wiring import farads, wiring  # noqa: E402
 
 CORE = """* extracted core
-.subckt ldo_core vin vss vout vref ib_ea ib_buf vgate vwell
+.subckt ldo_core vin vss vout vref ib_ea ib_buf vgate vwell vss_ref
 X0 a b vin vin sg13_lv_pmos w=1u l=1u
 C0 xbuf_na vss 4f
 C1 xbuf_na vwell 2.5f
@@ -30,7 +30,7 @@ C9 net_1_2_3 vss 9f
 
 BODY = """.subckt ldo_body vin vss vout vref sense
 XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
-XCORE vin vss sense vref ib_ea ib_buf gate_core well_core ldo_core
+XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref ldo_core
 XRW well_core well_pass Rparasitic r=20
 .ends ldo_body
 """
@@ -58,6 +58,13 @@ def test_each_extracted_net_goes_to_its_block(tmp_path):
     assert loads[("ldo_ea", "da")] == pytest.approx(7e-15)
     assert loads[("ldo_shaper", "pl")] == pytest.approx(3e-15)
     assert not any(net.startswith("net_") or net in ("vin", "vss") for _, net in loads)
+
+
+def test_supply_pieces_are_no_nets_of_their_own(tmp_path):
+    core = CORE.replace("C4 vea vss 20f", "C4 vea vss__label1xt5 20f\nC10 vin__label0xt2 vss__label1xt5 9f")
+    loads = inner.core_wiring(inner.core_netlist_text(core), tmp_path)
+    assert loads[("ldo_core_open", "vea")] == pytest.approx(20e-15)
+    assert not any(net.startswith(("vin", "vss__")) for _, net in loads)
 
 
 def block(text, name):
@@ -93,9 +100,9 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 
 def test_open_core_brings_out_node_a_and_the_gate():
-    text = inner.open_core(".subckt ldo_core vin vss vout vref ib_ea ib_buf vgate vwell\n"
+    text = inner.open_core(".subckt ldo_core vin vss vout vref ib_ea ib_buf vgate vwell vss_ref\n"
                            "XBUF vin vss vea vgate vwell ib_buf ldo_buffer\n.ends ldo_core")
-    assert text.splitlines()[0].endswith("vgate vwell na fb")
+    assert text.splitlines()[0].endswith("vgate vwell vss_ref na fb")
     assert "ldo_buffer_open" in text and text.endswith(".ends ldo_core_open")
 
 
@@ -107,7 +114,7 @@ def test_core_without_its_buffer_fails():
 def test_open_body_keeps_the_lines_between_leaves():
     text = inner.open_body(BODY)
     assert text.startswith(".subckt ldo_body_open vin vss vout vref sense na fb")
-    assert "XCORE vin vss sense vref ib_ea ib_buf gate_core well_core na fb ldo_core_open" in text
+    assert "XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref na fb ldo_core_open" in text
     assert "XRW well_core well_pass Rparasitic r=20" in text
 
 

@@ -915,3 +915,61 @@ def test_hold_without_its_release_fails(tmp_path):
     write_hold(tmp_path, "ramp")
     with pytest.raises(MeasureError, match="missing"):
         measure.hold_figures(str(tmp_path))
+
+
+# kicked steady load
+
+def write_kick(folder, load, late, first=1e-3, decay=None):
+    """A gate that answers a kick at 1 us with a 1 MHz ring of first V peak-to-peak, which either
+    decays with a time constant or settles to a sustained ring of late V peak-to-peak from 10 us."""
+    time = np.linspace(0, 21e-6, 4201)
+    after = np.clip(time - 1e-6, 0, None)
+    envelope = np.where(time < 11e-6, first, late) if decay is None else first * np.exp(-after / decay)
+    gate = 0.6 + np.where(time >= 1e-6, envelope / 2 * np.sin(2 * np.pi * 1e6 * after), 0.0)
+    write_table(os.path.join(folder, f"kick_{load}"), {"time": time, "vgate": gate, "vout": np.full(4201, 0.8)})
+
+
+def kick_folder(tmp_path, lates):
+    for load, late in zip(measure.KICK_LOADS, lates):
+        write_point(tmp_path, load, GOOD)
+        write_kick(tmp_path, load, late)
+    return str(tmp_path)
+
+
+def test_kick_measures_a_sustained_ring(tmp_path):
+    figures = measure.kick_figures(kick_folder(tmp_path, [0.0, 0.0, 0.5]))
+    assert figures["kick_swing_mv"] == pytest.approx(500, rel=0.01)
+    assert figures["kick_left_pct"] == pytest.approx(50000, rel=0.01)
+
+
+def test_kick_of_a_decaying_ring(tmp_path):
+    for load in measure.KICK_LOADS:
+        write_point(tmp_path, load, GOOD)
+        write_kick(tmp_path, load, 0.0, decay=3e-6)
+    figures = measure.kick_figures(str(tmp_path))
+    assert figures["kick_left_pct"] == pytest.approx(100 * math.exp(-15 / 3), rel=0.05)
+
+
+@pytest.mark.parametrize("lates", [[2e-4, 0.0, 0.0], [0.0, 0.0, 2e-4]])
+def test_kick_takes_the_worst_load_in_either_order(tmp_path, lates):
+    assert measure.kick_figures(kick_folder(tmp_path, lates))["kick_swing_mv"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_kick_record_too_short_fails(tmp_path):
+    time = np.linspace(0, 12e-6, 100)
+    with pytest.raises(MeasureError, match="ends"):
+        measure.remaining_swing(time, np.sin(time * 1e6), 1e-6)
+
+
+def test_kick_without_a_load_fails(tmp_path):
+    kick_folder(tmp_path, [0.0, 0.0, 0.0])
+    os.remove(tmp_path / "kick_2.5m")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.kick_figures(str(tmp_path))
+
+
+def test_kick_with_a_dead_point_fails(tmp_path):
+    kick_folder(tmp_path, [0.0, 0.0, 0.0])
+    write_point(tmp_path, "5m", {**GOOD, "vea": 1.19})
+    with pytest.raises(MeasureError, match="no regulation"):
+        measure.kick_figures(str(tmp_path))
