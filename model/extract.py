@@ -39,6 +39,9 @@ OPERATING = ["vin", "vea", "err", "gate", "well", "ipass", "iq", "vsg", "vsd", "
 # fit range, and the grid of starting poles
 AC_SWEEP = "ac dec 6 10 100meg"
 FIT_TOP = 10e6
+# the band of the main figure, PSR from DC to 50 kHz, counts three times in the fit
+BAND_TOP = 100e3
+BAND_WEIGHT = 3.0
 ZERO_SCALE = 1e6
 START_POLES = [1e2, 1e4, 1e5, 1e6, 1e7]
 FLOOR = 0.01
@@ -293,8 +296,10 @@ def fit(freq, response, start=None, top=FIT_TOP):
     scale = np.abs(response) + FLOOR * abs(start_gain)
     weight = np.abs(response) / scale
 
+    emphasis = np.where(freq <= BAND_TOP, BAND_WEIGHT, 1.0)
+
     def residual(vector):
-        error = weight * np.log(rational(freq, vector) / response)
+        error = emphasis * weight * np.log(rational(freq, vector) / response)
         return np.concatenate([error.real, error.imag])
 
     lower = [-np.inf, -np.inf, -np.inf, 0, 0, 0]
