@@ -11,6 +11,9 @@ RESR vout cout_top {esr}
 CL cout_top 0 {cout}
 IL vout 0 pwl(0 {held * 5m} 10u {held * 5m} 11u 0)
 
+* the default solver: under KLU the ramp stalled at slow_hot
+.options sparse
+
 * copies of MP at the held gate and well, and at the generator's ceiling (ng, nx)
 ESOURCE copy_source 0 vin 0 1
 EHELD held_drain 0 vout 0 1

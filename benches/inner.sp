@@ -9,6 +9,10 @@ RESR vout cout_top {esr}
 CL cout_top 0 {cout}
 IL vout 0 dc 0
 
+* the default solver: under KLU the operating point at slow_cold came
+* only from the transient fallback
+.options sparse
+
 * main loop closed at DC only
 * The amplifier's input is left on its own capacitance above a few tens of Hz.
 * A 1 F hold to ground there made the AC solution noise at light load.

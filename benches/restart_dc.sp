@@ -9,6 +9,10 @@ RESR vout cout_top {esr}
 CL cout_top 0 {cout}
 RL vout 0 800
 
+* the default solver: under KLU the sweep's first point at slow_cold came
+* only from the transient fallback
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale
