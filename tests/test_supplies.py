@@ -50,6 +50,15 @@ def test_capacitance_stays_but_within_a_merged_net():
     assert not any(line.startswith("C1") for line in lines)
 
 
+def test_well_and_milliohm_pieces_are_joined():
+    core = CORE.replace("Rw2 vss__label1xt5 vss__label1xt6 1.0", "Rw2 vss__label1xt5 vss__label1xt6 1.2e6")
+    core = core.replace("Rw3 vin vin__label0xt2 2.0", "Rw3 vin vin__label0xt2 2m")
+    lines = reduced(core)
+    assert "X0 xea_da vref vss__label1xt5 vss__label1xt5 sg13_lv_nmos w=1u l=1u" in lines
+    assert "X1 xea_da xea_da vin vin sg13_lv_pmos w=1u l=1u" in lines
+    assert [line.split()[0] for line in lines if line.startswith("Rw")] == ["Rw1", "Rw6"]
+
+
 def test_floating_tie_stays():
     assert "Rfloat0 net_1_2 0 1e15" in reduced()
 
