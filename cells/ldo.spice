@@ -7,7 +7,8 @@
 * device's own extraction here carries capacitance only. The core's supply lines
 * are the resistance from each pin to its transistors at equal currents, less
 * the share that the core's own extraction carries; the bias and the generator
-* draw under a microampere, so their lines are left out.
+* draw under a microampere, so their lines are left out. The reference filter's
+* return carries no current and joins the VSS pin.
 .subckt ldo vin vss vout vref
 XBODY vin vss vout vref sense ldo_body
 XRS vout sense Rparasitic r=10
@@ -17,7 +18,7 @@ XRS vout sense Rparasitic r=10
 * everything but the sense line, so that a bench can open the loop there
 .subckt ldo_body vin vss vout vref sense
 XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
-XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref ldo_core
+XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core vss ldo_core
 XPASS feed_in vss gate_pass well_pass drain ldo_pass
 XMLG vin vss vout ib_mlg ldo_mlg
 
@@ -28,8 +29,6 @@ XRD drain vout Rparasitic r=0.2254
 * the core's supply lines
 XRCV core_vss vss Rparasitic r=3.702
 XRCI vin core_vin Rparasitic r=40.342
-XRCR core_ref vss Rparasitic r=42.642
-* the reference filter's own return
 
 * lines between leaves
 XRG gate_core gate_pass Rparasitic r=20

@@ -5,8 +5,10 @@ from pathlib import Path
 
 # The supplies carry the amplifier's and the buffer's load-tracking currents, so
 # their resistance can decide stability. On the signal nets it moved no figure
-# and tripled the run time, so each of those nets is merged into one node.
-KEEP = {"vss", "vin", "vss_ref"}
+# and tripled the run time, so each of those nets is merged into one node, and
+# so is the reference filter's return, which carries no current: its resistance
+# with 3.7 pF sits near 1 GHz, and kept, it stalled the hold bench's ramp.
+KEEP = {"vss", "vin"}
 
 # Only the metal's resistance is kept. Magic also gives well and substrate
 # pieces from 1 kOhm to 1e11 Ohm, on which the sub-pA zero-load states lost

@@ -31,7 +31,8 @@ TEMPLATE = """\
 * device's own extraction here carries capacitance only. The core's supply lines
 * are the resistance from each pin to its transistors at equal currents, less
 * the share that the core's own extraction carries; the bias and the generator
-* draw under a microampere, so their lines are left out.
+* draw under a microampere, so their lines are left out. The reference filter's
+* return carries no current and joins the VSS pin.
 .subckt ldo vin vss vout vref
 XBODY vin vss vout vref sense ldo_body
 XRS vout sense Rparasitic r=10
@@ -41,7 +42,7 @@ XRS vout sense Rparasitic r=10
 * everything but the sense line, so that a bench can open the loop there
 .subckt ldo_body vin vss vout vref sense
 XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
-XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref ldo_core
+XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core vss ldo_core
 XPASS feed_in vss gate_pass well_pass drain ldo_pass
 XMLG vin vss vout ib_mlg ldo_mlg
 
@@ -52,8 +53,6 @@ XRD drain vout Rparasitic r={r_vout:.4f}
 * the core's supply lines
 XRCV core_vss vss Rparasitic r={core_vss:.3f}
 XRCI vin core_vin Rparasitic r={core_vin:.3f}
-XRCR core_ref vss Rparasitic r={core_vss_ref:.3f}
-* the reference filter's own return
 
 * lines between leaves
 XRG gate_core gate_pass Rparasitic r=20
@@ -184,9 +183,9 @@ def feed(path, pins):
     return found
 
 
-# leaf: its net names' prefix in the macro, and which of its supplies have lines
-LINES = {"core": ("xcore_", "ldo_core", ["vss", "vin", "vss_ref"])}
-SUPPLIES = {"vss", "vin"}
+# the core's net names in the macro begin with its instance's name
+CORE_PREFIX = "xcore_"
+SUPPLIES = ("vss", "vin")
 
 
 def elements(path):
@@ -194,22 +193,18 @@ def elements(path):
 
 
 def supply_ends(lines, net, inside):
-    """Where a leaf's transistors meet a supply: each source or drain on net of a transistor that
-    touches a net of the leaf's own (inside); for vss_ref, the plate of the reference filter."""
+    """Where the core's transistors meet a supply: each source or drain on net of a transistor that
+    touches one of the core's own nets (inside)."""
     ends = []
     for fields in lines:
         if fields[0][0].lower() != "x":
             continue
         nodes = [field for field in fields[1:] if "=" not in field]
         model, nodes = nodes[-1], nodes[:-1]
-        if net == "vss_ref":
-            if model == "cap_cmim" and base(nodes[0]) == "vref" and base(nodes[1]) in ("vss_ref", "vss"):
-                ends.append(nodes[1])
-            continue
         if "mos" not in model or not any(inside(base(node)) for node in nodes):
             continue
         drain, gate, source = nodes[:3]
-        if {base(drain), base(gate), base(source)} <= SUPPLIES:
+        if {base(drain), base(gate), base(source)} <= set(SUPPLIES):
             continue
         ends += [node for node in (drain, source) if base(node) == net]
     return ends
@@ -224,23 +219,20 @@ def network_resistance(lines, net, pin, ends):
     return feed_resistance(resistors, pin, ends)
 
 
-def supply_lines(macro_path, leaf_paths, ports):
-    """Resistance of each leaf's supply lines: the macro's from the pin, less the leaf's own."""
-    macro = elements(macro_path)
+def supply_lines(macro_path, core_path, ports):
+    """The core's supply lines: the macro's resistance from each pin to the core's transistors, less the
+    core's own."""
+    macro, core = elements(macro_path), elements(core_path)
     found = {}
-    for leaf, (prefix, cell, nets) in LINES.items():
-        lines = elements(leaf_paths[cell])
-        for net in nets:
-            joined = "vss" if net == "vss_ref" else net
-            outer = supply_ends(macro, net, lambda node: node.startswith(prefix))
-            own = supply_ends(lines, net, lambda node: node not in ports[cell])
-            if not outer or len(outer) != len(own):
-                raise ValueError(f"{cell} {net}: {len(outer)} ends in the macro against {len(own)} in the leaf")
-            value = (network_resistance(macro, joined, joined.upper(), outer)
-                     - network_resistance(lines, net, net, own))
-            if value < 0:
-                raise ValueError(f"{cell} {net}: the leaf's own share is {-value:.3f} Ohm above the macro's")
-            found[f"{leaf}_{net}"] = value
+    for net in SUPPLIES:
+        outer = supply_ends(macro, net, lambda node: node.startswith(CORE_PREFIX))
+        own = supply_ends(core, net, lambda node: node not in ports)
+        if not outer or len(outer) != len(own):
+            raise ValueError(f"ldo_core {net}: {len(outer)} ends in the macro against {len(own)} in the core")
+        value = network_resistance(macro, net, net.upper(), outer) - network_resistance(core, net, net, own)
+        if value < 0:
+            raise ValueError(f"ldo_core {net}: the core's own share is {-value:.3f} Ohm above the macro's")
+        found[f"core_{net}"] = value
     return found
 
 
@@ -276,7 +268,7 @@ def main(out):
         coupled = vin_coupling(couplings(macro_path, "vin"),
                                {cell: couplings(path, "vin") for cell, path in paths.items()})
         resistance = feed(macro_path, {"vin": "VIN", "vout": "VOUT"})
-        lines = supply_lines(macro_path, paths, {cell: subckt_ports(path) for cell, path in paths.items()})
+        lines = supply_lines(macro_path, paths["ldo_core"], subckt_ports(paths["ldo_core"]))
     except KeyError as error:
         sys.exit(f"wire_loads: no net {error} in an extraction")
     except ValueError as error:

@@ -30,7 +30,7 @@ C9 net_1_2_3 vss 9f
 
 BODY = """.subckt ldo_body vin vss vout vref sense
 XBIAS vin vss ib_ea ib_buf ib_mlg ldo_bias
-XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref ldo_core
+XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core vss ldo_core
 XRW well_core well_pass Rparasitic r=20
 .ends ldo_body
 """
@@ -114,7 +114,7 @@ def test_core_without_its_buffer_fails():
 def test_open_body_keeps_the_lines_between_leaves():
     text = inner.open_body(BODY)
     assert text.startswith(".subckt ldo_body_open vin vss vout vref sense na fb")
-    assert "XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core core_ref na fb ldo_core_open" in text
+    assert "XCORE core_vin core_vss sense vref ib_ea ib_buf gate_core well_core vss na fb ldo_core_open" in text
     assert "XRW well_core well_pass Rparasitic r=20" in text
 
 

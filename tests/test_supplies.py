@@ -40,8 +40,8 @@ def test_signal_nets_become_one_node():
 
 def test_supply_resistance_stays():
     lines = reduced()
-    assert [line.split()[0] for line in lines if line.startswith("Rw")] == ["Rw1", "Rw2", "Rw3", "Rw6"]
-    assert "X2 vref vss_ref__label8xt0 cap_cmim l=50u w=50u" in lines
+    assert [line.split()[0] for line in lines if line.startswith("Rw")] == ["Rw1", "Rw2", "Rw3"]
+    assert "X2 vref vss_ref cap_cmim l=50u w=50u" in lines
 
 
 def test_capacitance_stays_but_within_a_merged_net():
@@ -56,7 +56,7 @@ def test_well_and_milliohm_pieces_are_joined():
     lines = reduced(core)
     assert "X0 xea_da vref vss__label1xt5 vss__label1xt5 sg13_lv_nmos w=1u l=1u" in lines
     assert "X1 xea_da xea_da vin vin sg13_lv_pmos w=1u l=1u" in lines
-    assert [line.split()[0] for line in lines if line.startswith("Rw")] == ["Rw1", "Rw6"]
+    assert [line.split()[0] for line in lines if line.startswith("Rw")] == ["Rw1"]
 
 
 def test_floating_tie_stays():
@@ -76,7 +76,7 @@ def test_unknown_element_fails():
 def test_netlist_without_supply_resistance_fails(tmp_path):
     source = tmp_path / "core.spice"
     source.write_text("\n".join(line for line in CORE.splitlines()
-                                if not line.startswith(("Rw1", "Rw2", "Rw3", "Rw6"))) + "\n")
+                                if not line.startswith(("Rw1", "Rw2", "Rw3"))) + "\n")
     with pytest.raises(SystemExit, match="no resistance"):
         supplies.main(source, tmp_path / "out.spice")
 
@@ -111,28 +111,24 @@ Rw5 VIN VIN__label1xt7 6.0
 """
 
 def lines_of(tmp_path, core=CORE, macro=MACRO):
-    paths = {}
-    for cell, text in (("ldo_core", core),):
-        paths[cell] = tmp_path / f"{cell}.spice"
-        paths[cell].write_text(text)
+    (tmp_path / "core.spice").write_text(core)
     (tmp_path / "macro.spice").write_text(macro)
-    ports = {cell: wire_loads.subckt_ports(path) for cell, path in paths.items()}
-    return wire_loads.supply_lines(tmp_path / "macro.spice", paths, ports)
+    return wire_loads.supply_lines(tmp_path / "macro.spice", tmp_path / "core.spice",
+                                   wire_loads.subckt_ports(tmp_path / "core.spice"))
 
 
-def test_each_line_is_the_macro_less_the_leaf(tmp_path):
+def test_each_line_is_the_macro_less_the_core(tmp_path):
     found = lines_of(tmp_path)
     assert found["core_vss"] == pytest.approx((10 + 0.25) - (3 + 0.25))
     assert found["core_vin"] == pytest.approx(30 - 2)
-    assert found["core_vss_ref"] == pytest.approx(50 - 7)
-    assert set(found) == {"core_vss", "core_vin", "core_vss_ref"}
+    assert set(found) == {"core_vss", "core_vin"}
 
 
-def test_a_leaf_with_other_devices_than_the_macro_fails(tmp_path):
+def test_a_core_with_other_devices_than_the_macro_fails(tmp_path):
     with pytest.raises(ValueError, match="ends in the macro"):
         lines_of(tmp_path, macro=MACRO.replace("X0 xcore_xea_da VREF VSS__label0xt5", "X0 xcore_xea_da VREF VOUT"))
 
 
-def test_a_leaf_above_the_macro_fails(tmp_path):
+def test_a_core_above_the_macro_fails(tmp_path):
     with pytest.raises(ValueError, match="above the macro"):
-        lines_of(tmp_path, core=CORE.replace("Rw6 vss_ref vss_ref__label8xt0 7.0", "Rw6 vss_ref vss_ref__label8xt0 70"))
+        lines_of(tmp_path, core=CORE.replace("Rw3 vin vin__label0xt2 2.0", "Rw3 vin vin__label0xt2 40"))
