@@ -15,6 +15,12 @@ LBRK vsense fb 1G
 CBRK fb vinj 1
 VINJ vinj 0 dc 0 ac 1
 
+* default solver, Newton from near regulation: with stepping alone, or
+* under KLU, zero load at slow_cold fell to the transient fallback
+.options sparse itl1=1000
+.nodeset v(vout)={vref} v(fb)={vref} v(xldo.xcore.vea)={vdd-0.37}
+.nodeset v(xldo.gate_core)={vdd-0.35} v(xldo.well_core)={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
