@@ -54,7 +54,7 @@ VOUT is also the sense input. Inside the macro the sense line runs as its own wi
 Layout
 ------
 
-The macro is 186.2 by 281.9 um (0.053 mm2), drawn by ``layout/ldo.py`` from the four leaves, each drawn by its own script: the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right, and the minimum-load generator standing beside them. ``make layout`` writes the GDS and has Magic write the LEF from it. Neither is committed.
+The macro is 186.2 by 284.4 um (0.053 mm2), drawn by ``layout/ldo.py`` from the four leaves, each drawn by its own script: the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right, and the minimum-load generator standing beside them. ``make layout`` writes the GDS and has Magic write the LEF from it. Neither is committed.
 
 .. list-table::
    :header-rows: 1
@@ -66,21 +66,23 @@ The macro is 186.2 by 281.9 um (0.053 mm2), drawn by ``layout/ldo.py`` from the 
    * - VIN
      - POWER, INOUT
      - TopMetal1
-     - strap, x 177 to 183, y 60.8 to 186.4
+     - strap, x 177 to 183, y 60.8 to 188.9
    * - VOUT
      - POWER, OUTPUT
      - TopMetal1
-     - x 125.5 to 133.5, y 69.3 to 79.6, where the sense line joins the strap from the pass device
+     - x 125.5 to 133.5, y 71.8 to 82.1, where the sense line joins the strap from the pass device
    * - VREF
      - ANALOG, INPUT
      - Metal4
-     - line from x 119.8 to the right edge, y 73.05 to 73.55
+     - line from x 119.8 to the right edge, y 75.55 to 76.05
    * - VSS
      - GROUND, INOUT
      - TopMetal1
-     - strap, x 0 to 5, y 0 to 74.3
+     - strap, x 0 to 5, y 0 to 76.8
 
 The LEF lists only these shapes as pins, and every metal layer up to TopMetal2 is an obstruction over the rest of the macro, so a router reaches VOUT only at the pin and never the sense line.
+
+The reference filter's capacitor returns on a line of its own to the VSS strap, so the amplifier's inverting input is held against the ground that VOUT is regulated against. The core's ground, which carries the amplifier's and the buffer's load-tracking currents, reaches the strap on a separate 2 um line, 3.7 Ohm from the pin. Returned to the core's ground, the filter would close a second loop through those currents, faster than the regulation loop.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +91,8 @@ The LEF lists only these shapes as pins, and every metal layer up to TopMetal2 i
      - Size (um)
      - Area (um2)
    * - ldo_core
-     - 97.2 x 207.9
-     - 20,203
+     - 98.2 x 207.9
+     - 20,411
    * - ldo_bias
      - 165.5 x 62.4
      - 10,333
@@ -101,8 +103,8 @@ The LEF lists only these shapes as pins, and every metal layer up to TopMetal2 i
      - 152.4 x 25.0
      - 3,814
    * - ldo (macro)
-     - 186.2 x 281.9
-     - 52,511
+     - 186.2 x 284.4
+     - 52,977
 
 .. image:: img/ldo.png
    :alt: ldo macro layout
@@ -213,11 +215,13 @@ The output capacitor sets the dominant pole, and the loop's unity-gain frequency
 .. image:: img/loop.png
    :alt: loop gain and phase at six loads
 
-A smaller capacitor raises the unity-gain frequency at every load toward the amplifier's output pole and the gate pole, and the margin falls. A larger one lowers it and only helps. The ESR adds a zero at 1/(2 pi ESR COUT), above which the loop gain stops falling, so a large ESR pushes the crossover at 5 mA up to where those poles take the phase. For example, 300 mOhm on 1 uF puts the zero at 530 kHz, below the 1.6 MHz crossover at 5 mA, and the margin at tt drops to 50 degrees. Low-ESR ceramic capacitors are therefore the right choice. We ran the loop at each capacitor and at each ESR, at tt and at slow_cold, which has the least margin of the four corners.
+A smaller capacitor raises the unity-gain frequency at every load toward the amplifier's output pole and the gate pole, and the margin falls. A larger one lowers it and only helps. The ESR adds a zero at 1/(2 pi ESR COUT), above which the loop gain stops falling, so a large ESR pushes the crossover at 5 mA up to where those poles take the phase. For example, 300 mOhm on 1 uF puts the zero at 530 kHz, below the 1.6 MHz crossover at 5 mA, and the margin at tt drops to 51 degrees. Low-ESR ceramic capacitors are therefore the right choice. We ran the loop at each capacitor and at each ESR, at tt and at slow_cold, which has the least margin of the four corners.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin loop
    :end-before: .. end loop
+
+The loop runs above simulate the core with the metal of its ground and its input extracted with resistance, and the lines from the pins to the core. The whole macro, extracted flat with resistance, is run as well: a steady load of 1, 2.5 or 5 mA is kicked by 2% for 50 ns, and 15 to 20 us later the pass gate must swing by less than 1% of its swing in the first 2 us (the macro_kick row). A loop with 45 degrees of margin rings down long before, while one that oscillates swings as much as at the kick. In the whole CI run of this edition the swing that remained was 0.0058 % at tt, 0.0094 % at slow_cold, 0.028 % at slow_hot and 0.0058 % at fast_hot, each the worst of the three loads, against 1 %. The kick bench, run outside CI at two corner crossings beyond the four corners, gave 0.0023 % at ss, -20 C, wcs passives and 1.32 V, and 0.0134 % at tt, 85 C and 1.2 V.
 
 Transients
 ----------
@@ -412,4 +416,4 @@ How the figures are made
 
 The electrical characteristics come from the values that signoff writes for a whole sign-off run, ``build/signoff/ldo/spec/values.csv`` unless ``VALUES`` names others. Every other table and plot comes from the runs of ``make datasheet``, which calls ``signoff sim`` two runs at a time into ``build/datasheet/``, draws the plots with ``doc/plots.py`` and writes the tables with ``doc/datasheet_figures.py`` into a generated file that this page includes. Each table names the ``signoff sim`` command that made it, and the figures are computed by the same functions in ``benches/measure.py`` that the sign-off uses.
 
-The electrical characteristics of this edition come from the whole CI run on commit 462f15c (``.ci/run`` on a fresh clone with an empty HOME), whose values.csv signoff labels "configured": every leaf from its extracted layout, with the pin-to-finger resistance of the pass feed from the macro's extraction. The other tables and the plots come from ``make datasheet-runs`` on the same circuits, cells and benches, run after that CI run on this machine alone, and were then drawn and tabled by ``doc/plots.py`` and ``doc/datasheet_figures.py``. The two slow_cold loop sweeps were run again with eight runs at a time, as their tables' commands say, after the first attempt was stopped. Every cell of the quiescent table now has a figure: the transient from the zero-load operating point stays put at -20 C as well, since the solver's gmin was mended (see the failure notes, section "Zero-load state at the cold corners").
+The electrical characteristics of this edition come from the whole CI run on commit d958e96 (``.ci/run`` on a fresh clone with an empty HOME), whose values.csv signoff labels "configured": every leaf from its extracted layout, the core with the metal's resistance on its supplies, with the core's supply lines and the pin-to-finger resistance of the pass feed from the macro's extraction. The other tables and the plots come from ``make datasheet-runs`` on the same circuits, cells and benches, run on this machine while that CI run went on, and were then drawn and tabled by ``doc/plots.py`` and ``doc/datasheet_figures.py``. The two slow_cold loop sweeps were stopped and run again three runs at a time, as their tables' commands say. Every cell of the quiescent table has a figure: the transient from the zero-load operating point stays put at -20 C as well, since the solver's gmin was mended (see the failure notes, section "Zero-load state at the cold corners").

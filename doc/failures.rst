@@ -301,3 +301,15 @@ Waking the model's bias at the input where a ramp shows it up left the model unr
 
 The planted fault mlg_replica_ratio no longer moved the model's zero-load output (model bench under the fault, slow_cold and tt, run outside CI).
    The generator with a tenth of its replica still holds the output at zero load in the block bench's DC point at these corners, and the model over the whole range now follows that point, so it read 1.6 mV at slow_cold and 2.6 mV at tt against 1.5 and 2.5 clean; the old model's 1065 mV came from a zero-load card taken far from its point. The fault is what P5 guards against, a cell change that must reach the model, so it is now judged by model_card_drift: 179 parameters of the slow_cold extraction moved by more than 1% from the committed card under it (the generator's current at -20 C from 2.3 to 1.2 nA). In the faults check the faulted regulator then gave no model at all: at tt one block point came by the transient fallback, and at the other three corners the amplifier's output did not move after the zero-load step, so the bench stopped with no figure, which does not count as caught. The bench now runs the pass device's sweeps and the generator, at the nominal input with VOUT at the reference, before the block points, and when the extraction stops it prints the drift over the parameters that it extracted, with every other row left without a value.
+
+The drawn regulator's ground
+----------------------------
+
+The drawn macro oscillated at 2.5 and 5 mA (kick bench on the macro extracted flat with resistance, before the repair, tt, 5 mA: 547 mVpp on the pass gate at 3.2 MHz 15 to 20 us after the kick).
+   The reference filter's plate returned to the core's ground, which reached the VSS pin through 0.24 um tracks and trunk, single cuts and one 0.5 um line across the routing channel. The plate sat 55 Ohm from the pin and shared 15 to 22 Ohm with the sources of the amplifier's and the buffer's mirrors, so above the filter's 0.4 MHz corner the inverting input followed a ground that carried the load-tracking currents, and a second loop closed from vea through them. VOUT moved by only 1 mV at 3 MHz behind 1 uF, and every regulator row simulated the leaves on an ideal ground, so no row showed it. The plate now has a return of its own (vss_ref) to the VSS strap. Widening the core's ground alone (1 um trunk, 0.5 um tracks, two cuts a crossing, a 2 um channel line, 10.9 to 30 Ohm from the pin) was not enough: with the plate still on it, pm_slow_high_input read 43.3 degrees and ea_pole 2.70 at slow_cold and 1.32 V. The regulator's rows now simulate the core with its supplies extracted with resistance, the macro_kick row runs the kick at every corner, and filter_on_core_ground plants the old return. On the widened ground that return reads ea_pole 2.81 and a phase margin of 49.5 degrees at slow_cold and 1.32 V (loop bench in the faulted copy), so the fault is judged by ea_pole; in the first whole CI run it was judged by pm_slow_high_input, which it does not miss.
+
+With the core's supplies extracted with resistance the loop bench's zero-load point at slow_cold and 1.32 V came only from ngspice's transient fallback (loop bench, slow_cold, 1.32 V).
+   With the default solver the fallback left VOUT at 0.21 V at every gmin from 5e-14 to 2e-13 S and with more iterations, and lowering the supply lines' resistance did not help. KLU's source stepping finds the point (0.8016 V), so the regulator's configuration runs KLU. ngspice runs no .noise under KLU, so the noise deck selects the default solver for itself.
+   Magic's extraction with resistance also splits the core's wells and substrate into pieces of 1 kOhm to 1e11 Ohm, and gives milliohm pieces on the metal. Kept, they left the loop bench at slow_cold, 1.0 V and 1 mOhm of ESR without an operating point under KLU. Only the metal's resistance from 0.05 Ohm to 1 kOhm is now kept, and that point and the 1.32 V one are found. The reference filter's return, kept with its 43 Ohm line, then stalled the hold bench's ramp at tt (timestep too small on vref); it carries no current and its resistance with 3.7 pF sits near 1 GHz, so it is now one node joined to the VSS pin, and 562 of the 1,807 resistors remain.
+   Under KLU, in turn, three other decks failed in the whole CI run: the inner-loop bench's operating point and the restart bench's falling sweep at slow_cold came only from the transient fallback, and the hold bench's ramp stalled at slow_hot (timestep too small on vref). Each passes at every corner with the default solver, which these three decks now select for themselves, as the noise deck does.
+   In the faults check the loop bench lost the zero-load point at slow_cold under vea_long_way: under KLU at 1.1 V (the fallback left VOUT at 0.064 V), and with the default solver at 1.32 V (0.19 V), while each solver found the other point. Node sets alone, more gmin or source steps, a larger gmin and another pivot threshold each still lost one of the two, and the same point could pass in one operating point and fail in the next. The loop deck now runs the default solver with a node set near regulation (VOUT and the feedback at the reference, the amplifier's output 0.37 V and the gate 0.35 V below the input, the well at the input) and up to 1,000 Newton iterations, from which Newton reaches the zero-load point without stepping.
