@@ -82,7 +82,7 @@ The macro is 186.2 by 284.4 um (0.053 mm2), drawn by ``layout/ldo.py`` from the 
 
 The LEF lists only these shapes as pins, and every metal layer up to TopMetal2 is an obstruction over the rest of the macro, so a router reaches VOUT only at the pin and never the sense line.
 
-The reference filter's capacitor returns on a line of its own to the VSS strap, so the amplifier's inverting input is held against the ground that VOUT is regulated against. The core's ground, which carries the amplifier's and the buffer's load-tracking currents, reaches the strap on a separate 2 um line, 3.7 Ohm from the pin. Returned to the core's ground, the filter would close a second loop through those currents, faster than the regulation loop.
+The reference filter's capacitor returns on a line of its own to the VSS strap, so the amplifier's inverting input is held against the ground that VOUT is regulated against. The core's ground, which carries the amplifier's and the buffer's load-tracking currents, reaches the strap on a separate 2 um line, 3.7 Ohm from the pin in the macro's extraction with resistance. Returned to the core's ground, the filter would close a second loop through those currents, faster than the regulation loop.
 
 .. list-table::
    :header-rows: 1

@@ -300,10 +300,10 @@ The drawn regulator was read and run outside CI once more: the macro's GDS and L
      - The inner-loop bench runs the whole regulator with the amplifier and the shaper from their schematics on the bias and the 100 kOhm reference, closes the main loop at DC through 1 GH and opens only the inner loop. fbb_diode is the current in the pass device's well line averaged over the settled short.
      - inner_pm at every corner; fbb_diode at the hot corners, with the measurement's tests in ``tests/test_measure.py``.
    * - Z7
-     - Flat RC macro, 2.5 to 5 mA: the pass gate oscillated at 3.4 MHz through the reference filter's core ground.
+     - Flat RC macro oscillated at 2.5 to 5 mA through the reference filter's core ground.
      - high
-     - Filter returned to the VSS pin alone, core ground widened.
-     - macro_kick, pm and psr on extracted supplies, filter_on_core_ground.
+     - Filter on its own return to VSS; core ground widened.
+     - Kick bench (macro_kick); loop and psr benches on extracted supplies; fault filter_on_core_ground.
 
 Review of the model
 -------------------
