@@ -109,7 +109,7 @@ The reference filter's capacitor returns on a line of its own to the VSS strap, 
 .. image:: img/ldo.png
    :alt: ldo macro layout
 
-The pass device is fed by a TopMetal1 plate with 168 TopVia1 cuts on each spine, and every layer from the pins to its fingers is sized for the 28.4 mA short at the kit's current limits. From the VIN pin to the VOUT pin the wiring adds 2.39 mV to its V_SD at 5 mA at slow_cold and 2.32 mV at slow_hot (the pass_vsd_wiring row, extracted with resistance in the pass device's own configuration). The regulator's rows carry this wiring as the resistance from each pin to the fingers, 0.193 Ohm on VIN and 0.225 Ohm on VOUT, taken from the macro's extraction, so their dropout figure includes it.
+The pass device is fed by a TopMetal1 plate with 168 TopVia1 cuts on each spine, and every layer from the pins to its fingers is sized for a 28.4 mA short at the kit's current limits, which the short at ss, -20 C, bcs passives and 1.32 V input exceeds. From the VIN pin to the VOUT pin the wiring adds 2.39 mV to its V_SD at 5 mA at slow_cold and 2.32 mV at slow_hot (the pass_vsd_wiring row, extracted with resistance in the pass device's own configuration). The regulator's rows carry this wiring as the resistance from each pin to the fingers, 0.193 Ohm on VIN and 0.225 Ohm on VOUT, taken from the macro's extraction, so their dropout figure includes it.
 
 Operating conditions
 --------------------
@@ -407,7 +407,7 @@ The rows below miss their bound. Their worst figure is at the named corner.
 
 - ea_gain_5ma is the project's own row for the amplifier's gain at 5 mA and 1.1 V. It is recorded as out of reach after three attempts, each of which bought about 2 dB and broke the amplifier pole row. The PSR row, which the gain was meant to secure, holds at every corner without it.
 - psr_low_input is a stretch row (PSR at 1.0 V input), missed because the pass device is in triode at 1.0 V and 5 mA.
-- The current into a short exceeds the current_limit row's 25 mA at two corner crossings that CI does not run: 28.4 mA at ss, -20 C with bcs resistors, and 25.9 mA at ff, -20 C with bcs resistors and 1.0 V input (the corner crossings record).
+- The current into a short exceeds the current_limit row's 25 mA at corner crossings that CI does not run: 28.4 mA at ss, -20 C, bcs resistors and 1.0 V input, and more at 1.32 V input, which fails by a wider margin and is not in the crossings record; 25.9 mA at ff, -20 C, bcs resistors and 1.0 V input (the corner crossings record).
 
 The quiescent current above 2.5 uA at 85 C is not a missed row, because the specification holds it at the typical corner, but a user of the regulator at high temperature should budget for it.
 

@@ -181,7 +181,7 @@ Review of the revised plan
    * - E2
      - ss, -20 C, bcs resistors (a crossing): the current into a short reaches 25 to 29 mA, above 25.
      - high
-     - None that keeps E1 closed. V_GS over R spreads about 3.5 times over the crossings, while the onset and short rows together allow about 1.8 times (the reviewer's figure, with the onset-to-short ratio and the replica's change with input taken out). The short is 28.4 mA there after E1's fix, and the case stays open in the pending list.
+     - None that keeps E1 closed. V_GS over R spreads about 3.5 times over the crossings, while the onset and short rows together allow about 1.8 times (the reviewer's figure, with the onset-to-short ratio and the replica's change with input taken out). The short is 28.4 mA there at 1.0 V input after E1's fix, and the case stays open in the pending list.
      - ``make crossings`` (limit at slow_cold_bcs).
    * - E3
      - ff, 85 C, 1.0 V (a crossing): the limit's 1 um pull-up gives at most 35 to 38 uA, against an amplifier sink of up to 51 uA, so the limit loses and the short reaches 51 mA.
@@ -280,9 +280,9 @@ The drawn regulator was read and run outside CI once more: the macro's GDS and L
      - Every deck bench's post and every command bench's own ngspice run refuse a log that holds "Transient op finished" (``measure.check_log``, with tests of a log with the line, one without and a missing log). With the solver mended (Z1) the faulted regulator gives its figures at slow_cold, and ea_pole there falls to 2.89 at 1.32 V (4.20 clean), so the fault is caught. No second slip in the core was found that a designer could make and that moves a row: the tightest core node after vea, the buffer's node A, needs about +85 fF before buffer_peaking misses, and +20 fF on the amplifier's db node moves ea_pole from 4.20 to 4.15.
      - the faults check (vea_long_way against ea_pole); the guard's tests in ``tests/test_measure.py``.
    * - Z3
-     - Three TopVia1 cuts a side carried all of MP's current, 1.67 mA a cut at 5 mA against the kit's 1.4 mA and 9.5 mA into the 28.4 mA short.
+     - Three TopVia1 cuts a side carried all of MP's current, 1.67 mA a cut at 5 mA against the kit's 1.4 mA and 9.5 mA into a 28.4 mA short.
      - high
-     - Each pass spine carries a TopMetal1 plate with 168 TopVia1 cuts, and every layer from pin to fingers is sized for 28.4 mA. The tightest are the Metal3 to Metal5 spines at 1.89 of 2 mA/um and the Metal1 strips at 0.90 of 1 mA/um into the short.
+     - Each pass spine carries a TopMetal1 plate with 168 TopVia1 cuts, and every layer from pin to fingers is sized for 28.4 mA. The tightest are the Metal3 to Metal5 spines at 1.89 of 2 mA/um and the Metal1 strips at 0.90 of 1 mA/um into a 28.4 mA short.
      - ``layout/ldo.py`` prints each layer of the VIN and VOUT paths with its current at 5 mA and 28.4 mA beside the kit's limit; ``tests/test_feed.py`` fails on any value over its limit.
    * - Z4
      - The top level added about 0.73 Ohm a side, and no netlist held it; pass_vsd_wiring measured between the spines.
@@ -304,6 +304,11 @@ The drawn regulator was read and run outside CI once more: the macro's GDS and L
      - high
      - Filter on its own return to VSS; core ground widened.
      - Kick bench (macro_kick); loop and psr benches on extracted supplies; fault filter_on_core_ground.
+   * - Z8
+     - Short at ss, -20 C, bcs, 1.32 V input: not in the crossings record, above the 28.4 mA listed as worst and sizing the pass feed.
+     - medium
+     - 28.4 mA named as the 1.0 V case.
+     - None run; pending row crossing_limit_short.
 
 Review of the model
 -------------------

@@ -106,7 +106,7 @@ The limit lost to the amplifier at ff, 85 C and 1.0 V, 51 mA into a short (cross
    One 1 um pull-up gives 35 to 38 uA with its gate at ground there, and the amplifier's sink reaches 51 uA at that corner. The pull-up has four fingers now (22.6 mA into a short there).
 
 The onset fell to 5.9 mA at ff, 85 C with wcs resistors, and PSR at 1.1 V to 29 dB there (crossings run).
-   At 5 mA the limit was already pulling on vea, so the amplifier's gain went into the fight with it. A shorter sense resistor (2.0 um for 2.6 um) raised the trip by 1.28 times: onset 7.2 mA and PSR 45.7 dB there, at the cost of 28.4 mA into a short at ss, -20 C with bcs resistors, which stays open.
+   At 5 mA the limit was already pulling on vea, so the amplifier's gain went into the fight with it. A shorter sense resistor (2.0 um for 2.6 um) raised the trip by 1.28 times: onset 7.2 mA and PSR 45.7 dB there, at the cost of 28.4 mA into a short at ss, -20 C, bcs resistors and 1.0 V input, which stays open.
 
 A mismatch sample of the onset and offset benches started with VOUT at -0.78 V (slow_cold, sample 1).
    With an ideal 1 mA sink the regulator also has a DC solution with MP off and VOUT below ground, and the solver found it; a starting guess at VREF did not help in the offset bench. Both benches now carry their 1 mA in an 800 Ohm resistor, which leaves no such solution, and the onset bench ramps a current on top of it in a transient from that operating point. Start-up itself is the startup bench's, on a resistive load.
@@ -232,7 +232,7 @@ Macro feed, LEF and matched groups
 ----------------------------------
 
 Three TopVia1 cuts a side fed the pass device (macro layout).
-   Every milliamp of MP passed through three cuts on VIN and three on VOUT, 1.67 mA a cut at 5 mA against the kit's 1.4 mA and 9.5 mA a cut into the 28.4 mA short, and at 2.2 Ohm a cut they added about 0.73 Ohm a side. Each spine now carries a TopVia1 array over its whole length (168 cuts a side) under a TopMetal1 plate, and ``layout/ldo.py`` prints every layer of the VIN and VOUT paths with its current at 5 mA and 28.4 mA beside the kit's limit, which a test reads.
+   Every milliamp of MP passed through three cuts on VIN and three on VOUT, 1.67 mA a cut at 5 mA against the kit's 1.4 mA and 9.5 mA a cut into a 28.4 mA short, and at 2.2 Ohm a cut they added about 0.73 Ohm a side. Each spine now carries a TopVia1 array over its whole length (168 cuts a side) under a TopMetal1 plate, and ``layout/ldo.py`` prints every layer of the VIN and VOUT paths with its current at 5 mA and 28.4 mA beside the kit's limit, which a test reads.
 
 The netlists held no resistance between the macro's pins and MP (cells/ldo.spice, pass_vsd_wiring).
    The top level had an estimated 0.05 Ohm at the drain and nothing on VIN, and pass_vsd_wiring measured from one spine to the other. The macro is now extracted with resistance, and ``layout/wire_loads.py`` reduces each of the VIN and VOUT networks to the resistance from the pin to MP's fingers at equal finger currents (0.193 and 0.225 Ohm, array included). The pass device's row adds the macro's share beyond its own spines, 98 mOhm, so it reads pin to pin: 2.39 mV at slow_cold.

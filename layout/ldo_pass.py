@@ -23,7 +23,7 @@ PAIR_GAP = 0.60
 ROW_B = WIDTH + 2 * BAR_GAP + BAR
 PAIR_PITCH = ROW_B + WIDTH + PAIR_GAP
 
-# Straps are sized for the 28.4 mA short against the limits of the SG13G2 Process
+# Straps are sized for a 28.4 mA short against the limits of the SG13G2 Process
 # Specification, section 2.15, which hold for 11 years at 105 C and so at 85 C:
 # Metal1 0.36 mA below 0.36 um, Metal2 0.6 mA below 0.3 um, Metal2 to Metal5
 # 2 mA/um, 0.3 mA a contact and 0.4 mA a via.
