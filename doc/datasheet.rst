@@ -260,7 +260,7 @@ The shaper's replica of the pass device pulls vea up once its current trips a sm
    :start-after: .. begin limit
    :end-before: .. end limit
 
-At two corner crossings outside the four corners the short-circuit current exceeds 25 mA (see What is not met).
+At corner crossings outside the four corners the short-circuit current exceeds 25 mA (see What is not met).
 
 Output noise
 ------------
@@ -407,7 +407,7 @@ The rows below miss their bound. Their worst figure is at the named corner.
 
 - ea_gain_5ma is the project's own row for the amplifier's gain at 5 mA and 1.1 V. It is recorded as out of reach after three attempts, each of which bought about 2 dB and broke the amplifier pole row. The PSR row, which the gain was meant to secure, holds at every corner without it.
 - psr_low_input is a stretch row (PSR at 1.0 V input), missed because the pass device is in triode at 1.0 V and 5 mA.
-- The current into a short exceeds the current_limit row's 25 mA at corner crossings that CI does not run: 28.4 mA at ss, -20 C, bcs resistors and 1.0 V input, and more at 1.32 V input, which fails by a wider margin and is not in the crossings record; 25.9 mA at ff, -20 C, bcs resistors and 1.0 V input (the corner crossings record).
+- The current into a short exceeds the current_limit row's 25 mA at corner crossings that CI does not run: 28.4 mA at ss, -20 C, bcs resistors and 1.0 V input, and more at 1.32 V input, which fails by a wider margin and is not in the crossings record; 25.9 mA at ff, -20 C, bcs resistors and 1.0 V input (the corner crossings record, committed in 7c62a3f before the core's ground was widened: the core extracted, the other blocks from their schematics).
 
 The quiescent current above 2.5 uA at 85 C is not a missed row, because the specification holds it at the typical corner, but a user of the regulator at high temperature should budget for it.
 

@@ -61,7 +61,7 @@ The regulator is drawn whole. Each leaf has its own short gdstk script under `la
 | ldo_mlg | `layout/ldo_mlg.py` | 152.4 x 25.0 | 3,814 | the pass replica inside a row between diffusion-sharing dummies, the follower pair in ABBA, the 2:30 output mirror interdigitated |
 | ldo | `layout/ldo.py` | 186.2 x 284.4 | 52,977 | the bias along the bottom, a routing channel above it, the core over the channel with the pass device to its right and the generator standing beside them: VIN, VOUT and VSS on TopMetal1 straps, the core's ground on a 2 um Metal4 line across the channel with cut arrays at both ends, the reference filter's return on its own line to the VSS strap, each pass spine under a TopMetal1 plate with 168 TopVia1 cuts, the sense line on its own from the VOUT pin to the core, the gate and well lines short and clear of the VIN strap |
 
-The macro is 0.053 mm2. Its pins are drawn as pin shapes round their labels in its top cell. Magic writes the LEF with only those shapes as pins and every metal layer up to TopMetal2 obstructed elsewhere, so that no route can land on the sense line, and signoff's lef check passes it. `layout/ldo.py` prints each layer of the VIN and VOUT paths from pin to fingers with its cuts or narrowest width and its current at 5 mA and at 28.4 mA (the largest short in the corner crossings record) beside the kit's limit, and `tests/test_feed.py` fails on any value above its limit; the tightest is the Metal3 to Metal5 spines at 1.89 of 2 mA/um into a 28.4 mA short.
+The macro is 0.053 mm2. Its pins are drawn as pin shapes round their labels in its top cell. Magic writes the LEF with only those shapes as pins and every metal layer up to TopMetal2 obstructed elsewhere, so that no route can land on the sense line, and signoff's lef check passes it. `layout/ldo.py` prints each layer of the VIN and VOUT paths from pin to fingers with its cuts or narrowest width and its current at 5 mA and at 28.4 mA (the largest short in the corner crossings record, committed in 7c62a3f: the core extracted, the other blocks from their schematics) beside the kit's limit, and `tests/test_feed.py` fails on any value above its limit; the tightest is the Metal3 to Metal5 spines at 1.89 of 2 mA/um into a 28.4 mA short.
 
 | Pin | Use | Direction | Layer | Place (um) |
 |---|---|---|---|---|
