@@ -17,7 +17,7 @@ VINJ vinj 0 dc 0 ac 1
 
 * default solver, Newton from near regulation: with stepping alone, or
 * under KLU, zero load at slow_cold fell to the transient fallback
-.options sparse itl1=1000
+.options sparse
 .nodeset v(vout)={vref} v(fb)={vref} v(xldo.xcore.vea)={vdd-0.37}
 .nodeset v(xldo.gate_core)={vdd-0.35} v(xldo.well_core)={vdd}
 
@@ -25,13 +25,10 @@ VINJ vinj 0 dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* each ac run keeps its operating point as the plot before it
+option keepopinfo
 foreach il 0 1u 10u 100u 1m 5m
   alter IL dc = $il
-  op
-  let vref = v(vref_src)
-  let vea = v(xldo.xcore.vea)
-  let vbias = v(vin) - v(xldo.xbias.rs)
-  wrdata op_$il vout vref vea vin vbias
   ac dec 20 0.01 100meg
   let t = -v(vsense) / v(fb)
   let t_re = real(t)
@@ -39,6 +36,12 @@ foreach il 0 1u 10u 100u 1m 5m
   let h_buf = mag(v(xldo.well_core) / v(xldo.xcore.vea))
   let h_ea = mag(v(xldo.xcore.vea) / v(fb))
   wrdata loop_$il t_re t_im h_buf h_ea
+  * the ac run's own operating point
+  setplot previous
+  let vref = v(vref_src)
+  let vea = v(xldo.xcore.vea)
+  let vbias = v(vin) - v(xldo.xbias.rs)
+  wrdata op_$il vout vref vea vin vbias
 
   * supply to amplifier output, both inputs held
   if $il = 5m

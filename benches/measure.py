@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -164,6 +165,16 @@ def run_deck(deck_text, folder, name, header, netlist):
     Path(folder).mkdir(parents=True, exist_ok=True)
     Path(folder, f"{name}.sp").write_text(title + "\n" + body)
     run_logged(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
+
+
+def run_decks(runs, header, netlist):
+    """Decks given as (text, folder, name) at once, each in its own folder and ngspice process.
+
+    Every run finishes; returns each run's error, or None, in the order given.
+    """
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(run_deck, text, folder, name, header, netlist) for text, folder, name in runs]
+    return [future.exception() for future in futures]
 
 
 # figures

@@ -37,23 +37,35 @@ def build_model(folder, header, netlist, values):
     blocks, devices, generators, passes, model = (folder / name for name in
                                                   ("blocks", "devices", "generator", "pass", "model"))
     devices_template = (ROOT / "model" / "devices.sp").read_text()
-    measure.run_deck((ROOT / "model" / "pass.sp").read_text(), passes, "pass", header, netlist)
-    measure.run_deck(extract.with_control(devices_template,
-                                          extract.generator_control(extract.header_params(header)["vref"]),
-                                          "model/devices.sp"), generators, "generator", header, netlist)
-    device = extract.extract_devices(passes, generators, values)
-
     template = (ROOT / "model" / "blocks.sp").read_text()
-    measure.run_deck(extract.with_control(template, extract.blocks_control(), "model/blocks.sp"),
-                     blocks, "blocks", header, netlist)
-    points = {suffix: {name: extract.read_op(blocks, suffix, name) for name, _, _ in extract.POINTS}
+    # the pass device's sweeps, the generator and a block run a temperature, at once
+    runs = [((ROOT / "model" / "pass.sp").read_text(), passes, "pass"),
+            (extract.with_control(devices_template, extract.generator_control(extract.header_params(header)["vref"]),
+                                  "model/devices.sp"), generators, "generator")]
+    runs += [(extract.with_control(template, extract.blocks_control(suffix), "model/blocks.sp"),
+              Path(extract.temperature_folder(blocks, suffix)), "blocks") for suffix, _ in extract.TEMPERATURES]
+    errors = measure.run_decks(runs, header, netlist)
+    for error in errors[:2]:
+        if error:
+            raise error
+    device = extract.extract_devices(passes, generators, values)
+    for error in errors[2:]:
+        if error:
+            raise error
+
+    points = {suffix: {name: extract.read_op(extract.temperature_folder(blocks, suffix), suffix, name)
+                       for name, _, _ in extract.POINTS}
               for suffix, _ in extract.TEMPERATURES}
     dead = [f"{suffix}_{name}" for suffix, group in points.items() for name, point in group.items()
             if measure.bias_current(point) < 0.5 * measure.BIAS_DESIGN]
     if dead:
         raise MeasureError("dead bias in the blocks at " + ", ".join(dead))
-    measure.run_deck(extract.with_control(devices_template, extract.devices_control(points), "model/devices.sp"),
-                     devices, "devices", header, netlist)
+    # the pass device at each temperature's block points, at once
+    runs = [(extract.with_control(devices_template, extract.devices_control(points, suffix), "model/devices.sp"),
+             Path(extract.temperature_folder(devices, suffix)), "devices") for suffix, _ in extract.TEMPERATURES]
+    for error in measure.run_decks(runs, header, netlist):
+        if error:
+            raise error
 
     errors, points = extract.extract_blocks(blocks, devices, device, values)
     values["rin"], values["rout"] = extract.wire_resistance("XRF"), extract.wire_resistance("XRD")

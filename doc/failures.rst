@@ -312,4 +312,12 @@ With the core's supplies extracted with resistance the loop bench's zero-load po
    With the default solver the fallback left VOUT at 0.21 V at every gmin from 5e-14 to 2e-13 S and with more iterations, and lowering the supply lines' resistance did not help. KLU's source stepping finds the point (0.8016 V), so the regulator's configuration runs KLU. ngspice runs no .noise under KLU, so the noise deck selects the default solver for itself.
    Magic's extraction with resistance also splits the core's wells and substrate into pieces of 1 kOhm to 1e11 Ohm, and gives milliohm pieces on the metal. Kept, they left the loop bench at slow_cold, 1.0 V and 1 mOhm of ESR without an operating point under KLU. Only the metal's resistance from 0.05 Ohm to 1 kOhm is now kept, and that point and the 1.32 V one are found. The reference filter's return, kept with its 43 Ohm line, then stalled the hold bench's ramp at tt (timestep too small on vref); it carries no current and its resistance with 3.7 pF sits near 1 GHz, so it is now one node joined to the VSS pin, and 562 of the 1,807 resistors remain.
    Under KLU, in turn, three other decks failed in the whole CI run: the inner-loop bench's operating point and the restart bench's falling sweep at slow_cold came only from the transient fallback, and the hold bench's ramp stalled at slow_hot (timestep too small on vref). Each passes at every corner with the default solver, which these three decks now select for themselves, as the noise deck does.
-   In the faults check the loop bench lost the zero-load point at slow_cold under vea_long_way: under KLU at 1.1 V (the fallback left VOUT at 0.064 V), and with the default solver at 1.32 V (0.19 V), while each solver found the other point. Node sets alone, more gmin or source steps, a larger gmin and another pivot threshold each still lost one of the two, and the same point could pass in one operating point and fail in the next. The loop deck now runs the default solver with a node set near regulation (VOUT and the feedback at the reference, the amplifier's output 0.37 V and the gate 0.35 V below the input, the well at the input) and up to 1,000 Newton iterations, from which Newton reaches the zero-load point without stepping.
+   In the faults check the loop bench lost the zero-load point at slow_cold under vea_long_way: under KLU at 1.1 V (the fallback left VOUT at 0.064 V), and with the default solver at 1.32 V (0.19 V), while each solver found the other point. Node sets alone, more gmin or source steps, a larger gmin and another pivot threshold each still lost one of the two, and the same point could pass in one operating point and fail in the next. The loop deck now runs the default solver with a node set near regulation (VOUT and the feedback at the reference, the amplifier's output 0.37 V and the gate 0.35 V below the input, the well at the input) and up to 1,000 Newton iterations. Newton alone still fails at most points, and gmin stepping from there reaches each with no fallback (in the whole CI run of 5381b81, 7 to 13 of each run's 13 operating points went on to gmin stepping).
+
+The sign-off's time
+-------------------
+
+The faults check passed its 60-minute limit on model_no_ground_current (whole CI run of 5381b81 on the CI machine; 3,596 s of the 3,600 s on ours).
+   In a faulted copy signoff ran the model bench's four corners one after another, 13 to 17 minutes each, and inside the bench every run waited for the one before: the pass device's sweeps, the generator, the block runs at three temperatures (70 operating points at tt, each reached by gmin stepping after Newton failed from cold), the pass device at every block point, the fit and the transistors' three comparison decks. The block runs and the device runs now go a temperature a run, each in its own folder, the first three at once with the pass device's sweeps and the generator; the fit shares each temperature's ten points out over three processes; and the transistors' comparison decks run at once, the quiescent transient now a deck of its own. The figures and the cards are the same: model_card_drift read 4.9e-7% or less at every corner (signoff sim of the model bench, four corners four at a time), the largest drift in the same parameter as before at each corner.
+   The loop bench, which judges both layout faults through ea_pole, spent most of its time on the first operating point at zero load: up to 1,000 Newton iterations that did not converge, then gmin stepping (8.6 minutes at slow_cold and 1.0 V in the clean regulator's run), and it solved every operating point twice, in an op of its own and again in its ac run. It now takes its operating-point figures from the ac run's own operating point, and Newton stops at ngspice's default of 100 iterations. Over the loop bench's 16 runs on the clean regulator and its 12 runs on each of the two faulted copies (decks from that CI run, eight runs at a time), no operating point came from the fallback, every figure equalled the CI run's to its printed digits but for vea_long_way at slow_cold and 1.0 V (phase margin 78.94 against 78.95 degrees, ea_pole 5.570 against 5.575), and the 40 runs took 2,107 s in all; in the CI run the 12 runs of filter_on_core_ground alone took 48 minutes, two at a time.
+   Source stepping alone took the block runs at tt from 554 s to 326 s, but at slow_cold and slow_hot it lost operating points to the transient fallback, so it was left out. A fit with its Jacobian in closed form took 65 s against 113 s at tt, but moved seven parameters of the tt card by more than 1% (the well's response at zero load, where a pole sits at its bound), so it waits for the next change of the cards.

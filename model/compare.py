@@ -155,7 +155,7 @@ def quiescent_deck(device, params):
 
 
 def ac_deck(device, params):
-    """Quiescent current, loop gain at the pin and rejection at 10 kHz.
+    """Loop gain at the pin and rejection at 10 kHz.
 
     The loop is opened by a voltage source between the pin and the output
     network. Middlebrook's current injection adds nothing here: the pin is both
@@ -163,10 +163,8 @@ def ac_deck(device, params):
     T_v T_i = 1.
     """
     circuit = ["VIN vin 0 dc {vdd} ac 0", CIRCUIT, "VBRK vout net dc 0 ac 0", "IL net 0 dc 0"]
-    control = quiescent_control(device)
-
     # each ac run keeps its operating point as the plot before its own
-    control += ["", "set keepopinfo"]
+    control = ["set keepopinfo"]
     for (load, vin), runs in ac_points(params["vdd"]).items():
         label = point_label(load, vin)
         control += ["", f"* {label}", f"alter VIN dc = {vin:.9g}", f"alter IL dc = {load}"]
@@ -178,10 +176,10 @@ def ac_deck(device, params):
             control += ["alter VIN ac = 1", f"ac dec 1 {PSR_AT:g} {PSR_HIGH:g}", "let h_out = mag(v(vout))",
                         f"wrdata psr_{label} h_out", "alter VIN ac = 0"]
         control += ["setplot previous", *probes(device), f"wrdata op_{label} {point_columns(device)}"]
-    return deck("quiescent, loop and rejection", device, circuit, control)
+    return deck("loop and rejection", device, circuit, control)
 
 
-DECKS = {"transient": transient_deck, "startup": startup_deck, "ac": ac_deck}
+DECKS = {"transient": transient_deck, "startup": startup_deck, "quiescent": quiescent_deck, "ac": ac_deck}
 
 
 # figures of one run
@@ -243,23 +241,24 @@ def quiescent_current(time, current_in, vout, capacitance):
 
 
 def side_figures(folder, params, transistor):
-    """Every figure of one side, from its three runs."""
+    """Every figure of one side, from its runs, each in its folder under folder."""
     names = point_names(transistor)
     values = {}
 
-    table = measure.read_table(os.path.join(folder, "transient"), ["time", "i_short", *names])
+    table = measure.read_table(os.path.join(folder, "transient", "transient"), ["time", "i_short", *names])
     table_point(table, 0, "100u", transistor)
     values["undershoot"] = step_undershoot(table["time"], table["vout"])
     values["short"] = short_current(table["time"], table["i_short"])
 
-    table = measure.read_table(os.path.join(folder, "startup"), ["time", *names])
+    table = measure.read_table(os.path.join(folder, "startup", "startup"), ["time", *names])
     table_point(table, -1, "the end of the start-up", transistor)
     values["settle"] = measure.settle_time(table["time"], table["vout"], params["vref"])
 
-    table = measure.read_table(os.path.join(folder, "quiescent"), ["time", "i_in", *names])
+    table = measure.read_table(os.path.join(folder, "quiescent", "quiescent"), ["time", "i_in", *names])
     table_point(table, 0, "0", transistor)
     values["iq"] = quiescent_current(table["time"], table["i_in"], table["vout"], params["cout"])
 
+    folder = os.path.join(folder, "ac")
     values["pm"], values["psr"] = {}, {}
     for (load, vin), runs in ac_points(params["vdd"]).items():
         label = point_label(load, vin)
@@ -331,22 +330,26 @@ def agreement(model, transistor):
 # runs
 
 def run_transistors(folder, header, netlist, decks=DECKS):
-    times = {}
-    for name, make in decks.items():
-        start = time.monotonic()
-        measure.run_deck(make(transistors(), extract.header_params(header)), folder, name, header, netlist)
-        times[name] = time.monotonic() - start
-    return times
+    """The decks on the transistors at once, each in folder/DECK."""
+    start = time.monotonic()
+    runs = [(make(transistors(), extract.header_params(header)), Path(folder, name), name)
+            for name, make in decks.items()]
+    for error in measure.run_decks(runs, header, netlist):
+        if error:
+            raise error
+    return {"all decks at once": time.monotonic() - start}
 
 
 def run_model(folder, header, card, osdi, name, decks=DECKS):
+    """The decks on the model one after another, each in folder/DECK."""
     device = behavioural(header, card, osdi, name)
-    Path(folder).mkdir(parents=True, exist_ok=True)
     times = {}
     for deck_name, make in decks.items():
-        Path(folder, f"{deck_name}.sp").write_text(make(device, extract.header_params(header)))
+        run = Path(folder, deck_name)
+        run.mkdir(parents=True, exist_ok=True)
+        Path(run, f"{deck_name}.sp").write_text(make(device, extract.header_params(header)))
         start = time.monotonic()
-        measure.run_logged(["ngspice", "-b", f"{deck_name}.sp"], folder, f"{deck_name}.log")
+        measure.run_logged(["ngspice", "-b", f"{deck_name}.sp"], run, f"{deck_name}.log")
         times[deck_name] = time.monotonic() - start
     return times
 

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,8 @@ LOW_INPUT, HIGH_INPUT = 1.0, 1.32
 
 # temperatures of the fits, by the suffix their parameters carry
 TEMPERATURES = [("c", -20.0), ("r", 27.0), ("h", 85.0)]
+# the block run that also reads the reference pin
+REFERENCE_RUN = "r"
 
 OP_COLUMNS = ["vin", "vout", "vref", "vea", "vgate", "vwell", "vsource", "vdrain", "vbias", "iin", "iref"]
 NODE_COLUMNS = ["ea_re", "ea_im", "gate_re", "gate_im", "well_re", "well_im"]
@@ -46,6 +49,8 @@ ZERO_SCALE = 1e6
 START_POLES = [1e2, 1e4, 1e5, 1e6, 1e7]
 FLOOR = 0.01
 CONTINUE_SLACK_DB = 0.3
+# worker processes that share out one temperature's points
+FIT_WORKERS = 3
 
 # the amplifier's slew: the sense input falls at SLEW_AT, the rate is taken over SLEW_SPAN of vea
 SLEW_AT = 0.2e-6
@@ -86,40 +91,48 @@ def node_lets(divide):
     return lines
 
 
-def blocks_control():
-    """Control lines of model/blocks.sp: at each temperature and point, the sense and input runs."""
-    lines = []
-    for suffix, celsius in TEMPERATURES:
-        lines.append(f"option temp={celsius:g}")
-        for name, vin, load in POINTS:
-            label = f"{suffix}_{name}"
-            lines += [f"alter VIN dc = {vin:g}", f"alter IL dc = {load:g}",
-                      "alter VINJ ac = 1", AC_SWEEP] + node_lets("v(fb)") + [
-                      f"wrdata sense_{label} " + " ".join(NODE_COLUMNS),
-                      "setplot previous",
-                      "let vea = v(xldo.xcore.vea)", "let vgate = v(xldo.gate_pass)", "let vwell = v(xldo.well_pass)",
-                      "let vsource = v(xldo.feed_in)", "let vdrain = v(xldo.drain)",
-                      "let vbias = v(vin) - v(xldo.xbias.rs)", "let iin = -vin#branch", "let iref = vrefi#branch",
-                      f"wrdata op_{label} " + " ".join(OP_COLUMNS),
-                      "alter VINJ ac = 0", "alter VIN ac = 1", AC_SWEEP] + node_lets(None) + [
-                      f"wrdata input_{label} " + " ".join(NODE_COLUMNS), "alter VIN ac = 0"]
+def temperature_folder(folder, suffix):
+    """The run folder of one temperature's block or device runs, inside folder."""
+    return os.path.join(folder, suffix)
 
-        # the amplifier's slew at zero load, after a fall of its sense input
-        lines += [f"alter VIN dc = {NOMINAL_INPUT:g}", "alter IL dc = 0", f"tran {SLEW_STEP:g} {SLEW_STOP:g} 0 {SLEW_STEP:g}",
-                  "let vea = v(xldo.xcore.vea)", f"wrdata slew_{suffix} vea"]
 
-        # the current into a short at both ends of the input range
-        lines += ["alter IL dc = 0", "alter RSHORT = 1m"]
-        for edge, vin in (("lo", LOW_INPUT), ("hi", HIGH_INPUT)):
-            lines += [f"alter VIN dc = {vin:g}", "op", "let ishort = v(vout) / 1m",
-                      f"wrdata short_{suffix}_{edge} ishort"]
-        lines += ["alter RSHORT = 1e12"]
+def blocks_control(suffix):
+    """Control lines of model/blocks.sp at one temperature: at each point, the sense and input runs.
 
-    # the reference pin's capacitance, at zero load and room temperature
-    lines += ["option temp=27", f"alter VIN dc = {NOMINAL_INPUT:g}", "alter IL dc = 0", "alter VREF ac = 1",
-              f"ac lin 1 {REFERENCE_AT:g} {REFERENCE_AT:g}",
-              "let y_im = imag(vrefi#branch / v(vref))", "let y_re = real(vrefi#branch / v(vref))",
-              "wrdata reference y_re y_im", "alter VREF ac = 0"]
+    The room-temperature run also reads the reference pin.
+    """
+    celsius = dict(TEMPERATURES)[suffix]
+    lines = [f"option temp={celsius:g}"]
+    for name, vin, load in POINTS:
+        label = f"{suffix}_{name}"
+        lines += [f"alter VIN dc = {vin:g}", f"alter IL dc = {load:g}",
+                  "alter VINJ ac = 1", AC_SWEEP] + node_lets("v(fb)") + [
+                  f"wrdata sense_{label} " + " ".join(NODE_COLUMNS),
+                  "setplot previous",
+                  "let vea = v(xldo.xcore.vea)", "let vgate = v(xldo.gate_pass)", "let vwell = v(xldo.well_pass)",
+                  "let vsource = v(xldo.feed_in)", "let vdrain = v(xldo.drain)",
+                  "let vbias = v(vin) - v(xldo.xbias.rs)", "let iin = -vin#branch", "let iref = vrefi#branch",
+                  f"wrdata op_{label} " + " ".join(OP_COLUMNS),
+                  "alter VINJ ac = 0", "alter VIN ac = 1", AC_SWEEP] + node_lets(None) + [
+                  f"wrdata input_{label} " + " ".join(NODE_COLUMNS), "alter VIN ac = 0"]
+
+    # the amplifier's slew at zero load, after a fall of its sense input
+    lines += [f"alter VIN dc = {NOMINAL_INPUT:g}", "alter IL dc = 0", f"tran {SLEW_STEP:g} {SLEW_STOP:g} 0 {SLEW_STEP:g}",
+              "let vea = v(xldo.xcore.vea)", f"wrdata slew_{suffix} vea"]
+
+    # the current into a short at both ends of the input range
+    lines += ["alter IL dc = 0", "alter RSHORT = 1m"]
+    for edge, vin in (("lo", LOW_INPUT), ("hi", HIGH_INPUT)):
+        lines += [f"alter VIN dc = {vin:g}", "op", "let ishort = v(vout) / 1m",
+                  f"wrdata short_{suffix}_{edge} ishort"]
+    lines += ["alter RSHORT = 1e12"]
+
+    if suffix == REFERENCE_RUN:
+        # the reference pin's capacitance, at zero load and room temperature
+        lines += ["option temp=27", f"alter VIN dc = {NOMINAL_INPUT:g}", "alter IL dc = 0", "alter VREF ac = 1",
+                  f"ac lin 1 {REFERENCE_AT:g} {REFERENCE_AT:g}",
+                  "let y_im = imag(vrefi#branch / v(vref))", "let y_re = real(vrefi#branch / v(vref))",
+                  "wrdata reference y_re y_im", "alter VREF ac = 0"]
     return "\n".join(lines)
 
 
@@ -137,18 +150,16 @@ def generator_control(vout):
     return "\n".join(lines)
 
 
-def devices_control(points):
-    """Control lines of model/devices.sp for the pass device on sources at every block point."""
-    lines = []
-    for suffix, celsius in TEMPERATURES:
-        lines.append(f"option temp={celsius:g}")
-        for name, _, _ in POINTS:
-            op = points[suffix][name]
-            lines += [f"alter VPS dc = {op['vsource']:.9g}", f"alter VPG dc = {op['vgate']:.9g}",
-                      f"alter VPW dc = {op['vwell']:.9g}", f"alter VPD dc = {op['vdrain']:.9g}"]
-            for source in ("VPG", "VPW", "VPD"):
-                lines += [f"alter {source} ac = 1", "ac lin 1 10 10", "let pass_re = -real(i(VPD))",
-                          f"wrdata pass_{suffix}_{name}_{source} pass_re", f"alter {source} ac = 0"]
+def devices_control(points, suffix):
+    """Control lines of model/devices.sp for the pass device on sources at every block point of one temperature."""
+    lines = [f"option temp={dict(TEMPERATURES)[suffix]:g}"]
+    for name, _, _ in POINTS:
+        op = points[suffix][name]
+        lines += [f"alter VPS dc = {op['vsource']:.9g}", f"alter VPG dc = {op['vgate']:.9g}",
+                  f"alter VPW dc = {op['vwell']:.9g}", f"alter VPD dc = {op['vdrain']:.9g}"]
+        for source in ("VPG", "VPW", "VPD"):
+            lines += [f"alter {source} ac = 1", "ac lin 1 10 10", "let pass_re = -real(i(VPD))",
+                      f"wrdata pass_{suffix}_{name}_{source} pass_re", f"alter {source} ac = 0"]
     return "\n".join(lines)
 
 
@@ -354,6 +365,25 @@ def fit_point(freq, measured, start=None):
     return fits
 
 
+def fit_job(job):
+    """fit_point on one (freq, measured, start), in a worker process."""
+    return fit_point(*job)
+
+
+def fit_temperature(folder, suffix, starts=None, workers=FIT_WORKERS):
+    """The fits of every point at one temperature, by point, the points shared out over worker processes.
+
+    starts holds each point's fit at room temperature, from which the others continue.
+    """
+    jobs = []
+    for name, _, _ in POINTS:
+        freq, measured = responses(folder, f"{suffix}_{name}")
+        jobs.append((freq, measured, starts[name] if starts else None))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        fitted = list(pool.map(fit_job, jobs))
+    return {name: fit for (name, _, _), fit in zip(POINTS, fitted)}
+
+
 # parameters
 
 def generator_current(generator, vin, vout, vref):
@@ -376,26 +406,28 @@ def extract_devices(passes, generators, values):
 def extract_blocks(blocks, devices, device, values):
     """The parameters from the block points, into values; returns the fit errors and the points."""
     errors = {}
-    points = {suffix: {name: read_op(blocks, suffix, name) for name, _, _ in POINTS} for suffix, _ in TEMPERATURES}
+    points = {suffix: {name: read_op(temperature_folder(blocks, suffix), suffix, name) for name, _, _ in POINTS}
+              for suffix, _ in TEMPERATURES}
 
     # room temperature first, so that the other two continue from its poles
     fits = {}
     for suffix in ["r", "c", "h"]:
         celsius = dict(TEMPERATURES)[suffix]
         generator = {key: values[f"{key}_{suffix}"] for key in ("ilow", "glow_in", "glow_out")}
-        for key, value in read_short(blocks, suffix).items():
+        for key, value in read_short(temperature_folder(blocks, suffix), suffix).items():
             values[f"ilim_{key}_{suffix}"] = value
         values[f"isink_{suffix}"] = max(points[suffix]["p0"]["iref"], 0.0)
-        values[f"swing_rate_{suffix}"] = read_slew(blocks, suffix)
+        values[f"swing_rate_{suffix}"] = read_slew(temperature_folder(blocks, suffix), suffix)
 
+        starts = {name: fits["r", name] for name, _, _ in POINTS} if suffix != "r" else None
+        for name, fitted in fit_temperature(temperature_folder(blocks, suffix), suffix, starts).items():
+            fits[suffix, name] = fitted
         for name, vin, load in POINTS:
             op = points[suffix][name]
-            freq, measured = responses(blocks, f"{suffix}_{name}")
-            fits[suffix, name] = fit_point(freq, measured, fits.get(("r", name)) if suffix != "r" else None)
             errors[suffix, name] = max(item["error_db"] for item in fits[suffix, name].values())
             ilow = generator_current(generator, op["vin"], op["vout"], op["vref"])
             vsg, vsd, vsb = op["vsource"] - op["vgate"], op["vsource"] - op["vdrain"], op["vsource"] - op["vwell"]
-            drawn = read_conductances(devices, suffix, name)
+            drawn = read_conductances(temperature_folder(devices, suffix), suffix, name)
             fitted = pass_fit.conductances(device[celsius], vsg, vsd, vsb)
             operating = {"vin": op["vin"], "vea": op["vea"], "err": op["vout"] - op["vref"],
                          "gate": op["vgate"], "well": op["vwell"], "ipass": load + ilow,
@@ -407,7 +439,7 @@ def extract_blocks(blocks, devices, device, values):
             for prefix in RESPONSES:
                 for key in SHAPE:
                     values[f"{prefix}_{key}_{name}_{suffix}"] = fits[suffix, name][prefix][key]
-    values["cref"] = read_reference(blocks)
+    values["cref"] = read_reference(temperature_folder(blocks, REFERENCE_RUN))
     check_curves(values)
     return errors, points
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure import MeasureError, read_table, scalar  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
 
 # deck
 TEMPERATURES = [-20.0, 27.0, 85.0]
@@ -205,42 +205,7 @@ def current_error(params, data):
     return float(error[worst]), float(np.mean(error <= CURRENT_TOLERANCE)), where
 
 
-# operating points of the regulator
-
-def operating_points(blocks, devices):
-    """Terminal voltages and the devices bench's current and conductances at each block point."""
-    import extract
-
-    points = {}
-    for label in extract.LOADS + extract.DROPOUT:
-        op = extract.read_op(blocks, label)
-        device = extract.read_devices(devices, label)
-        points[label] = {"vsg": op["vin"] - op["vgate"], "vsd": op["vin"] - op["vdrain"],
-                         "vsb": op["vin"] - op["vwell"], "id": device["ipass0"],
-                         "gm": device["gm"], "gmb": device["gmb"], "gds": device["gds"]}
-    return points
-
-
-def short_point(blocks):
-    """The pass device's terminals and the regulator's current into a short (feed resistance left out)."""
-    table = read_table(os.path.join(blocks, "op_short"), ["vin", "vout", "vgate", "vwell", "ishort"])
-    op = {name: scalar(table, name) for name in table}
-    return {"vsg": op["vin"] - op["vgate"], "vsd": op["vin"] - op["vout"], "vsb": op["vin"] - op["vwell"],
-            "id": op["ishort"]}
-
-
-def compare(params, points):
-    """Relative error of current, gm, gmb and gds at each operating point."""
-    errors = {}
-    for label, point in points.items():
-        current = evaluate(params, point["vsg"], point["vsd"], point["vsb"])
-        gm, gmb, gds = conductances(params, point["vsg"], point["vsd"], point["vsb"])
-        errors[label] = {"id": float(current / point["id"] - 1), "gm": float(gm / point["gm"] - 1),
-                         "gmb": float(gmb / point["gmb"] - 1), "gds": float(gds / point["gds"] - 1)}
-    return errors
-
-
-def report(folder, reference, celsius):
+def report(folder):
     data = read_sweeps(folder)
     fits = fit_sweeps(data)
     for temperature, params in fits.items():
@@ -249,29 +214,15 @@ def report(folder, reference, celsius):
         print(f"  current: worst {error * 100:.2f}% at V_SG {where['vsg']:.3f} V_SD {where['vsd']:.3f} "
               f"V_SB {where['vsb']:.2f} ({where['id']:.3g} A), {share * 100:.1f}% of points within "
               f"{CURRENT_TOLERANCE * 100:g}%")
-    if reference:
-        points = operating_points(os.path.join(reference, "blocks"), os.path.join(reference, "devices"))
-        print(f"operating points at {celsius:g} C, model over devices bench less 1 (%)")
-        print(f"{'point':>6} {'vsg':>6} {'vsd':>6} {'vsb':>6} {'id':>8} {'id':>7} {'gm':>7} {'gmb':>7} {'gds':>7}")
-        for label, error in compare(fits[celsius], points).items():
-            point = points[label]
-            print(f"{label:>6} {point['vsg']:6.3f} {point['vsd']:6.3f} {point['vsb']:6.3f} {point['id']:8.3g} "
-                  + " ".join(f"{error[name] * 100:7.2f}" for name in ("id", "gm", "gmb", "gds")))
-        short = short_point(os.path.join(reference, "blocks"))
-        error = evaluate(fits[celsius], short["vsg"], short["vsd"], short["vsb"]) / short["id"] - 1
-        print(f"{'short':>6} {short['vsg']:6.3f} {short['vsd']:6.3f} {short['vsb']:6.3f} {short['id']:8.3g} "
-              f"{error * 100:7.2f}")
     return fits
 
 
 def main():
     parser = argparse.ArgumentParser(description="fit the pass device's equation to the tables of model/pass.sp")
     parser.add_argument("folder", help="folder holding the pass_N tables")
-    parser.add_argument("--reference", help="model bench run folder with blocks/ and devices/ to compare with")
-    parser.add_argument("--celsius", type=float, default=27.0, help="temperature of the reference corner")
     args = parser.parse_args()
     try:
-        report(args.folder, args.reference, args.celsius)
+        report(args.folder)
     except MeasureError as error:
         print(f"pass_fit: {error}", file=sys.stderr)
         return 1

@@ -676,6 +676,28 @@ def test_run_deck_needs_the_regulator(tmp_path):
         measure.run_deck("* title\nV1 a 0 1\n.end\n", tmp_path, "deck", "header.spice", "netlist.spice")
 
 
+def test_run_decks_runs_every_deck_and_returns_each_error_in_order(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_run_deck(text, folder, name, header, netlist):
+        ran.append(folder)
+        if text == "bad":
+            raise measure.RunError(f"{folder} failed")
+
+    monkeypatch.setattr(measure, "run_deck", fake_run_deck)
+    runs = [("good", tmp_path / "a", "deck"), ("bad", tmp_path / "b", "deck"), ("good", tmp_path / "c", "deck")]
+    errors = measure.run_decks(runs, "header.spice", "netlist.spice")
+    assert sorted(ran) == [tmp_path / "a", tmp_path / "b", tmp_path / "c"]
+    assert errors[0] is None and errors[2] is None
+    assert isinstance(errors[1], measure.RunError) and str(tmp_path / "b") in str(errors[1])
+
+
+def test_run_decks_returns_a_deck_without_the_regulator_as_an_error(tmp_path):
+    errors = measure.run_decks([("* title\nV1 a 0 1\n.end\n", tmp_path / "a", "deck")], "header.spice",
+                               "netlist.spice")
+    assert isinstance(errors[0], MeasureError)
+
+
 # fbb bench
 
 def well_swing(time, short_at=270e-6, diode=2e-6, vsb=0.55):

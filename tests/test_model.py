@@ -117,6 +117,41 @@ def test_responses_missing(tmp_path):
         extract.responses(tmp_path, "1m")
 
 
+def write_temperature(folder, suffix, scale):
+    """Sense and input tables at every point of one temperature, each point's gain scaled."""
+    for index, (name, _, _) in enumerate(extract.POINTS):
+        gain = scale * (1 + 0.1 * index)
+        node_table(folder / f"sense_{suffix}_{name}", gain * known(FREQ), 0.9 * known(FREQ), 0.4 * known(FREQ))
+        node_table(folder / f"input_{suffix}_{name}", 0.01 * known(FREQ), 0.02 * known(FREQ),
+                   0.03 * known(FREQ))
+
+
+def test_fit_temperature_equals_the_fits_one_by_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "POINTS", extract.POINTS[:2])
+    write_temperature(tmp_path, "r", 1.0)
+    write_temperature(tmp_path, "h", 0.5)
+    room = extract.fit_temperature(tmp_path, "r", workers=2)
+    hot = extract.fit_temperature(tmp_path, "h", starts=room, workers=2)
+    assert list(room) == [name for name, _, _ in extract.POINTS]
+    for suffix, fits, starts in (("r", room, None), ("h", hot, room)):
+        for name, _, _ in extract.POINTS:
+            freq, measured = extract.responses(tmp_path, f"{suffix}_{name}")
+            alone = extract.fit_point(freq, measured, starts[name] if starts else None)
+            assert fits[name]["a"]["k"] == alone["a"]["k"]
+            assert fits[name]["a"]["p3"] == alone["a"]["p3"]
+    # the second point's amplifier gain is 1.1 times the first's, and half that when hot
+    assert room["p1u"]["a"]["k"] / room["p0"]["a"]["k"] == pytest.approx(1.1, rel=1e-3)
+    assert hot["p0"]["a"]["k"] == pytest.approx(0.5 * room["p0"]["a"]["k"], rel=1e-3)
+
+
+def test_fit_temperature_missing_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "POINTS", extract.POINTS[:2])
+    write_temperature(tmp_path, "r", 1.0)
+    (tmp_path / "input_r_p1u").unlink()
+    with pytest.raises(MeasureError):
+        extract.fit_temperature(tmp_path, "r", workers=2)
+
+
 # generator, short and reference pin
 
 def test_generator_known(tmp_path):
@@ -310,3 +345,21 @@ def test_partial_drift_holds_what_was_extracted():
         extract.drift(committed, {"a": 1.0, "b": 2.0})
     with pytest.raises(MeasureError):
         extract.drift(committed, {"d": 1.0}, partial=True)
+
+
+def test_blocks_control_one_temperature_a_run():
+    cold, room = extract.blocks_control("c"), extract.blocks_control("r")
+    assert cold.splitlines()[0] == "option temp=-20"
+    assert "wrdata op_c_p0 " in cold and "_r_" not in cold
+    assert "wrdata reference" in room and "wrdata reference" not in cold
+    with pytest.raises(KeyError):
+        extract.blocks_control("x")
+
+
+def test_devices_control_takes_the_points_of_its_temperature():
+    points = {suffix: {name: {"vsource": 1.1, "vgate": 0.5 if suffix == "h" else 0.6, "vwell": 1.1,
+                              "vdrain": 0.8} for name, _, _ in extract.POINTS} for suffix, _ in extract.TEMPERATURES}
+    hot = extract.devices_control(points, "h")
+    assert hot.splitlines()[0] == "option temp=85"
+    assert "alter VPG dc = 0.5" in hot and "alter VPG dc = 0.6" not in hot
+    assert "pass_h_p5m_VPD" in hot and "pass_c_" not in hot
