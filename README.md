@@ -162,7 +162,7 @@ make test   # what CI runs: the tables, pytest, the layout, then signoff run on 
             # configuration, on the macro's and on signoff/ldo.toml
 ```
 
-`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make model-cards` runs the model bench at every corner and writes the committed cards (its runs took 13 minutes 45 s, four corners at a time). `make sweeps` runs the behavioural model with those cards at every corner and at -20 to 85 C in 5 C steps (40 s on one core for the record in `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (for this edition its runs went two at a time beside a whole CI run, and the two slow_cold loop sweeps, about 10 minutes a run there, three at a time). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. That whole `.ci/run` took 104 minutes 45 s of wall time on 8 cores (`make test` 6,285 s), on a fresh clone of commit d958e96 with an empty HOME, with the datasheet's runs beside it on the same machine; the regulator's rows took 2,399 s and its six planted faults 3,458 s. This is over the 40 minutes that CI has kept so far, because the model bench runs for about 15 minutes a corner under CI's load and the faults check reruns it under two faults; the item stands in `signoff/pending` (ci_time).
+`make layout` draws every leaf and the macro and writes its LEF, `make wires` writes the wire loads between leaves in `cells/ldo.spice` from the macro's extraction, `make blocks` runs the block benches under `benches/blocks/` at tt outside signoff, and `make plots` redraws the gm/ID plot. `make budget` prints the error budget for offset, dropout and supply rejection at tt from the tables alone; the bench `budget` checks it against ngspice at every corner (`doc/budget.rst`). Three recorded runs stay outside CI because of their length. `make margins` runs the rows on the schematics with the core's wire loads scaled to several times our estimates (about 5 minutes, results in `doc/margins.rst`). `make crossings` runs each block's shortest benches at ten corner crossings that the specification's ranges allow and CI does not run, on the extracted core, and writes `doc/crossings.rst` (6 minutes on 8 cores). `make model-cards` runs the model bench at every corner and writes the committed cards (its runs took 13 minutes 45 s, four corners at a time). `make sweeps` runs the behavioural model with those cards at every corner and at -20 to 85 C in 5 C steps (40 s on one core for the record in `doc/sweeps.rst`). `make datasheet` runs the datasheet's own sweeps and plots (for this edition its runs went two at a time beside a whole CI run, and the two slow_cold loop sweeps, about 10 minutes a run there, three at a time). `make results` prints the table above from the last whole sign-off run. `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`; it fails on SIGNOFF FAIL or ERROR. The whole `.ci/run` of commit d8c99cc, on a fresh clone with an empty HOME and no other simulation on the machine's 8 cores, took 64 minutes 56 s (`make test` 3,894 s): the regulator's rows took 1,894 s and its six planted faults 1,468 s, the longest of them model_no_ground_current (1,453 s), whose copy runs the model bench's four corners one after another. This is over the 40 minutes that CI has kept so far; the item stands in `signoff/pending` (ci_time).
 
 The Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk), all served by PyPI.
 
