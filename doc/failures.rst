@@ -318,7 +318,7 @@ The sign-off's time
 -------------------
 
 The faults check ran past its 60-minute limit on model_no_ground_current (whole CI run of 5381b81 on the CI machine; 3,596 s of the 3,600 s in our whole run of it).
-   In a faulted copy signoff ran the model bench's four corners one after another, 13 to 17 minutes each, and inside the bench every run waited for the one before: the pass device's sweeps, the generator, the block runs at three temperatures (70 operating points at tt, each reached by gmin stepping after Newton failed from cold), the pass device at every block point, the fit and the transistors' three comparison decks. The block runs and the device runs now go a temperature a run, each in its own folder, the first three at once with the pass device's sweeps and the generator; the fit shares each temperature's ten points out over three processes; and the transistors' comparison decks run at once, the quiescent transient now a deck of its own. The figures and the cards are the same: model_card_drift read 4.9e-7% or less at every corner (signoff sim of the model bench, four corners four at a time), the largest drift in the same parameter as before at each corner.
-   The loop bench, which judges both layout faults through ea_pole, spent most of its time on the first operating point at zero load: up to 1,000 Newton iterations that did not converge, then gmin stepping (8.6 minutes at slow_cold and 1.0 V on the clean regulator, in our whole run of 5381b81), and it solved every operating point twice, in an op of its own and again in its ac run. It now takes its operating-point figures from the ac run's own operating point, and Newton stops at ngspice's default of 100 iterations. Over the loop bench's 16 runs on the clean regulator and its 12 runs on each of the two faulted copies (decks from that run, eight runs at a time), no operating point came from the fallback, every figure equalled that run's to its printed digits but for vea_long_way at slow_cold and 1.0 V (phase margin 78.94 against 78.95 degrees, ea_pole 5.570 against 5.575), and the 40 runs took 2,107 s in all; in that run the 12 runs of filter_on_core_ground alone took 48 minutes, two at a time.
+   In a faulted copy signoff ran the model bench's four corners one after another, 13 to 17 minutes each, and inside the bench every run waited for the one before: the pass device's sweeps, the generator, the block runs at three temperatures (70 operating points at tt, each reached by gmin stepping after Newton failed from cold), the pass device at every block point, the fit and the transistors' three comparison decks. The block runs and the device runs now go a temperature a run, each in its own folder, the first three at once with the pass device's sweeps and the generator; the fit shares each temperature's ten points out over three processes; and the transistors' comparison decks run at once, the quiescent transient now a deck of its own. The figures and the cards are the same: model_card_drift read 4.9e-7% or less at every corner (signoff sim of the model bench on the extracted regulator, four corners four at a time), the largest drift in the same parameter as before at each corner.
+   The loop bench, which judges both layout faults through ea_pole, spent most of its time on the first operating point at zero load: up to 1,000 Newton iterations that did not converge, then gmin stepping (8.6 minutes at slow_cold and 1.0 V on the clean regulator, in our whole run of 5381b81), and it solved every operating point twice, in an op of its own and again in its ac run. It now takes its operating-point figures from the ac run's own operating point, and Newton stops at ngspice's default of 100 iterations. Over the loop bench's 16 runs on the clean extracted regulator and its 12 runs on each of the two faulted copies (decks from that run, eight runs at a time), no operating point came from the fallback, every figure equalled that run's to its printed digits but for vea_long_way at slow_cold and 1.0 V (phase margin 78.94 against 78.95 degrees, ea_pole 5.570 against 5.575), and the 40 runs took 2,107 s in all; in that run the 12 runs of filter_on_core_ground alone took 48 minutes, two at a time.
    In the whole CI run of d8c99cc the faults check took 1,468 s against 3,612 s in our whole run of 5381b81, with the same verdicts (ea_pole 2.73 under vea_long_way and 2.81 under filter_on_core_ground, model_card_drift 94.5% under mlg_replica_ratio, model_iq 99.2% under model_no_ground_current); model_no_ground_current took 1,453 s, its corners still one after another, and the two layout faults 716 and 760 s.
    Source stepping alone took the block runs at tt from 554 s to 326 s, but at slow_cold and slow_hot it lost operating points to the transient fallback, so it was left out. A fit with its Jacobian in closed form took 65 s against 113 s at tt, but moved seven parameters of the tt card by more than 1% (the well's response at zero load, where a pole sits at its bound), so it waits for the next change of the cards.
